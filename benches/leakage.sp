@@ -1,0 +1,76 @@
+DRIPS leakage bench: array rail current at the lock and at 1.2 V, through a 0 V probe in the bench's own top level
+
+.include ../cells/drips_string.spice
+.include ../cells/drips_regulator.spice
+.include ../cells/drips_array.spice
+.include ../cells/drips_canary_bank.spice
+.include ../cells/drips_cal.spice
+.include host.inc
+.include hold_nodeset.inc
+.param inverse=0
+
+* PROBED MACRO
+* drips_core and drips_macro with a 0 V probe between the rail and the array; instance names match the macro's,
+* so the checkerboard nodesets reach the cells
+.subckt probed_core vdd vss vref clk cs we a3 a2 a1 a0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 
++ trim1 trim0 code4 code3 code2 code1 code0 stby crst fail vrail
+xstring vdd vss vref code4 code3 code2 code1 code0 vtgt fbdiv vctrl3 vctrl2 vctrl1 vctrl0 nbias drips_string
+xregulator vdd vss vtgt fbdiv vrail vrail nbias stby drips_regulator
+vprobe vrail vrail_array 0
+xarray vdd vrail_array vss clk cs we stby a3 a2 a1 a0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0  drips_array
+xbank vdd vrail vss crst trim1 trim0 vctrl3 vctrl2 vctrl1 vctrl0 nbias fail drips_canary_bank
+xw_vrail vrail vss cparasitic c=40f
+xw_nbias nbias vss cparasitic c=20f
+.ends probed_core
+
+.subckt probed_macro vdd vss vref clk rst_n sleep trim1 trim0 cs we a3 a2 a1 a0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 
++ locked ready cal_err vrail
+xcore vdd vss vref clk cs we a3 a2 a1 a0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 
++ trim1 trim0 code4 code3 code2 code1 code0 stby crst fail vrail probed_core
+xcal vdd vss clk rst_n sleep fail code4 code3 code2 code1 code0 stby crst locked ready cal_err drips_cal
+.ends probed_macro
+
+* SUPPLIES
+* VDD steps to 1.2 V once the macro is awake again, for the reference leakage
+vsupply vdd_src 0 pwl(0 {vdd} 50u {vdd} 51u 1.2)
+rsupply vdd_src vdd 1
+vreference vref_src 0 {vref}
+rreference vref_src vref 100
+vbench vddb 0 {vdd}
+vlow lo 0 0
+
+* HOST
+* SLEEP from 1.5 us to 46 us; the clock stops while LOCKED is high
+vclock clk_src 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+vreset rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
+vsleep sleep_src 0 pwl(0 0 1.5u 0 1.501u {vdd} 46u {vdd} 46.001u 0)
+xhost vddb 0 clk_src rst_src sleep_src lo lo lo lo lo lo lo lo lo lo locked
++ clk rst_n sleep cs we a3 a2 a1 a0 trim1 trim0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drips_host
+
+x1 vdd 0 vref clk rst_n sleep trim1 trim0 cs we a3 a2 a1 a0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
++ locked ready cal_err vrail probed_macro
+xloads vddb 0 ready cal_err q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 drips_loads
+
+.control
+save v(locked) v(vrail) i(v.x1.xcore.vprobe)
+tran 20n 60u
+meas tran lock_time when v(locked)=0.6 rise=1
+meas tran rail_lock_v avg v(vrail) from=41u to=45u
+meas tran leak_lock_a avg i(v.x1.xcore.vprobe) from=41u to=45u
+meas tran rail_ref_v avg v(vrail) from=55u to=60u
+meas tran leak_ref_a avg i(v.x1.xcore.vprobe) from=55u to=60u
+let ratio = leak_lock_a / leak_ref_a
+echo "ratio = $&ratio"
+.endc
+.end

@@ -1,0 +1,43 @@
+DRIPS ripple bench: search and lock, then 100 mV 1 MHz square ripple on VDD for 10 periods
+
+.include ../cells/drips_macro.spice
+.include host.inc
+
+* SUPPLIES
+* the two pulse sources add up to a +-50 mV square wave with 1 ns edges from 42 us
+vsupply vdd_src ripple_a {vdd}
+vripple_a ripple_a ripple_b pulse(0 0.05 42u 1n 1n 499n 1u)
+vripple_b ripple_b 0 pulse(0 -0.05 42.5u 1n 1n 499n 1u)
+rsupply vdd_src vdd 1
+vreference vref_src 0 {vref}
+rreference vref_src vref 100
+vbench vddb 0 {vdd}
+vlow lo 0 0
+
+* HOST
+* SLEEP from 1.5 us; the clock stops once LOCKED is high
+vclock clk_src 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+vreset rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
+vsleep sleep_src 0 pwl(0 0 1.5u 0 1.501u {vdd})
+xhost vddb 0 clk_src rst_src sleep_src lo lo lo lo lo lo lo lo lo lo locked
++ clk rst_n sleep cs we a3 a2 a1 a0 trim1 trim0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drips_host
+
+* MACRO
+x1 vdd 0 vref clk rst_n sleep trim1 trim0 cs we a3 a2 a1 a0
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
++ locked ready cal_err vrail drips_macro
+xloads vddb 0 ready cal_err q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 drips_loads
+
+* MARKERS
+vwindow window 0 pwl(0 0 42u 0 42.001u 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vrail) v(x1.fail) v(window) v(locked)
+tran 20n 52u
+wrdata ripple.txt v(vrail) v(x1.fail) v(window) v(locked)
+.endc
+.end

@@ -1,0 +1,187 @@
+"""Measurements on the data files that the benches write with ngspice's wrdata."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A bench's data file is missing, garbled or does not hold what the measurement needs."""
+
+
+# READING
+def read_table(path, required=()):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames into a dict of columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no data file {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data rows")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    table = {name.lower(): data[:, index] for index, name in enumerate(names)}
+    table["scale"] = data[:, 0]
+    for name in required:
+        if name.lower() not in table:
+            raise MeasureError(f"{path} has no column {name}")
+    return table
+
+
+# EDGES
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, linearly interpolated, for rising or falling edges."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be rise or fall, not {edge}")
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def count_rising_edges(time, value, level, start=-math.inf, stop=math.inf):
+    """Rising crossings of level between start and stop."""
+    edges = crossings(time, value, level, "rise")
+    return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+
+def first_rise(time, value, level, after=-math.inf):
+    edges = crossings(time, value, level, "rise")
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise MeasureError("the signal never rises")
+    return float(edges[0])
+
+
+def value_at(time, value, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when} lies outside the data")
+    return float(np.interp(when, time, value))
+
+
+# READ ERRORS
+def checkerboard(rows=16, bits=16, inverse=False):
+    """Row r, bit b holds (r + b) mod 2; the word is returned as a list of bits, MSB first."""
+    return [[((row + bit) % 2) ^ int(inverse) for bit in range(bits - 1, -1, -1)] for row in range(rows)]
+
+
+def count_read_errors(table, q_names, expected, vdd, strobe="v(strobe)"):
+    """Bits that differ from expected, sampled at the middle of each strobe pulse.
+
+    A Q level between 30% and 70% of vdd counts as an error. The number of strobes must equal the number of words.
+    """
+    time = table["scale"]
+    rises = crossings(time, table[strobe], vdd / 2, "rise")
+    falls = crossings(time, table[strobe], vdd / 2, "fall")
+    falls = np.array([fall for fall in falls if rises.size and fall > rises[0]])
+    if rises.size != len(expected) or falls.size < rises.size:
+        raise MeasureError(f"{rises.size} strobes for {len(expected)} words")
+    errors = 0
+    for rise, fall, word in zip(rises, falls, expected):
+        when = (rise + fall) / 2
+        for name, bit in zip(q_names, word):
+            level = value_at(time, table[name], when)
+            if 0.3 * vdd < level < 0.7 * vdd or (level > vdd / 2) != bool(bit):
+                errors += 1
+    return errors
+
+
+# RETENTION
+CELL_PATTERN = re.compile(r"xr(\d+)c(\d+)\.(q|qb)\)$")
+
+
+def cell_columns(table):
+    """Map (row, col) to the names of its q and qb columns."""
+    cells = {}
+    for name in table:
+        match = CELL_PATTERN.search(name)
+        if match:
+            key = (int(match.group(1)), int(match.group(2)))
+            cells.setdefault(key, {})[match.group(3)] = name
+    incomplete = [key for key, pair in cells.items() if len(pair) != 2]
+    if incomplete:
+        raise MeasureError(f"cells without both q and qb: {incomplete[:4]}")
+    return cells
+
+
+def cell_drv(rail, q, qb):
+    """Rail at which a held cell flips in a DC sweep of the rail, interpolated between sweep points.
+
+    The sweep may run either way; it is read from the highest rail down. Returns None if the cell never flips.
+    """
+    order = np.argsort(rail)[::-1]
+    rail, difference = rail[order], (q - qb)[order]
+    held = np.sign(difference[0])
+    if held == 0:
+        raise MeasureError("the cell holds no state at the top of the sweep")
+    flipped = np.nonzero(np.sign(difference) != held)[0]
+    if flipped.size == 0:
+        return None
+    index = flipped[0]
+    d0, d1 = difference[index - 1], difference[index]
+    return float(rail[index - 1] + (0 - d0) * (rail[index] - rail[index - 1]) / (d1 - d0))
+
+
+def array_drv(table, rail_name, pattern):
+    """Each cell's DRV for one held pattern; pattern[row][col] is the bit that the cell must hold at the top.
+
+    A cell that never flips is given the lowest rail of the sweep, an upper bound on its DRV.
+    """
+    rail = table[rail_name]
+    drv = {}
+    for (row, col), pair in cell_columns(table).items():
+        q, qb = table[pair["q"]], table[pair["qb"]]
+        top = int(np.argmax(rail))
+        if (q[top] > qb[top]) != bool(pattern[row][col]):
+            raise MeasureError(f"cell r{row}c{col} does not hold its pattern bit at the top of the sweep")
+        value = cell_drv(rail, q, qb)
+        drv[(row, col)] = float(rail.min()) if value is None else value
+    if not drv:
+        raise MeasureError("no cell columns in the sweep")
+    return drv
+
+
+def worst_cell(*drv_maps):
+    """The highest DRV over every map, and its cell."""
+    worst_key, worst_value = None, -math.inf
+    for drv in drv_maps:
+        for key, value in drv.items():
+            if value > worst_value:
+                worst_key, worst_value = key, value
+    if worst_key is None:
+        raise MeasureError("no DRV values")
+    return worst_key, worst_value
+
+
+# CALIBRATION
+def lock_cycles(table, vdd, clk="v(clk)", stby="v(stby)", locked="v(locked)"):
+    """CLK rising edges from the search start (STBY rising) to LOCKED rising."""
+    time = table["scale"]
+    start = first_rise(time, table[stby], vdd / 2)
+    lock = first_rise(time, table[locked], vdd / 2, after=start)
+    return count_rising_edges(time, table[clk], vdd / 2, start, lock)
+
+
+def peak_to_peak(table, name, start, stop):
+    time = table["scale"]
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"no data between {start} and {stop}")
+    values = table[name][window]
+    return float(values.max() - values.min())
