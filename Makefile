@@ -25,7 +25,7 @@ logic-bench: build/rtl/tb_drips_cal.vvp
 # GENERATED NETLISTS
 generated:
 	$(PYTHON) tools/gen_array.py
-	$(PYTHON) tools/gen_nodeset.py
+	$(PYTHON) tools/gen_start.py
 
 # BENCHES
 sim: rtl

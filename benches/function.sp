@@ -1,6 +1,7 @@
 DRIPS function bench: checkerboard held at CODE 10 set by the bench, then read back
 
 .include ../cells/drips_core.spice
+.include core_start.inc
 
 * SUPPLIES
 vsupply vdd_src 0 {vdd}
@@ -18,9 +19,10 @@ xclock_gate clk_gated clk_src clk_en vdd 0 sg13g2_and2_1
 xbuf_clk clk clk_gated vdd 0 sg13g2_buf_1
 
 * CONTROLS
-* write rows 0 to 15 from 1 us, hold in standby from 9.5 us to 39.5 us, read rows 0 to 15 from 41 us
-vchip_select cs_src 0 pwl(0 0 1u 0 1.001u {vdd} 9u {vdd} 9.001u 0 41u 0 41.001u {vdd} 49u {vdd} 49.001u 0)
-vwrite_enable we_src 0 pwl(0 0 1u 0 1.001u {vdd} 9u {vdd} 9.001u 0)
+* inputs change 100 ns after a falling edge; write rows 0 to 15 from 1.1 us, hold in standby from 9.5 us to
+* 39.5 us, read rows 0 to 15 from 41.1 us
+vchip_select cs_src 0 pwl(0 0 1.1u 0 1.101u {vdd} 9.1u {vdd} 9.101u 0 41.1u 0 41.101u {vdd} 49.1u {vdd} 49.101u 0)
+vwrite_enable we_src 0 pwl(0 0 1.1u 0 1.101u {vdd} 9.1u {vdd} 9.101u 0)
 vstandby stby_src 0 pwl(0 0 9.5u 0 9.501u {vdd} 39.5u {vdd} 39.501u 0)
 xbuf_cs cs cs_src vdd 0 sg13g2_buf_1
 xbuf_we we we_src vdd 0 sg13g2_buf_1
@@ -37,11 +39,11 @@ xbuf_trim1 trim1 lo vdd 0 sg13g2_buf_1
 xbuf_trim0 trim0 hi vdd 0 sg13g2_buf_1
 
 * ADDRESS
-* one row a cycle from 1 us; the count repeats every 8 us, so the read from 41 us starts at row 0 too
-va0 a0_src 0 pulse(0 {vdd} 1.5u 1n 1n 0.499u 1u)
-va1 a1_src 0 pulse(0 {vdd} 2u 1n 1n 0.999u 2u)
-va2 a2_src 0 pulse(0 {vdd} 3u 1n 1n 1.999u 4u)
-va3 a3_src 0 pulse(0 {vdd} 5u 1n 1n 3.999u 8u)
+* one row a cycle from 1.1 us; the count repeats every 8 us, so the read from 41.1 us starts at row 0 too
+va0 a0_src 0 pulse(0 {vdd} 1.6u 1n 1n 0.499u 1u)
+va1 a1_src 0 pulse(0 {vdd} 2.1u 1n 1n 0.999u 2u)
+va2 a2_src 0 pulse(0 {vdd} 3.1u 1n 1n 1.999u 4u)
+va3 a3_src 0 pulse(0 {vdd} 5.1u 1n 1n 3.999u 8u)
 xbuf_a3 a3 a3_src vdd 0 sg13g2_buf_1
 xbuf_a2 a2 a2_src vdd 0 sg13g2_buf_1
 xbuf_a1 a1 a1_src vdd 0 sg13g2_buf_1
@@ -49,8 +51,8 @@ xbuf_a0 a0 a0_src vdd 0 sg13g2_buf_1
 
 * DATA
 * checkerboard: bit b of row r is (r + b) mod 2, so even bits follow r mod 2 and odd bits the inverse
-vdata_even d_even 0 pulse(0 {vdd} 1.5u 1n 1n 0.499u 1u)
-vdata_odd d_odd 0 pulse({vdd} 0 1.5u 1n 1n 0.499u 1u)
+vdata_even d_even 0 pulse(0 {vdd} 1.6u 1n 1n 0.499u 1u)
+vdata_odd d_odd 0 pulse({vdd} 0 1.6u 1n 1n 0.499u 1u)
 xbuf_d15 d15 d_odd vdd 0 sg13g2_buf_1
 xbuf_d14 d14 d_even vdd 0 sg13g2_buf_1
 xbuf_d13 d13 d_odd vdd 0 sg13g2_buf_1
@@ -99,7 +101,7 @@ vstrobe strobe 0 pulse(0 {vdd} 41.6u 1n 1n 99n 500n)
 
 .control
 save v(strobe) v(vrail) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-tran 2n 49.5u
+tran 20n 49.5u
 set wr_singlescale
 set wr_vecnames
 wrdata read.txt v(strobe) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)

@@ -6,8 +6,7 @@ DRIPS leakage bench: array rail current at the lock and at 1.2 V, through a 0 V 
 .include ../cells/drips_canary_bank.spice
 .include ../cells/drips_cal.spice
 .include host.inc
-.include hold_nodeset.inc
-.param inverse=0
+.include macro_start.inc
 
 * PROBED MACRO
 * drips_core and drips_macro with a 0 V probe between the rail and the array; instance names match the macro's,

@@ -2,6 +2,7 @@ DRIPS ripple bench: search and lock, then 100 mV 1 MHz square ripple on VDD for 
 
 .include ../cells/drips_macro.spice
 .include host.inc
+.include macro_start.inc
 
 * SUPPLIES
 * the two pulse sources add up to a +-50 mV square wave with 1 ns edges from 42 us

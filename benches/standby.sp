@@ -2,6 +2,7 @@ DRIPS standby bench: search and lock, stop the clock, then average the macro's V
 
 .include ../cells/drips_macro.spice
 .include host.inc
+.include macro_start.inc
 
 * SUPPLIES
 * the host's buffers and loads sit on their own supply, so only the macro's current is measured

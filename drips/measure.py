@@ -185,3 +185,28 @@ def peak_to_peak(table, name, start, stop):
         raise MeasureError(f"no data between {start} and {stop}")
     values = table[name][window]
     return float(values.max() - values.min())
+
+
+# NETLIST
+def subcircuit_is_flat(netlist_text, name):
+    """True if subcircuit name instantiates no other subcircuit but the kit's devices, as an extraction is.
+
+    Kit devices are instantiated as subcircuits too, so only instances of the project's own drips_* cells count.
+    """
+    body, inside = [], False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            inside = True
+            continue
+        if inside and words and words[0].lower() == ".ends":
+            break
+        if inside:
+            body.append(line)
+    if not inside:
+        raise MeasureError(f"the netlist has no subcircuit {name}")
+    for line in body:
+        words = line.split()
+        if words and words[0][0].lower() == "x" and any(word.lower().startswith("drips_") for word in words[1:]):
+            return False
+    return True

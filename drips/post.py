@@ -34,31 +34,30 @@ def function_figures(folder, vdd):
 
 
 def retention_figures(folder, vdd):
-    held = measure.read_table(folder / "hold0.txt", ["v(vrail)", "v(vdd)"])
-    inverse = measure.read_table(folder / "hold1.txt", ["v(vrail)", "v(vdd)"])
-    drv_held = measure.array_drv(held, "v(vrail)", measure.checkerboard())
-    drv_inverse = measure.array_drv(inverse, "v(vrail)", measure.checkerboard(inverse=True))
-    (row, col), worst = measure.worst_cell(drv_held, drv_inverse)
-
-    rail_drop = max(float((sweep["v(vdd)"] - sweep["v(vrail)"]).max()) for sweep in (held, inverse))
+    figures = {}
 
     search = measure.read_table(folder / "search.txt", ["v(clk)", STBY, "v(locked)", "v(vrail)", "v(hold)"])
-    cycles = measure.lock_cycles(search, vdd, stby=STBY)
     time = search["scale"]
     hold_start = measure.first_rise(time, search["v(hold)"], 0.5)
     rail = measure.value_at(time, search["v(vrail)"], hold_start)
+    figures["rail_v"] = round(rail, 4)
+    figures["lock_cycles"] = measure.lock_cycles(search, vdd, stby=STBY)
 
     read = measure.read_table(folder / "read.txt", ["v(strobe)", *Q_NAMES])
-    errors = measure.count_read_errors(read, Q_NAMES, measure.checkerboard(), vdd)
-    return {
-        "errors": errors,
-        "margin_mv": round((rail - worst) * 1000, 2),
-        "lock_cycles": cycles,
-        "rail_v": round(rail, 4),
-        "worst_drv_v": round(worst, 4),
-        "worst_cell": row * 16 + col,
-        "rail_drop_mv": round(rail_drop * 1000, 3),
-    }
+    figures["errors"] = measure.count_read_errors(read, Q_NAMES, measure.checkerboard(), vdd)
+
+    # The margin needs the hold sweep; without it the figure is left out, so its rows fail as not measured.
+    try:
+        held = measure.read_table(folder / "hold0.txt", ["v(vrail)", "v(vdd)"])
+        drv = measure.array_drv(held, "v(vrail)", measure.checkerboard())
+        (row, col), worst = measure.worst_cell(drv)
+        figures["margin_mv"] = round((rail - worst) * 1000, 2)
+        figures["worst_drv_v"] = round(worst, 4)
+        figures["worst_cell"] = row * 16 + col
+        figures["rail_drop_mv"] = round(float((held["v(vdd)"] - held["v(vrail)"]).max()) * 1000, 3)
+    except measure.MeasureError as error:
+        print(f"post retention: margin_mv not measured: {error}", file=sys.stderr)
+    return figures
 
 
 def ripple_figures(folder, vdd):
@@ -68,7 +67,12 @@ def ripple_figures(folder, vdd):
     stop = float(time[-1])
     if measure.value_at(time, table[FAIL], start) > vdd / 2:
         raise measure.MeasureError("FAIL is high when the ripple starts")
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise measure.MeasureError(f"no simulated netlist {cells}")
+    extracted = measure.subcircuit_is_flat(cells.read_text(), "drips_canary_bank")
     return {
+        "bank_extracted": int(extracted),
         "rail_ripple_mv": round(measure.peak_to_peak(table, "v(vrail)", start, stop) * 1000, 3),
         "canary_trips": measure.count_rising_edges(time, table[FAIL], vdd / 2, start, stop),
     }

@@ -190,3 +190,28 @@ def test_peak_to_peak_of_a_square_ripple():
     rail = 0.5 + 0.006 * np.sign(np.sin(2 * math.pi * 1e6 * time))
     table = {"scale": time, "v(vrail)": rail}
     assert measure.peak_to_peak(table, "v(vrail)", 1e-6, 9e-6) == pytest.approx(0.012, rel=1e-6)
+
+
+# NETLIST
+SCHEMATIC_BANK = """
+.subckt drips_canary_bank VDD VSS FAIL
+xdet0 VDD VSS q qb en nbias f0 drips_detector
+XM1 a b c d sg13_lv_nmos w=1u l=1u
+.ends drips_canary_bank
+"""
+EXTRACTED_BANK = """
+.subckt drips_canary_bank VDD VSS FAIL
+XM1 a b c d sg13_lv_nmos w=1u l=1u
+C1 a 0 1f
+.ends
+"""
+
+
+def test_bank_schematic_is_not_flat_and_extraction_is():
+    assert measure.subcircuit_is_flat(SCHEMATIC_BANK, "drips_canary_bank") is False
+    assert measure.subcircuit_is_flat(EXTRACTED_BANK, "drips_canary_bank") is True
+
+
+def test_bank_missing_from_netlist_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.subcircuit_is_flat(".subckt other A\n.ends\n", "drips_canary_bank")

@@ -1,0 +1,55 @@
+import numpy as np
+import pytest
+
+from drips import post
+
+VDD = 1.2
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def ripple_folder(tmp_path, fail_pulses, fail_high_at_start=False, ripple_mv=10.0):
+    time = np.linspace(0, 20e-6, 20001)
+    window = (time > 10e-6).astype(float)
+    rail = 0.5 + np.where(window > 0, ripple_mv / 2000 * np.sign(np.sin(2 * np.pi * 1e6 * time)), 0)
+    fail = np.zeros_like(time)
+    for start in fail_pulses:
+        fail[(time > start) & (time < start + 0.2e-6)] = VDD
+    if fail_high_at_start:
+        fail[(time > 9.5e-6) & (time < 10.5e-6)] = VDD
+    write_table(tmp_path / "ripple.txt", {"time": time, "v(vrail)": rail, "v(x1.fail)": fail, "v(window)": window})
+    (tmp_path / "cells.spice").write_text(".subckt drips_canary_bank A\nxd A drips_detector\n.ends\n")
+    return tmp_path
+
+
+def test_ripple_counts_trips_after_the_window_opens(tmp_path):
+    figures = post.ripple_figures(ripple_folder(tmp_path, [5e-6, 12e-6, 15e-6, 18e-6]), VDD)
+    assert figures["canary_trips"] == 3
+    assert figures["rail_ripple_mv"] == pytest.approx(10.0, rel=0.01)
+    assert figures["bank_extracted"] == 0
+
+
+def test_ripple_with_fail_high_at_the_start_fails(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        post.ripple_figures(ripple_folder(tmp_path, [], fail_high_at_start=True), VDD)
+
+
+def test_post_without_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["post", "ripple"]) == 1
+
+
+def test_post_with_missing_files_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert post.main(["post", "retention"]) == 1
+    assert post.main(["post", "function"]) == 1
+
+
+def test_post_unknown_bench_is_a_usage_error():
+    assert post.main(["post", "nokit"]) == 2

@@ -1,0 +1,97 @@
+# DRIPS
+
+DRIPS is a self-calibrating 256-bit 6T SRAM retention macro in IHP SG13G2 (sg13_lv devices, VDD 1.08 to 1.32 V,
+0 to 70 C). It holds an image sensor's configuration in standby on a rail, VRAIL, that sits just above the data
+retention voltage of the worst cell on the die. The level is found on the die: when the host asks for standby, a
+calibration FSM lowers the rail one 20 mV code at a time from the top code, rewriting a deliberately weak canary
+before each step, until the canary fails. It then backs off two codes, rewrites the canary once more and locks.
+In active mode the regulator's pass device is fully on and the array runs at VDD.
+
+```
+ VREF ──► drips_string ──VTGT, FBDIV──► drips_regulator ──VRAIL──┬──► drips_array ◄── CLK CS WE A D / Q
+          (rhigh, 10 mV units)          (5T OTA, PMOS pass,      │
+                 CODE ──►│               bleed, cap_cmim)        └──► drips_canary_bank ──FAIL──┐
+                   VCTRL[3:0], NBIAS ───────────────────────────────►  (4 sets, 8 detectors)    │
+                                           ▲ STBY                      ▲ CRST  ▲ TRIM          │
+ CLK RST_N SLEEP ──► drips_cal (SystemVerilog FSM) ── CODE STBY CRST ◄──────────────────────────┘
+                                           └──► LOCKED READY CAL_ERR
+```
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| drips_array | cells/drips_array.spice (written by tools/gen_array.py) | 16 x 16 6T cells, precharge to VRAIL, write drivers, latch sense amplifiers, row decoder and word-line drivers on VDD, clock-phase timing |
+| drips_canary_bank | cells/drips_canary_bank.spice | four sets of a '1' and a '0' canary behind PMOS headers at VCTRL with matched PMOS sinks, a word-line hold level that sets a defined disturb current, TRIM decode, bias monitor, eight detectors |
+| drips_detector | cells/drips_detector.spice | PMOS-input subthreshold pair with a built-in offset, then an NMOS common-source stage to a rail-to-rail FAIL |
+| drips_string | cells/drips_string.spice | 100-unit rhigh string from VREF, five-level transmission-gate tree on CODE, VCTRL taps at 10, 30, 50 and 70 mV, NBIAS diode |
+| drips_regulator | cells/drips_regulator.spice | NMOS-input 5T OTA, 2:1 feedback tap for CODE 16 to 31, PMOS pass device, NBIAS bleed, 5 pF cap_cmim |
+| drips_core | cells/drips_core.spice | connects the four leaf blocks, with estimated wire loads |
+| drips_cal | rtl/drips_cal.sv, cells/drips_cal.spice | calibration FSM, run in ngspice through d_cosim and Icarus with kit buffer cells on every input and output |
+| drips_macro | cells/drips_macro.spice | drips_core with drips_cal: the macro's ports |
+
+The regulator has one port more than the plan: VSENSE, its feedback input, which drips_core ties to VRAIL. It
+lets the stability bench break the loop between VRAIL and VSENSE.
+
+## Results
+
+Every figure comes from the schematic. Runs are `signoff sim signoff/drips.toml BENCH --corner CORNER` unless
+named as hand runs of the same deck. The specification's rows and their limits are in signoff/drips.limits.toml.
+
+| Row or budget | Limit | Figure | Run |
+|---|---|---|---|
+| function_tt (checkerboard read errors at CODE 10) | 0 | see below | `function`, tt |
+| loop_phase_margin, CODE 0 / 31 | at least 45 deg | 66.3 / 79.0 deg at tt; 64.2 to 84.5 deg over all five corners | `stability`, each corner, array stand-in load |
+| Regulator rail error over 32 codes (R5) | 10 mV | 1.67 mV at tt, at most 5.0 mV over all five corners | `regulator_dc`, each corner |
+| Smallest OTA input-pair VDS (R5) | at least 100 mV | 426 mV at tt, 250 mV at fs_hot | `regulator_dc`, each corner |
+| Canary trip at VCTRL 0.10 V, FAIL delay (R1) | 450 ns | 0.400 V, 282 ns at tt; 0.440 V, 518 ns at ss_cold | `canary_step` |
+| Detector levels and current (R3) | 0.1 VDD / 0.9 VDD, 0.1 uA | 0.55 mV / 1.2 V, 105 nA at tt | `detector` |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | `logic` |
+| Lock cycles, FSM alone | 80 | 43 (fail at CODE 12), 67 (floor lock) | `logic` |
+| Rail ripple, regulator and string (budget) | 12 mV | 4.0 mV (CODE 0), 3.8 mV (CODE 31) at tt | hand run, ripple on VDD |
+
+The whole-macro rows (retention, ripple, standby, leakage) have their benches, but no run of them has completed
+yet, and they stand in signoff/pending with the reason.
+
+## Budgets
+
+| Budget | Planned | Measured |
+|---|---|---|
+| Standby current, tt | 3.4 uA | not measured: the standby bench does not complete (see signoff/pending). By block, from block runs at tt: string 1.0 uA and NBIAS branch 0.51 uA from VREF, regulator 1.45 uA from VDD at CODE 0, canary bank 0.29 uA with two detectors, array 1.8 nA on VRAIL at 0.50 V, so about 3.3 uA before the FSM's buffers |
+| VTGT step settling | 100 ns | 63 to 84 ns at tt, 99 to 195 ns at ss_cold to first come within 1 mV (hand runs) |
+| VRAIL one-code step | 200 ns | 142 to 316 ns at tt, 209 to 532 ns at ss_cold (hand runs) |
+| Canary trip after the step | 350 ns | about 280 ns at tt, 518 ns at ss_cold, detector included (`canary_step`) |
+| Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
+| Lock cycles | 66, or 72 with one step up | 67 for a floor lock in the FSM testbench; not measured on transistors |
+| CPU, one retention run | 6 min | not measured: no run completed |
+| CPU, whole `signoff run` | 240 min | see the CPU table |
+
+## CPU time
+
+| Bench | CPU at tt | Note |
+|---|---|---|
+| detector | 8.7 s | |
+| canary_step | 122.5 s | |
+| regulator_dc | 46.7 s | |
+| stability | 6.2 s | stand-in load for the array |
+| logic | under 1 s | Icarus |
+| function | no complete run | stops with "timestep too small" at a write edge |
+| retention, ripple, standby | no complete run | stop with "timestep too small" or pass 30 minutes |
+
+The array costs 25 to 50 ms a Newton iteration (about 2,300 PSP devices) and about 160 time points a clock cycle,
+so a transient of the whole macro takes about one CPU-minute per microsecond of active clocking.
+
+## Use
+
+The project needs these tools on the machine: ngspice with d_cosim and its Icarus bridge, Icarus Verilog, the
+IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command.
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+
+| Command | What it does |
+|---|---|
+| `make sim` | the retention bench at typical, printing its figures |
+| `make test` | the project's tests (pytest), then the whole sign-off run, `signoff run signoff/drips.toml` |
+| `make generated` | writes cells/drips_array.spice and the benches' start-state files again from tools/ |
+
+What is not met yet is listed in signoff/pending, which `make test` prints. Design failures met so far, with their
+causes and fixes, are in doc/design_notes.md, and the review of the plan is in doc/design_review.rst.
