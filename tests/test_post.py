@@ -53,3 +53,38 @@ def test_post_with_missing_files_fails(monkeypatch, tmp_path):
 
 def test_post_unknown_bench_is_a_usage_error():
     assert post.main(["post", "nokit"]) == 2
+
+
+def retention_folder(tmp_path):
+    period = 500e-9
+    time = np.arange(0, 120 * period, period / 50)
+    phase = (time % period) / period
+    clk = np.where(phase < 0.5, 0.0, VDD)
+    stby = np.where(time > 3.5 * period + 2e-9, VDD, 0.0)
+    locked = np.where(time > 69.5 * period + 2e-9, VDD, 0.0)
+    hold = np.where(time > 100 * period, 1.0, 0.0)
+    rail = np.full_like(time, 0.36)
+    write_table(tmp_path / "search.txt", {"time": time, "v(clk)": clk, "v(x1.stby)": stby, "v(locked)": locked,
+                                          "v(vrail)": rail, "v(hold)": hold})
+    words = post.measure.checkerboard()
+    read_time = np.linspace(0, 16e-6, 16 * 100 + 1)
+    slot = np.minimum((read_time / 1e-6).astype(int), 15)
+    strobe = np.where(((read_time / 1e-6) % 1 > 0.4) & ((read_time / 1e-6) % 1 < 0.6), VDD, 0.0)
+    columns = {"time": read_time, "v(strobe)": strobe}
+    for index, name in enumerate(post.Q_NAMES):
+        columns[name] = np.array([word[index] for word in words])[slot] * VDD
+    write_table(tmp_path / "read.txt", columns)
+    return tmp_path
+
+
+def test_retention_figures_without_sweep_leave_out_the_margin(tmp_path):
+    figures = post.retention_figures(retention_folder(tmp_path), VDD)
+    assert figures["errors"] == 0
+    assert figures["lock_cycles"] == 66
+    assert figures["rail_v"] == pytest.approx(0.36)
+    assert "margin_mv" not in figures
+
+
+def test_retention_without_search_data_fails(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        post.retention_figures(tmp_path, VDD)

@@ -1,4 +1,7 @@
-"""Write the benches' start-state files for the 256 core cells.
+"""Write the benches' start-state files: the 256 core cells, the column output latches and the canary cells.
+
+Symmetric latches without mismatch sit at their metastable point in the operating point, and resolving all of them
+at once stops the transient, so every bench starts them from a defined state.
 
 benches/macro_start.inc: initial conditions that start the macro's cells in the checkerboard.
 benches/macro_start_inverse.inc: the same in the inverse checkerboard, so the retention bench's write must flip
@@ -23,23 +26,33 @@ def cells():
             yield row, col, (row + col) % 2
 
 
-def initial_conditions(path, inverse):
+def initial_conditions(core, inverse):
+    array, bank = f"{core}.xarray", f"{core}.xbank"
     for row, col, bit in cells():
         bit ^= inverse
-        cell = f"{path}.xr{row}c{col}"
+        cell = f"{array}.xr{row}c{col}"
         yield f".ic v({cell}.q)={{vdd*{bit}}} v({cell}.qb)={{vdd*{1 - bit}}}"
+
+    # output latches read 0 until the first read
+    for col in range(COLUMNS):
+        yield f".ic v({array}.xcol{col}.lq)=0 v({array}.xcol{col}.lb)={{vdd}}"
+
+    # canaries in their written state
+    for canary_set in range(4):
+        yield f".ic v({bank}.qh{canary_set})={{vdd}} v({bank}.qbh{canary_set})=0"
+        yield f".ic v({bank}.ql{canary_set})=0 v({bank}.qbl{canary_set})={{vdd}}"
 
 
 def main():
     (BENCHES / "macro_start.inc").write_text(
         header("The macro's cell (row, col) starts at (row + col) mod 2.")
-        + "\n".join(initial_conditions("x1.xcore.xarray", 0)) + "\n")
+        + "\n".join(initial_conditions("x1.xcore", 0)) + "\n")
     (BENCHES / "macro_start_inverse.inc").write_text(
         header("The macro's cell (row, col) starts at the inverse of (row + col) mod 2.")
-        + "\n".join(initial_conditions("x1.xcore.xarray", 1)) + "\n")
+        + "\n".join(initial_conditions("x1.xcore", 1)) + "\n")
     (BENCHES / "core_start.inc").write_text(
         header("drips_core's cell (row, col) starts at the inverse of (row + col) mod 2.")
-        + "\n".join(initial_conditions("x1.xarray", 1)) + "\n")
+        + "\n".join(initial_conditions("x1", 1)) + "\n")
 
 
 if __name__ == "__main__":
