@@ -90,7 +90,9 @@ deck).
      - serious
      - CPU time of each bench measured and recorded.
      - README, CPU table
-     - Open: see the README. Whole-macro transients stop with "timestep too small" or run past 30 minutes.
+     - Open. The array costs about 40 ms a Newton iteration and 160 time points a cycle. The function bench at
+       tt ran past 30 CPU-minutes unfinished; the whole-macro benches are capped in CI, where the whole
+       ``signoff run`` took 106 CPU-minutes and 20 minutes on 8 cores.
    * - S1
      - A constant sink makes the trip follow the header's threshold, not the cell DRV.
      - serious

@@ -40,7 +40,7 @@ named as hand runs of the same deck. The specification's rows and their limits a
 
 | Row or budget | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt (checkerboard read errors at CODE 10) | 0 | see below | `function`, tt |
+| function_tt (checkerboard read errors at CODE 10) | 0 | not measured: no run has finished (see below) | `function`, tt |
 | loop_phase_margin, CODE 0 / 31 | at least 45 deg | 66.3 / 79.0 deg at tt; 64.2 to 84.5 deg over all five corners | `stability`, each corner, array stand-in load |
 | Regulator rail error over 32 codes (R5) | 10 mV | 1.67 mV at tt, at most 5.0 mV over all five corners | `regulator_dc`, each corner |
 | Smallest OTA input-pair VDS (R5) | at least 100 mV | 426 mV at tt, 250 mV at fs_hot | `regulator_dc`, each corner |
@@ -50,8 +50,12 @@ named as hand runs of the same deck. The specification's rows and their limits a
 | Lock cycles, FSM alone | 80 | 43 (fail at CODE 12), 67 (floor lock) | `logic` |
 | Rail ripple, regulator and string (budget) | 12 mV | 4.0 mV (CODE 0), 3.8 mV (CODE 31) at tt | hand run, ripple on VDD |
 
-The whole-macro rows (retention, ripple, standby, leakage) have their benches, but no run of them has completed
-yet, and they stand in signoff/pending with the reason.
+Every transistor row has its bench, but no whole-circuit transient has finished yet, so function_tt and the
+whole-macro rows (retention, ripple, standby, leakage) are not measured and stand in signoff/pending with the
+reason. The function bench at tt ran past 30 CPU-minutes by hand and past its 20-minute cap in `make test`, and at
+ss_cold it stopped with "timestep too small" in the first write cycle (1.75 us). The start states that keep the
+symmetric cells, output latches and canaries out of their metastable points (doc/design_notes.md) removed the
+early stops at tt.
 
 ## Budgets
 
@@ -64,7 +68,7 @@ yet, and they stand in signoff/pending with the reason.
 | Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
 | Lock cycles | 66, or 72 with one step up | 67 for a floor lock in the FSM testbench; not measured on transistors |
 | CPU, one retention run | 6 min | not measured: no run completed |
-| CPU, whole `signoff run` | 240 min | see the CPU table |
+| CPU, whole `signoff run` | 240 min | 106 CPU-minutes with the whole-macro benches capped (see the CPU table); uncapped it would exceed the budget |
 
 ## CPU time
 
@@ -75,8 +79,9 @@ yet, and they stand in signoff/pending with the reason.
 | regulator_dc | 46.7 s | |
 | stability | 6.2 s | stand-in load for the array |
 | logic | under 1 s | Icarus |
-| function | no complete run | stops with "timestep too small" at a write edge |
-| retention, ripple, standby | no complete run | stop with "timestep too small" or pass 30 minutes |
+| function | more than 30 min, unfinished | 49.5 us transient; stopped at 30 minutes (hand) and 20 minutes (`make test`) |
+| retention, ripple, standby, leakage | unfinished | capped at one minute in `make test`; ripple and standby ran past 30 minutes by hand |
+| whole `signoff run` in `make test` | 106 CPU-min, 20 min wall | 8 cores; bounded by the function bench's 20-minute cap |
 
 The array costs 25 to 50 ms a Newton iteration (about 2,300 PSP devices) and about 160 time points a clock cycle,
 so a transient of the whole macro takes about one CPU-minute per microsecond of active clocking.
