@@ -50,7 +50,7 @@ deck).
      - blocking
      - A constant bleed from NBIAS, a small pass device, and a series rhigh with the rail capacitor.
      - ``stability`` at CODE 0 and 31, all five corners; AC run of the OTA alone
-     - Met: 64 to 85 degrees at every corner and both codes. The load is a stand-in for the array (see
+     - Met: 63.0 to 84.1 degrees at every corner and both codes (clean-clone ``make test`` run). The load is a stand-in for the array (see
        signoff/pending). OTA output resistance 2.4 MOhm (CODE 0) and 1.7 MOhm (CODE 31), hand run.
    * - R5
      - A 5T NMOS-input OTA cannot regulate codes above about 20 at 1.08 V.
@@ -92,7 +92,7 @@ deck).
      - README, CPU table
      - Open. The array costs about 40 ms a Newton iteration and 160 time points a cycle. The function bench at
        tt ran past 30 CPU-minutes unfinished; the whole-macro benches are capped in CI, where the whole
-       ``signoff run`` took 106 CPU-minutes and 20 minutes on 8 cores.
+       ``signoff run`` took 111 CPU-minutes and 20 minutes on 8 cores (clean-clone ``make test`` run).
    * - S1
      - A constant sink makes the trip follow the header's threshold, not the cell DRV.
      - serious

@@ -41,12 +41,12 @@ named as hand runs of the same deck. The specification's rows and their limits a
 | Row or budget | Limit | Figure | Run |
 |---|---|---|---|
 | function_tt (checkerboard read errors at CODE 10) | 0 | not measured: no run has finished (see below) | `function`, tt |
-| loop_phase_margin, CODE 0 / 31 | at least 45 deg | 66.3 / 79.0 deg at tt; 64.2 to 84.5 deg over all five corners | `stability`, each corner, array stand-in load |
+| loop_phase_margin, CODE 0 / 31 | at least 45 deg | 63.0 to 84.1 deg over all five corners and both codes, worst at ss_cold CODE 0 | `stability` in the clean-clone `make test` run, array stand-in load |
 | Regulator rail error over 32 codes (R5) | 10 mV | 1.67 mV at tt, at most 5.0 mV over all five corners | `regulator_dc`, each corner |
 | Smallest OTA input-pair VDS (R5) | at least 100 mV | 426 mV at tt, 250 mV at fs_hot | `regulator_dc`, each corner |
 | Canary trip at VCTRL 0.10 V, FAIL delay (R1) | 450 ns | 0.400 V, 282 ns at tt; 0.440 V, 518 ns at ss_cold | `canary_step` |
 | Detector levels and current (R3) | 0.1 VDD / 0.9 VDD, 0.1 uA | 0.55 mV / 1.2 V, 105 nA at tt | `detector` |
-| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | `logic` |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | `logic` in the clean-clone `make test` run |
 | Lock cycles, FSM alone | 80 | 43 (fail at CODE 12), 67 (floor lock) | `logic` |
 | Rail ripple, regulator and string (budget) | 12 mV | 4.0 mV (CODE 0), 3.8 mV (CODE 31) at tt | hand run, ripple on VDD |
 
@@ -68,7 +68,7 @@ early stops at tt.
 | Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
 | Lock cycles | 66, or 72 with one step up | 67 for a floor lock in the FSM testbench; not measured on transistors |
 | CPU, one retention run | 6 min | not measured: no run completed |
-| CPU, whole `signoff run` | 240 min | 106 CPU-minutes with the whole-macro benches capped (see the CPU table); uncapped it would exceed the budget |
+| CPU, whole `signoff run` | 240 min | 111 CPU-minutes in the clean-clone `make test` run, with the whole-macro benches capped (see the CPU table); uncapped it would exceed the budget |
 
 ## CPU time
 
@@ -81,7 +81,7 @@ early stops at tt.
 | logic | under 1 s | Icarus |
 | function | more than 30 min, unfinished | 49.5 us transient; stopped at 30 minutes (hand) and 20 minutes (`make test`) |
 | retention, ripple, standby, leakage | unfinished | capped at one minute in `make test`; ripple and standby ran past 30 minutes by hand |
-| whole `signoff run` in `make test` | 106 CPU-min, 20 min wall | 8 cores; bounded by the function bench's 20-minute cap |
+| whole `signoff run` in `make test` | 111 CPU-min, 20 min wall | clean-clone run of .ci/run on 8 cores; bounded by the function bench's 20-minute cap |
 
 The array costs 25 to 50 ms a Newton iteration (about 2,300 PSP devices) and about 160 time points a clock cycle,
 so a transient of the whole macro takes about one CPU-minute per microsecond of active clocking.
