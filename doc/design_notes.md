@@ -49,7 +49,7 @@ come from the schematic at tt unless said otherwise, and name the run that showe
   tt, ss_cold and ff_hot (hand runs).
 - **A 150 fF capacitor on VTGT made settling worse** (340 to 1700 ns at ss_cold). It was removed.
 - **Phase margin 42.5 degrees at CODE 0.** The OTA output pole sat near 2.5 MHz, under the crossover. A 5 kOhm
-  rhigh in series with the rail capacitor adds a zero near 6 MHz; margins are now 64 to 85 degrees.
+  rhigh in series with the rail capacitor adds a zero near 6 MHz; margins are now 63.0 to 84.1 degrees (`stability` in the clean-clone `make test` run).
 - **37 uA in active mode.** The unbiased pair and mirror fed the pass gate's pull-down. A transmission gate now
   isolates the OTA output in active mode and the mirror is pulled up, which leaves 1.41 uA.
 - **Rail step at ss_cold settles in 510 to 530 ns** against 200 ns. Open. NBIAS follows the resistor corner, so
