@@ -1,7 +1,9 @@
 """Write the benches' start-state files: the 256 core cells, the column output latches and the canary cells.
 
 Symmetric latches without mismatch sit at their metastable point in the operating point, and resolving all of them
-at once stops the transient, so every bench starts them from a defined state.
+at once stops the transient, so every bench starts them from a defined state. Only one node of each latch is
+pinned, because ngspice's operating point spends time on every .ic node in proportion to the circuit's size, and
+the other node follows through the latch.
 
 benches/macro_start.inc: initial conditions that start the macro's cells in the checkerboard.
 benches/macro_start_inverse.inc: the same in the inverse checkerboard, so the retention bench's write must flip
@@ -31,16 +33,15 @@ def initial_conditions(core, inverse):
     for row, col, bit in cells():
         bit ^= inverse
         cell = f"{array}.xr{row}c{col}"
-        yield f".ic v({cell}.q)={{vdd*{bit}}} v({cell}.qb)={{vdd*{1 - bit}}}"
+        yield f".ic v({cell}.q)={{vdd*{bit}}}"
 
     # output latches read 0 until the first read
     for col in range(COLUMNS):
-        yield f".ic v({array}.xcol{col}.lq)=0 v({array}.xcol{col}.lb)={{vdd}}"
+        yield f".ic v({array}.xcol{col}.lq)=0"
 
     # canaries in their written state
     for canary_set in range(4):
-        yield f".ic v({bank}.qh{canary_set})={{vdd}} v({bank}.qbh{canary_set})=0"
-        yield f".ic v({bank}.ql{canary_set})=0 v({bank}.qbl{canary_set})={{vdd}}"
+        yield f".ic v({bank}.qh{canary_set})={{vdd}} v({bank}.ql{canary_set})=0"
 
 
 def main():
