@@ -48,6 +48,11 @@ XMGP VOUT STBYB VGATE VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMP VRAIL VGATE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  ; small gate for a fast OTA output pole
 XMPD VGATE STBYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; pass fully on in active mode
 
+* ACTIVE-MODE RAIL SWITCH
+* The small pass device and the rail capacitor behind its zero resistor cannot supply the bitline precharge, so
+* in active mode a wide switch ties VRAIL to VDD. It is off in standby, where its leakage adds to the pass current.
+XMA VRAIL STBY VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  ; rail within 70 mV of VDD during access
+
 * BLEED AND RAIL CAPACITOR
 XMBL VRAIL NBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1  ; one reference unit, 0.5 uA
 XCR VRAIL VCZ cap_cmim w=57.7u l=57.7u  ; 5 pF
