@@ -37,10 +37,15 @@ xcore vdd vss vref clk cs we a3 a2 a1 a0
 xcal vdd vss clk rst_n sleep fail code4 code3 code2 code1 code0 stby crst locked ready cal_err drips_cal
 .ends probed_macro
 
+* SIMULATOR
+* reltol=1e-4 because gear at 1e-3 accepted steps in which cells with their word line low flipped; xtrtol keeps
+* trtol at 7 beside the FSM's XSPICE devices.
+.option reltol=1e-4 trtol=7 itl4=10 noopiter xtrtol=7
+
 * SUPPLIES
 * VDD steps to 1.2 V once the macro is awake again, for the reference leakage
 vsupply vdd_src 0 pwl(0 {vdd} 50u {vdd} 51u 1.2)
-rsupply vdd_src vdd 1
+rsupply vdd_src vdd 1m  ; power grid at the macro pins
 vreference vref_src 0 {vref}
 rreference vref_src vref 100
 vbench vddb 0 {vdd}

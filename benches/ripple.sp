@@ -4,12 +4,17 @@ DRIPS ripple bench: search and lock, then 100 mV 1 MHz square ripple on VDD for 
 .include host.inc
 .include macro_start.inc
 
+* SIMULATOR
+* reltol=1e-4 because gear at 1e-3 accepted steps in which cells with their word line low flipped; xtrtol keeps
+* trtol at 7 beside the FSM's XSPICE devices.
+.option reltol=1e-4 trtol=7 itl4=10 noopiter xtrtol=7
+
 * SUPPLIES
 * the two pulse sources add up to a +-50 mV square wave with 1 ns edges from 42 us
 vsupply vdd_src ripple_a {vdd}
 vripple_a ripple_a ripple_b pulse(0 0.05 42u 1n 1n 499n 1u)
 vripple_b ripple_b 0 pulse(0 -0.05 42.5u 1n 1n 499n 1u)
-rsupply vdd_src vdd 1
+rsupply vdd_src vdd 1m  ; power grid at the macro pins
 vreference vref_src 0 {vref}
 rreference vref_src vref 100
 vbench vddb 0 {vdd}

@@ -4,10 +4,15 @@ DRIPS standby bench: search and lock, stop the clock, then average the macro's V
 .include host.inc
 .include macro_start.inc
 
+* SIMULATOR
+* reltol=1e-4 because gear at 1e-3 accepted steps in which cells with their word line low flipped; xtrtol keeps
+* trtol at 7 beside the FSM's XSPICE devices.
+.option reltol=1e-4 trtol=7 itl4=10 noopiter xtrtol=7
+
 * SUPPLIES
 * the host's buffers and loads sit on their own supply, so only the macro's current is measured
 vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 1
+rsupply vdd_src vdd 1m  ; power grid at the macro pins
 vreference vref_src 0 {vref}
 rreference vref_src vref 100
 vbench vddb 0 {vdd}

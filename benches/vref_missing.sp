@@ -4,10 +4,15 @@ DRIPS missing-reference bench: VREF at 0 V, the search must end in CAL_ERR with 
 .include host.inc
 .include macro_start.inc
 
+* SIMULATOR
+* reltol=1e-4 because gear at 1e-3 accepted steps in which cells with their word line low flipped; xtrtol keeps
+* trtol at 7 beside the FSM's XSPICE devices.
+.option reltol=1e-4 trtol=7 itl4=10 noopiter xtrtol=7
+
 * SUPPLIES
 * the reference pin is held at 0 V through the bench's source resistance
 vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 1
+rsupply vdd_src vdd 1m  ; power grid at the macro pins
 vreference vref_src 0 0
 rreference vref_src vref 100
 vbench vddb 0 {vdd}
