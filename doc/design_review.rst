@@ -84,15 +84,16 @@ deck).
      - serious
      - A bias monitor forces FAIL high without NBIAS.
      - ``vref_missing`` at tt
-     - Open: the whole-macro transient did not reach the search (see R10).
+     - Open: the bench stops with "timestep too small" at the reset release, 0.5 us into the run (hand run at
+       tt with reltol=1e-4 and a 10 mOhm supply).
    * - R10
      - Whole-macro runs take 6 to 10 CPU-minutes each.
      - serious
      - CPU time of each bench measured and recorded.
      - README, CPU table
-     - Open. The array costs about 40 ms a Newton iteration and 160 time points a cycle. The function bench at
-       tt ran past 30 CPU-minutes unfinished; the whole-macro benches are capped in CI, where the whole
-       ``signoff run`` took 111 CPU-minutes and 20 minutes on 8 cores (clean-clone ``make test`` run).
+     - Open. The function bench completes at tt in 28 CPU-minutes (hand run of the deck), against the 6 to 10
+       planned for a whole-macro run: about 32 ms a Newton iteration and 5 iterations an accepted point at
+       reltol=1e-4. The whole-macro benches with the FSM have not completed a run and are capped in CI.
    * - S1
      - A constant sink makes the trip follow the header's threshold, not the cell DRV.
      - serious

@@ -25,7 +25,7 @@ In active mode the regulator's pass device is fully on and the array runs at VDD
 | drips_canary_bank | cells/drips_canary_bank.spice | four sets of a '1' and a '0' canary behind PMOS headers at VCTRL with matched PMOS sinks, a word-line hold level that sets a defined disturb current, TRIM decode, bias monitor, eight detectors |
 | drips_detector | cells/drips_detector.spice | PMOS-input subthreshold pair with a built-in offset, then an NMOS common-source stage to a rail-to-rail FAIL |
 | drips_string | cells/drips_string.spice | 100-unit rhigh string from VREF, five-level transmission-gate tree on CODE, VCTRL taps at 10, 30, 50 and 70 mV, NBIAS diode |
-| drips_regulator | cells/drips_regulator.spice | NMOS-input 5T OTA, 2:1 feedback tap for CODE 16 to 31, PMOS pass device, NBIAS bleed, 5 pF cap_cmim |
+| drips_regulator | cells/drips_regulator.spice | NMOS-input 5T OTA, 2:1 feedback tap for CODE 16 to 31, PMOS pass device, NBIAS bleed, 5 pF cap_cmim, and a 40 um switch that ties VRAIL to VDD in active mode |
 | drips_core | cells/drips_core.spice | connects the four leaf blocks, with estimated wire loads |
 | drips_cal | rtl/drips_cal.sv, cells/drips_cal.spice | calibration FSM, run in ngspice through d_cosim and Icarus with kit buffer cells on every input and output |
 | drips_macro | cells/drips_macro.spice | drips_core with drips_cal: the macro's ports |
@@ -40,7 +40,7 @@ named as hand runs of the same deck. The specification's rows and their limits a
 
 | Row or budget | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt (checkerboard read errors at CODE 10) | 0 | not measured: no run has finished (see below) | `function`, tt |
+| function_tt (checkerboard read errors at CODE 10) | 0 | 56 errors, not met (see below) | hand run of the `function` deck at tt |
 | loop_phase_margin, CODE 0 / 31 | at least 45 deg | 63.0 to 84.1 deg over all five corners and both codes, worst at ss_cold CODE 0 | `stability` in the clean-clone `make test` run, array stand-in load |
 | Regulator rail error over 32 codes (R5) | 10 mV | 1.67 mV at tt, at most 5.0 mV over all five corners | `regulator_dc`, each corner |
 | Smallest OTA input-pair VDS (R5) | at least 100 mV | 426 mV at tt, 250 mV at fs_hot | `regulator_dc`, each corner |
@@ -50,12 +50,12 @@ named as hand runs of the same deck. The specification's rows and their limits a
 | Lock cycles, FSM alone | 80 | 43 (fail at CODE 12), 67 (floor lock) | `logic` |
 | Rail ripple, regulator and string (budget) | 12 mV | 4.0 mV (CODE 0), 3.8 mV (CODE 31) at tt | hand run, ripple on VDD |
 
-Every transistor row has its bench, but no whole-circuit transient has finished yet, so function_tt and the
-whole-macro rows (retention, ripple, standby, leakage) are not measured and stand in signoff/pending with the
-reason. The function bench at tt ran past 30 CPU-minutes by hand and past its 20-minute cap in `make test`, and at
-ss_cold it stopped with "timestep too small" in the first write cycle (1.75 us). The start states that keep the
-symmetric cells, output latches and canaries out of their metastable points (doc/design_notes.md) removed the
-early stops at tt.
+The function bench is the first whole-circuit transient to finish at tt: it writes the checkerboard, holds it for
+20 us in standby at CODE 10 (the rail settles at 0.501 V) and reads it back in 28 CPU-minutes. It reads 56 errors,
+so function_tt is not met. Rows 2 to 14 of one address parity come back as constant words, and runs of the same
+deck with other supply and step settings move the errors to the other parity, so whether the read path or the
+simulation is at fault is still open (doc/design_notes.md). The whole-macro benches with the FSM (retention,
+ripple, standby, leakage) have not completed a run, so their rows stand in signoff/pending with the reason.
 
 ## Budgets
 
@@ -68,7 +68,7 @@ early stops at tt.
 | Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
 | Lock cycles | 66, or 72 with one step up | 67 for a floor lock in the FSM testbench; not measured on transistors |
 | CPU, one retention run | 6 min | not measured: no run completed |
-| CPU, whole `signoff run` | 240 min | 111 CPU-minutes in the clean-clone `make test` run, with the whole-macro benches capped (see the CPU table); uncapped it would exceed the budget |
+| CPU, whole `signoff run` | 240 min | not measured with the present benches; five function runs alone take about 140 CPU-minutes, and uncapped whole-macro benches would exceed the budget |
 
 ## CPU time
 
@@ -79,12 +79,13 @@ early stops at tt.
 | regulator_dc | 46.7 s | |
 | stability | 6.2 s | stand-in load for the array |
 | logic | under 1 s | Icarus |
-| function | more than 30 min, unfinished | 49.5 us transient; stopped at 30 minutes (hand) and 20 minutes (`make test`) |
-| retention, ripple, standby, leakage | unfinished | capped at one minute in `make test`; ripple and standby ran past 30 minutes by hand |
-| whole `signoff run` in `make test` | 111 CPU-min, 20 min wall | clean-clone run of .ci/run on 8 cores; bounded by the function bench's 20-minute cap |
+| function | 28 min | 39.5 us transient, 8,840 accepted points, about 1 min of it the operating point (hand run of the deck) |
+| retention, ripple, standby, leakage | unfinished | capped at one minute in `make test`; standby ran past 50 minutes by hand at reltol=1e-4 |
+| whole `signoff run` in `make test` | not measured with the present benches | the first cut took 111 CPU-minutes and 20 minutes on 8 cores with the function bench capped at 20 minutes; it is now capped at 50 |
 
-The array costs 25 to 50 ms a Newton iteration (about 2,300 PSP devices) and about 160 time points a clock cycle,
-so a transient of the whole macro takes about one CPU-minute per microsecond of active clocking.
+The whole macro costs about 32 ms a Newton iteration in the transient (about 3,300 PSP devices, 11,400 equations)
+and needs about 5 iterations an accepted point at reltol=1e-4, so the function bench's 32 access cycles and 20 us
+hold take about 28 CPU-minutes. The block benches' figures are from the first cut's runs.
 
 ## Use
 

@@ -14,11 +14,8 @@ come from the schematic at tt unless said otherwise, and name the run that showe
   (benches/core_start.inc and the macro's, written by tools/gen_start.py), which the operating point holds.
 - **Weak write.** With pull-down-only drivers the high bit line floated and the flipping cell dragged it to 0.47 V.
   A PMOS pull-up stack to VRAIL now holds the high side.
-- **Transients stop with "timestep too small" at clock edges.** Open. With all 256 cells present the whole-array
-  transient fails 0.3 to 0.6 ns into an input edge, reported at node `vdd`; without the cells, or with only two
-  rows of cells, the same bench runs. Decoupling on VDD, KLU, rshunt, gmin, abstol, slower edges and input edges
-  moved away from the clock did not cure it. `trtol=1` with `itl4=100` let the array bench pass 6 us that failed at
-  2 us before (hand runs of the `array_block` deck), and is set for every bench. The cause is not found.
+- **Transients stopped with "timestep too small" at clock edges.** Partly fixed, see the whole-macro section
+  below. The array bench still carries `trtol=1` with `itl4=100` from the first cut.
 
 ## Canary bank and detector
 
@@ -56,6 +53,40 @@ come from the schematic at tt unless said otherwise, and name the run that showe
   the bleed is only 0.36 uA and the rail slews at about 0.05 V/us.
 - **regulator_dc as a DC sweep needed gmin and source stepping at every code** and ran past 8 minutes at ss_cold.
   It is a 48 us transient that steps the codes with a 1.5 us dwell, which matched the DC sweep within 0.1 mV.
+
+## Whole-macro simulation
+
+These were found with hand runs of the function deck at tt (schematic, one thread) and with small copies of the
+array that tools/gen_array.py writes when its ROWS and BITS are changed.
+
+- **Unselected cells flipped during writes.** In a 16-row, two-column copy of the array on a 500 Ohm, 5 pF rail,
+  every cell of a column whose word line was low followed the written cell at the clock edges, and rows 4, 13, 14
+  and 15 read back wrong. KLU and Sparse gave the same wrong result. The same deck at `reltol=1e-4` kept every
+  unselected cell and read 16 of 16 rows right (5.5 CPU-minutes against 2.5). Gear at `reltol=1e-3` accepts steps in
+  which a latch jumps to its other state, so the rows of R23 need not be a decoder fault. The whole-macro benches
+  now set `reltol=1e-4`.
+- **VRAIL swung 0.85 to 1.26 V in every access cycle.** In a two-row, 16-column copy with the real 2 um pass device
+  and the rail capacitor behind its 5 kOhm zero resistor, the bitline precharge pulled the rail 350 mV below VDD. A
+  40 um PMOS from VDD to VRAIL, on while STBY is low, holds it between 1.13 and 1.21 V (hand runs). The switch is
+  off in standby and adds its leakage to the pass current.
+- **The first Newton attempt after a clock edge diverged.** The failures came on the first step after an edge's
+  breakpoint, with the error reported at `vdd`, at rows that moved with every setting. With VDD behind 1 Ohm the
+  function deck stopped at 1.25 to 7.75 us, and at 10 mOhm at 36.25 to 36.75 us in the read pass unless the first
+  step was 1 ps. At 1 mOhm it completed (28 CPU-minutes, 8,840 accepted and 2,335 rejected points, 5.2 iterations an
+  accepted point). The active-mode switch made a 1 Ohm supply fail at the first write, because it ties the array to
+  VDD. The benches now feed VDD through 1 mOhm, which stands for the chip's power grid at the macro's pins. Not
+  cured: `maxord=1`, `gmin=1e-11`, `cshunt` from 1e-17 to 1e-15 F, a 1 nF or 10 nF decoupling capacitor, a 2 ns step
+  ceiling (no finish within 50 CPU-minutes), `trtol=1`.
+- **Reads fail by address parity.** Open. The completed function runs read 56 (1 mOhm), 64 (10 mOhm, 1 ps first
+  step) and 113 errors (1 mOhm, 1 ps first step). In each, the failing rows read as words of one constant value, all
+  but one of them on a single address parity, while the other parity reads right. A four-row copy of the array in
+  the same macro and bench read its four rows right, and in a 10 mOhm run that was saved node by node the cells of
+  rows 8 to 11 held their data and row 10 read right with 0.6 V between the sense nodes when the latch fired.
+  Whether the read path or the simulation is at fault is not settled.
+- **The operating point took 85 s.** ngspice clears the matrix row of every `.ic` node by looking up all of the
+  circuit's 11,400 nodes on every iteration, so each operating-point iteration cost about 260 ms against 32 ms in
+  the transient. Pinning one node of each latch and starting with gmin stepping (`noopiter`) brought it to about 60
+  s.
 
 ## Calibration FSM and its benches
 
