@@ -41,6 +41,7 @@ named as hand runs of the same deck. The specification's rows and their limits a
 | Row or budget | Limit | Figure | Run |
 |---|---|---|---|
 | function_tt (checkerboard read errors at CODE 10) | 0 | 56 errors, not met (see below) | hand run of the `function` deck at tt |
+| function, every corner | 0 | tt 56, sf_hot 40, ff_hot 0 errors; ss_cold and fs_hot stopped in the read pass | `function` in the clean-clone `make test` run |
 | loop_phase_margin, CODE 0 / 31 | at least 45 deg | 63.0 to 84.1 deg over all five corners and both codes, worst at ss_cold CODE 0 | `stability` in the clean-clone `make test` run, array stand-in load |
 | Regulator rail error over 32 codes (R5) | 10 mV | 1.67 mV at tt, at most 5.0 mV over all five corners | `regulator_dc`, each corner |
 | Smallest OTA input-pair VDS (R5) | at least 100 mV | 426 mV at tt, 250 mV at fs_hot | `regulator_dc`, each corner |
@@ -52,9 +53,9 @@ named as hand runs of the same deck. The specification's rows and their limits a
 
 The function bench is the first whole-circuit transient to finish at tt: it writes the checkerboard, holds it for
 20 us in standby at CODE 10 (the rail settles at 0.501 V) and reads it back in 28 CPU-minutes. It reads 56 errors,
-so function_tt is not met. Rows 2 to 14 of one address parity come back as constant words, and runs of the same
-deck with other supply and step settings move the errors to the other parity, so whether the read path or the
-simulation is at fault is still open (doc/design_notes.md). The whole-macro benches with the FSM (retention,
+so function_tt is not met. Rows 2 to 14 of one address parity come back as constant words, because the
+simulation flips the cells of those rows, with their word lines low, at a read clock edge; where the cells held
+their data the reads were right (doc/design_notes.md). The whole-macro benches with the FSM (retention,
 ripple, standby, leakage) have not completed a run, so their rows stand in signoff/pending with the reason.
 
 ## Budgets
@@ -68,7 +69,7 @@ ripple, standby, leakage) have not completed a run, so their rows stand in signo
 | Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
 | Lock cycles | 66, or 72 with one step up | 67 for a floor lock in the FSM testbench; not measured on transistors |
 | CPU, one retention run | 6 min | not measured: no run completed |
-| CPU, whole `signoff run` | 240 min | not measured with the present benches; five function runs alone take about 140 CPU-minutes, and uncapped whole-macro benches would exceed the budget |
+| CPU, whole `signoff run` | 240 min | 160 CPU-minutes in the clean-clone `make test` run, with the whole-macro benches other than function capped; uncapped they would exceed the budget |
 
 ## CPU time
 
@@ -81,7 +82,7 @@ ripple, standby, leakage) have not completed a run, so their rows stand in signo
 | logic | under 1 s | Icarus |
 | function | 28 min | 39.5 us transient, 8,840 accepted points, about 1 min of it the operating point (hand run of the deck) |
 | retention, ripple, standby, leakage | unfinished | capped at one minute in `make test`; standby ran past 50 minutes by hand at reltol=1e-4 |
-| whole `signoff run` in `make test` | not measured with the present benches | the first cut took 111 CPU-minutes and 20 minutes on 8 cores with the function bench capped at 20 minutes; it is now capped at 50 |
+| whole `signoff run` in `make test` | 160 CPU-min, 35 min wall | clean-clone run of .ci/run on 8 cores; the five function runs take most of it, and the other whole-macro benches are capped at one minute |
 
 The whole macro costs about 32 ms a Newton iteration in the transient (about 3,300 PSP devices, 11,400 equations)
 and needs about 5 iterations an accepted point at reltol=1e-4, so the function bench's 32 access cycles and 20 us

@@ -80,9 +80,12 @@ array that tools/gen_array.py writes when its ROWS and BITS are changed.
 - **Reads fail by address parity.** Open. The completed function runs read 56 (1 mOhm), 64 (10 mOhm, 1 ps first
   step) and 113 errors (1 mOhm, 1 ps first step). In each, the failing rows read as words of one constant value, all
   but one of them on a single address parity, while the other parity reads right. A four-row copy of the array in
-  the same macro and bench read its four rows right, and in a 10 mOhm run that was saved node by node the cells of
-  rows 8 to 11 held their data and row 10 read right with 0.6 V between the sense nodes when the latch fired.
-  Whether the read path or the simulation is at fault is not settled.
+  the same macro and bench read its four rows right. A rerun of the tt deck that saved column 0 node by node shows
+  the cause of the tt errors: every cell of the even rows that held 0, except the selected row's, jumped to 1 within
+  0.1 ns of the read clock edge at 32.25 us, with every other word line low, and the later reads then found those
+  cells at 1. Where the cells held their data, the reads were right, with about 0.7 V between the sense nodes when
+  the latch fired 3 ns after the edge. The flips are the same non-physical jump as in the two-column copy at
+  reltol=1e-3, now at 1e-4 in the whole macro, so the read path is not at fault and the simulation is.
 - **The operating point took 85 s.** ngspice clears the matrix row of every `.ic` node by looking up all of the
   circuit's 11,400 nodes on every iteration, so each operating-point iteration cost about 260 ms against 32 ms in
   the transient. Pinning one node of each latch and starting with gmin stepping (`noopiter`) brought it to about 60
