@@ -94,7 +94,8 @@ deck).
      - Open. The function bench completes at tt in 28 CPU-minutes (hand run of the deck), against the 6 to 10
        planned for a whole-macro run: about 32 ms a Newton iteration and 5 iterations an accepted point at
        reltol=1e-4. The whole-macro benches with the FSM have not completed a run and are capped in CI, where
-       the whole ``signoff run`` took 160 CPU-minutes and 35 minutes on 8 cores (clean-clone ``make test`` run).
+       the whole ``signoff run`` took 139 to 160 CPU-minutes and 29 to 35 minutes on 8 cores (two clean-clone
+       ``make test`` runs, with the same function figures).
    * - S1
      - A constant sink makes the trip follow the header's threshold, not the cell DRV.
      - serious

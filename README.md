@@ -69,7 +69,7 @@ ripple, standby, leakage) have not completed a run, so their rows stand in signo
 | Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
 | Lock cycles | 66, or 72 with one step up | 67 for a floor lock in the FSM testbench; not measured on transistors |
 | CPU, one retention run | 6 min | not measured: no run completed |
-| CPU, whole `signoff run` | 240 min | 160 CPU-minutes in the clean-clone `make test` run, with the whole-macro benches other than function capped; uncapped they would exceed the budget |
+| CPU, whole `signoff run` | 240 min | 139 to 160 CPU-minutes in two clean-clone `make test` runs, with the whole-macro benches other than function capped; uncapped they would exceed the budget |
 
 ## CPU time
 
@@ -82,7 +82,7 @@ ripple, standby, leakage) have not completed a run, so their rows stand in signo
 | logic | under 1 s | Icarus |
 | function | 28 min | 39.5 us transient, 8,840 accepted points, about 1 min of it the operating point (hand run of the deck) |
 | retention, ripple, standby, leakage | unfinished | capped at one minute in `make test`; standby ran past 50 minutes by hand at reltol=1e-4 |
-| whole `signoff run` in `make test` | 160 CPU-min, 35 min wall | clean-clone run of .ci/run on 8 cores; the five function runs take most of it, and the other whole-macro benches are capped at one minute |
+| whole `signoff run` in `make test` | 139 to 160 CPU-min, 29 to 35 min wall | clean-clone run of .ci/run on 8 cores; the five function runs take most of it, and the other whole-macro benches are capped at one minute |
 
 The whole macro costs about 32 ms a Newton iteration in the transient (about 3,300 PSP devices, 11,400 equations)
 and needs about 5 iterations an accepted point at reltol=1e-4, so the function bench's 32 access cycles and 20 us
