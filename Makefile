@@ -26,6 +26,7 @@ logic-bench: build/rtl/tb_drips_cal.vvp
 generated:
 	$(PYTHON) tools/gen_array.py
 	$(PYTHON) tools/gen_start.py
+	$(PYTHON) tools/gen_clock.py
 
 # BENCHES
 sim: rtl

@@ -4,12 +4,11 @@ DRIPS function bench: checkerboard held at CODE 10 set by the bench, then read b
 .include core_start.inc
 
 * SIMULATOR
-* reltol=1e-4 because gear at 1e-3 accepted steps in which cells with their word line low flipped.
-.option reltol=1e-4 trtol=7 itl4=10 noopiter
+.include macro_options.inc
 
 * SUPPLIES
-* The macro's VDD comes from the chip's power grid, 1 mOhm at its pins; at 1 Ohm the first Newton attempt after
-* a clock edge diverged. The host's buffers and loads sit on their own supply.
+* The macro's VDD comes from the chip's power grid, 1 mOhm at its pins. The host's buffers and loads sit on their
+* own supply.
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1m
 vreference vref_src 0 {vref}
@@ -21,8 +20,7 @@ vlow lo 0 0
 * Rows 0 to 15 are written on the clock's rising edges from 1.25 us and read from 31.25 us, one row a 500 ns
 * cycle. The clock is stopped from 9 us to 31 us, and the macro holds in standby from 9.5 us to 29.5 us. The host
 * changes its inputs 100 ns after a falling edge and holds them still outside the two passes.
-vclock_write clk_write 0 pulse(0 {vdd} 1.25u 1n 1n 249n 500n 16)
-vclock_read clk_src clk_write pulse(0 {vdd} 31.25u 1n 1n 249n 500n 16)
+.include clock_function.inc
 vchip_select cs_src 0 pwl(0 0 1.1u 0 1.101u {vdd} 9.1u {vdd} 9.101u 0 31.1u 0 31.101u {vdd} 39.1u {vdd} 39.101u 0)
 vwrite_enable we_src 0 pwl(0 0 1.1u 0 1.101u {vdd} 9.1u {vdd} 9.101u 0)
 vstandby stby_src 0 pwl(0 0 9.5u 0 9.501u {vdd} 29.5u {vdd} 29.501u 0)

@@ -40,7 +40,7 @@ xcal vdd vss clk rst_n sleep fail code4 code3 code2 code1 code0 stby crst locked
 * SIMULATOR
 * reltol=1e-4 because gear at 1e-3 accepted steps in which cells with their word line low flipped; xtrtol keeps
 * trtol at 7 beside the FSM's XSPICE devices.
-.option reltol=1e-4 trtol=7 itl4=10 noopiter xtrtol=7
+.include macro_options.inc
 
 * SUPPLIES
 * VDD steps to 1.2 V once the macro is awake again, for the reference leakage
@@ -53,7 +53,7 @@ vlow lo 0 0
 
 * HOST
 * SLEEP from 1.5 us to 46 us; the clock stops while LOCKED is high
-vclock clk_src 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+.include clock_macro.inc
 vreset rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vsleep sleep_src 0 pwl(0 0 1.5u 0 1.501u {vdd} 46u {vdd} 46.001u 0)
 xhost vddb 0 clk_src rst_src sleep_src lo lo lo lo lo lo lo lo lo lo locked

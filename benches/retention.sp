@@ -7,7 +7,7 @@ DRIPS retention bench: write, search, hold at the lock, raise and read
 * SIMULATOR
 * reltol=1e-4 because gear at 1e-3 accepted steps in which cells with their word line low flipped; xtrtol keeps
 * trtol at 7 beside the FSM's XSPICE devices.
-.option reltol=1e-4 trtol=7 itl4=10 noopiter xtrtol=7
+.include macro_options.inc
 
 * SUPPLIES
 vsupply vdd_src 0 {vdd}
@@ -20,7 +20,7 @@ vlow lo 0 0
 * 2 MHz clock rising at 250 ns + k x 500 ns, inputs changing 100 ns after a falling edge. Write rows 0 to 15
 * from 1.1 us, SLEEP from 9.5 us to 68 us, read rows 0 to 15 from 73.1 us. The address count repeats every 8 us,
 * so both passes start at row 0.
-vclock clk_src 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+.include clock_macro.inc
 vreset rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vsleep sleep_src 0 pwl(0 0 9.5u 0 9.501u {vdd} 68u {vdd} 68.001u 0)
 vchip_select cs_src 0 pwl(0 0 1.1u 0 1.101u {vdd} 9.1u {vdd} 9.101u 0 73.1u 0 73.101u {vdd} 81.1u {vdd} 81.101u 0)

@@ -7,7 +7,7 @@ DRIPS standby bench: search and lock, stop the clock, then average the macro's V
 * SIMULATOR
 * reltol=1e-4 because gear at 1e-3 accepted steps in which cells with their word line low flipped; xtrtol keeps
 * trtol at 7 beside the FSM's XSPICE devices.
-.option reltol=1e-4 trtol=7 itl4=10 noopiter xtrtol=7
+.include macro_options.inc
 
 * SUPPLIES
 * the host's buffers and loads sit on their own supply, so only the macro's current is measured
@@ -20,7 +20,7 @@ vlow lo 0 0
 
 * HOST
 * SLEEP from 1.5 us; the clock stops once LOCKED is high
-vclock clk_src 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+.include clock_macro.inc
 vreset rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vsleep sleep_src 0 pwl(0 0 1.5u 0 1.501u {vdd})
 xhost vddb 0 clk_src rst_src sleep_src lo lo lo lo lo lo lo lo lo lo locked

@@ -5,8 +5,9 @@ xbclk clk_b CLK VDD VSS sg13g2_buf_1
 xbrst rst_b RST_N VDD VSS sg13g2_buf_1
 xbsleep sleep_b SLEEP VDD VSS sg13g2_buf_1
 xbfail fail_b FAIL VDD VSS sg13g2_buf_1
+* One threshold, so an edge never passes X to the FSM, where 0 to X to 1 would count as two rising edges.
 abridge_in [clk_b rst_b sleep_b fail_b] [clk_d rst_d sleep_d fail_d] cal_in
-.model cal_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+.model cal_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * FSM
 * d_cosim holds every output at zero in DC and until its first step, which is the safe state.

@@ -84,18 +84,18 @@ deck).
      - serious
      - A bias monitor forces FAIL high without NBIAS.
      - ``vref_missing`` at tt
-     - Open: the bench stops with "timestep too small" at the reset release, 0.5 us into the run (hand run at
-       tt with reltol=1e-4 and a 10 mOhm supply).
+     - Open: the bench stopped with "timestep too small" at the reset release, 0.5 us into the run (hand run at
+       tt with reltol=1e-4 and a 10 mOhm supply). It has not been run by hand since the bench clock and the FSM's
+       input bridges changed; it starts with the same CODE step from 0 to 31 as the other FSM benches.
    * - R10
      - Whole-macro runs take 6 to 10 CPU-minutes each.
      - serious
      - CPU time of each bench measured and recorded.
      - README, CPU table
-     - Open. The function bench completes at tt in 28 CPU-minutes (hand run of the deck), against the 6 to 10
-       planned for a whole-macro run: about 32 ms a Newton iteration and 5 iterations an accepted point at
-       reltol=1e-4. The whole-macro benches with the FSM have not completed a run and are capped in CI, where
-       the whole ``signoff run`` took 139 to 160 CPU-minutes and 29 to 35 minutes on 8 cores (two clean-clone
-       ``make test`` runs, with the same function figures).
+     - Open. The function bench completes at every corner in 34 to 36 CPU-minutes (hand runs of the deck),
+       against the 6 to 10 planned for a whole-macro run: about 32 ms a Newton iteration and 4 iterations an
+       accepted point at reltol=1e-4, over 13,500 accepted points. The whole-macro benches with the FSM have not
+       completed a run and are capped in CI (see the design notes on the FSM benches).
    * - S1
      - A constant sink makes the trip follow the header's threshold, not the cell DRV.
      - serious

@@ -40,8 +40,8 @@ named as hand runs of the same deck. The specification's rows and their limits a
 
 | Row or budget | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt (checkerboard read errors at CODE 10) | 0 | 56 errors, not met (see below) | hand run of the `function` deck at tt |
-| function, every corner | 0 | tt 56, sf_hot 40, ff_hot 0 errors; ss_cold and fs_hot stopped in the read pass | `function` in the clean-clone `make test` run |
+| function_tt (checkerboard read errors at CODE 10) | 0 | 0 errors | hand run of the `function` deck at tt |
+| function, every corner | 0 | 0 errors at tt, ss_cold, ff_hot, sf_hot and fs_hot; hold rail 0.499 to 0.502 V | hand runs of the `function` deck, one a corner |
 | loop_phase_margin, CODE 0 / 31 | at least 45 deg | 63.0 to 84.1 deg over all five corners and both codes, worst at ss_cold CODE 0 | `stability` in the clean-clone `make test` run, array stand-in load |
 | Regulator rail error over 32 codes (R5) | 10 mV | 1.67 mV at tt, at most 5.0 mV over all five corners | `regulator_dc`, each corner |
 | Smallest OTA input-pair VDS (R5) | at least 100 mV | 426 mV at tt, 250 mV at fs_hot | `regulator_dc`, each corner |
@@ -51,12 +51,11 @@ named as hand runs of the same deck. The specification's rows and their limits a
 | Lock cycles, FSM alone | 80 | 43 (fail at CODE 12), 67 (floor lock) | `logic` |
 | Rail ripple, regulator and string (budget) | 12 mV | 4.0 mV (CODE 0), 3.8 mV (CODE 31) at tt | hand run, ripple on VDD |
 
-The function bench is the first whole-circuit transient to finish at tt: it writes the checkerboard, holds it for
-20 us in standby at CODE 10 (the rail settles at 0.501 V) and reads it back in 28 CPU-minutes. It reads 56 errors,
-so function_tt is not met. Rows 2 to 14 of one address parity come back as constant words, because the
-simulation flips the cells of those rows, with their word lines low, at a read clock edge; where the cells held
-their data the reads were right (doc/design_notes.md). The whole-macro benches with the FSM (retention,
-ripple, standby, leakage) have not completed a run, so their rows stand in signoff/pending with the reason.
+The function bench writes the checkerboard, holds it for 20 us in standby at CODE 10 (the rail settles at 0.501 V
+at tt) and reads it back, with no error at any corner. Its host clock has a PWL corner every 50 ps through each edge
+(tools/gen_clock.py), because with plain 1 ns edges ngspice's steps grew through the edge and either diverged or
+accepted flipped cells (doc/design_notes.md). The whole-macro benches with the FSM (retention, ripple, standby,
+leakage) have not completed a run, so their rows stand in signoff/pending with the reason.
 
 ## Budgets
 
@@ -80,13 +79,13 @@ ripple, standby, leakage) have not completed a run, so their rows stand in signo
 | regulator_dc | 46.7 s | |
 | stability | 6.2 s | stand-in load for the array |
 | logic | under 1 s | Icarus |
-| function | 28 min | 39.5 us transient, 8,840 accepted points, about 1 min of it the operating point (hand run of the deck) |
+| function | 35 min | 39.5 us transient, 13,453 accepted points, 4.0 iterations a point, about 1 min of it the operating point (hand run of the deck); 34 to 36 min at the other corners |
 | retention, ripple, standby, leakage | unfinished | capped at one minute in `make test`; standby ran past 50 minutes by hand at reltol=1e-4 |
 | whole `signoff run` in `make test` | 139 to 160 CPU-min, 29 to 35 min wall | clean-clone run of .ci/run on 8 cores; the five function runs take most of it, and the other whole-macro benches are capped at one minute |
 
 The whole macro costs about 32 ms a Newton iteration in the transient (about 3,300 PSP devices, 11,400 equations)
-and needs about 5 iterations an accepted point at reltol=1e-4, so the function bench's 32 access cycles and 20 us
-hold take about 28 CPU-minutes. The block benches' figures are from the first cut's runs.
+and needs about 4 iterations an accepted point at reltol=1e-4, so the function bench's 32 access cycles and 20 us
+hold take about 35 CPU-minutes. The block benches' figures are from the first cut's runs.
 
 ## Use
 
@@ -98,7 +97,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 |---|---|
 | `make sim` | the retention bench at typical, printing its figures |
 | `make test` | the project's tests (pytest), then the whole sign-off run, `signoff run signoff/drips.toml` |
-| `make generated` | writes cells/drips_array.spice and the benches' start-state files again from tools/ |
+| `make generated` | writes cells/drips_array.spice, the benches' start-state files and their clocks again from tools/ |
 
 What is not met yet is listed in signoff/pending, which `make test` prints. Design failures met so far, with their
 causes and fixes, are in doc/design_notes.md, and the review of the plan is in doc/design_review.rst.

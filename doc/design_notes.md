@@ -59,33 +59,29 @@ come from the schematic at tt unless said otherwise, and name the run that showe
 These were found with hand runs of the function deck at tt (schematic, one thread) and with small copies of the
 array that tools/gen_array.py writes when its ROWS and BITS are changed.
 
-- **Unselected cells flipped during writes.** In a 16-row, two-column copy of the array on a 500 Ohm, 5 pF rail,
-  every cell of a column whose word line was low followed the written cell at the clock edges, and rows 4, 13, 14
-  and 15 read back wrong. KLU and Sparse gave the same wrong result. The same deck at `reltol=1e-4` kept every
-  unselected cell and read 16 of 16 rows right (5.5 CPU-minutes against 2.5). Gear at `reltol=1e-3` accepts steps in
-  which a latch jumps to its other state, so the rows of R23 need not be a decoder fault. The whole-macro benches
-  now set `reltol=1e-4`.
+- **Unselected cells flipped, and Newton diverged, at clock edges.** Fixed. In every whole-macro run the trouble
+  came on the host clock's edge. The plain 1 ns edge is one PWL segment, so ngspice's steps grew to 200 to 400 ps
+  inside it, and the attempt that covered the host buffer's switching point either diverged or converged with
+  unselected cells on their other side. A diverged attempt is never recovered, because the retries start from its
+  iterate (see the whole-macro section of the known issues). The function deck at tt flipped every 0 cell of the
+  even rows in one 118 ps step at 32.25 us with every word line low, and read 56 errors. With VDD behind 1 Ohm the
+  same deck stopped at 1.25 us in 1 CPU-minute whatever the solver settings (KLU or Sparse, `pivrel` 0.1 to 1,
+  `itl4=100`), and the failing step moved nothing in the macro but the host buffer's input. That deck passed when
+  the clock's edges had a corner every 50 ps, because a PWL corner is a breakpoint and ngspice starts each segment
+  with a step of a tenth of its length. tools/gen_clock.py now writes every bench clock that way
+  (benches/clock_function.inc, benches/clock_macro.inc). The function deck then read 0 errors at tt, ss_cold,
+  fs_hot, sf_hot and ff_hot (hand runs of the deck, 34 to 36 CPU-minutes each).
+- **What did not cure the flips.** `chgtol=1e-17`, which makes the truncation test see femtocoulomb cell nodes,
+  stopped with "timestep too small" at 7.75 us (`reltol=1e-4`) and 33.75 us (`reltol=1e-3`, after three wrong rows).
+  Smooth B-source edges, which have no breakpoints, failed at the same 1.25 us edge as the plain ramp. With the
+  dense clock, `reltol=1e-3` read 96 errors at tt, so the benches keep `reltol=1e-4`, set once in
+  benches/macro_options.inc.
 - **VRAIL swung 0.85 to 1.26 V in every access cycle.** In a two-row, 16-column copy with the real 2 um pass device
   and the rail capacitor behind its 5 kOhm zero resistor, the bitline precharge pulled the rail 350 mV below VDD. A
   40 um PMOS from VDD to VRAIL, on while STBY is low, holds it between 1.13 and 1.21 V (hand runs). The switch is
   off in standby and adds its leakage to the pass current.
-- **The first Newton attempt after a clock edge diverged.** The failures came on the first step after an edge's
-  breakpoint, with the error reported at `vdd`, at rows that moved with every setting. With VDD behind 1 Ohm the
-  function deck stopped at 1.25 to 7.75 us, and at 10 mOhm at 36.25 to 36.75 us in the read pass unless the first
-  step was 1 ps. At 1 mOhm it completed (28 CPU-minutes, 8,840 accepted and 2,335 rejected points, 5.2 iterations an
-  accepted point). The active-mode switch made a 1 Ohm supply fail at the first write, because it ties the array to
-  VDD. The benches now feed VDD through 1 mOhm, which stands for the chip's power grid at the macro's pins. Not
-  cured: `maxord=1`, `gmin=1e-11`, `cshunt` from 1e-17 to 1e-15 F, a 1 nF or 10 nF decoupling capacitor, a 2 ns step
-  ceiling (no finish within 50 CPU-minutes), `trtol=1`.
-- **Reads fail by address parity.** Open. The completed function runs read 56 (1 mOhm), 64 (10 mOhm, 1 ps first
-  step) and 113 errors (1 mOhm, 1 ps first step). In each, the failing rows read as words of one constant value, all
-  but one of them on a single address parity, while the other parity reads right. A four-row copy of the array in
-  the same macro and bench read its four rows right. A rerun of the tt deck that saved column 0 node by node shows
-  the cause of the tt errors: every cell of the even rows that held 0, except the selected row's, jumped to 1 within
-  0.1 ns of the read clock edge at 32.25 us, with every other word line low, and the later reads then found those
-  cells at 1. Where the cells held their data, the reads were right, with about 0.7 V between the sense nodes when
-  the latch fired 3 ns after the edge. The flips are the same non-physical jump as in the two-column copy at
-  reltol=1e-3, now at 1e-4 in the whole macro, so the read path is not at fault and the simulation is.
+- **VDD behind 1 Ohm.** Before the clock fix, a 1 Ohm supply made the function deck stop at 1.25 to 7.75 us and 10
+  mOhm at 36.25 us. The benches feed VDD through 1 mOhm, which stands for the chip's power grid at the macro's pins.
 - **The operating point took 85 s.** ngspice clears the matrix row of every `.ic` node by looking up all of the
   circuit's 11,400 nodes on every iteration, so each operating-point iteration cost about 260 ms against 32 ms in
   the transient. Pinning one node of each latch and starting with gmin stepping (`noopiter`) brought it to about 60
@@ -100,3 +96,13 @@ array that tools/gen_array.py writes when its ROWS and BITS are changed.
   bit known. The reset test uses a reduction XOR compared with `1'bx`.
 - **d_cosim cannot be restarted.** `alterparam` with `reset` stops with "This VVP simulation has already run and can
   not be reused", so one run cannot hold two hold sweeps with different nodesets. The inverse-data sweep is open.
+- **The input bridges could pass X to the FSM.** The adc_bridge reads X between its two thresholds (0.3 and 0.7
+  VDD), and Verilog counts both 0 to X and X to 1 as rising edges, so a slow edge could clock the FSM twice. The
+  bridges now switch at 0.5 VDD. No double step was seen in a run; none of the FSM benches had reached a search.
+- **The macro benches with the FSM crawl after reset.** Open. In the first 1.5 us of the retention deck with the
+  FSM's outputs replaced by fixed sources, a one-code CODE step (31 to 30) or bit 4 alone (0 to 16) ran in about 2
+  CPU-minutes, and the same deck with the FSM itself but its outputs left unconnected in 2 CPU-minutes. When all
+  five bits went from 0 to 31 at once, as they do when the FSM leaves reset (d_cosim holds its outputs at zero
+  before), the run passed 30 CPU-minutes unfinished, with ngspice cycling between 16 and 131 ps steps while the
+  string taps and the regulator's divider settled. With `itl4=40` it had not finished after 4.6 CPU-minutes either.
+  The node that holds the steps down is not found yet.
