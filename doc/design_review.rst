@@ -50,7 +50,7 @@ deck).
      - blocking
      - A constant bleed from NBIAS, a small pass device, and a series rhigh with the rail capacitor.
      - ``stability`` at CODE 0 and 31, all five corners; AC run of the OTA alone
-     - Met: 63.0 to 84.1 degrees at every corner and both codes (clean-clone ``make test`` run). The load is a stand-in for the array (see
+     - Met: 62.9 to 84.0 degrees at every corner and both codes (clean-clone ``make test`` run). The load is a stand-in for the array (see
        signoff/pending). OTA output resistance 2.4 MOhm (CODE 0) and 1.7 MOhm (CODE 31), hand run.
    * - R5
      - A 5T NMOS-input OTA cannot regulate codes above about 20 at 1.08 V.
@@ -95,7 +95,9 @@ deck).
      - Open. The function bench completes at every corner in 34 to 36 CPU-minutes (hand runs of the deck),
        against the 6 to 10 planned for a whole-macro run: about 32 ms a Newton iteration and 4 iterations an
        accepted point at reltol=1e-4, over 13,500 accepted points. The whole-macro benches with the FSM have not
-       completed a run and are capped in CI (see the design notes on the FSM benches).
+       completed a run and are capped in CI (see the design notes on the FSM benches). The clean-clone
+       ``make test`` run took 37 minutes on 8 cores and about 250 CPU-minutes, 180 of them in the five function
+       runs.
    * - S1
      - A constant sink makes the trip follow the header's threshold, not the cell DRV.
      - serious

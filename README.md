@@ -40,9 +40,9 @@ named as hand runs of the same deck. The specification's rows and their limits a
 
 | Row or budget | Limit | Figure | Run |
 |---|---|---|---|
-| function_tt (checkerboard read errors at CODE 10) | 0 | 0 errors | hand run of the `function` deck at tt |
-| function, every corner | 0 | 0 errors at tt, ss_cold, ff_hot, sf_hot and fs_hot; hold rail 0.499 to 0.502 V | hand runs of the `function` deck, one a corner |
-| loop_phase_margin, CODE 0 / 31 | at least 45 deg | 63.0 to 84.1 deg over all five corners and both codes, worst at ss_cold CODE 0 | `stability` in the clean-clone `make test` run, array stand-in load |
+| function_tt (checkerboard read errors at CODE 10) | 0 | 0 errors | `function` in the clean-clone `make test` run |
+| function, every corner | 0 | 0 errors at tt, ss_cold, ff_hot, sf_hot and fs_hot; hold rail 0.499 to 0.502 V | `function` in the clean-clone `make test` run, and hand runs of the deck |
+| loop_phase_margin, CODE 0 / 31 | at least 45 deg | 62.9 to 84.0 deg over all five corners and both codes, worst at ss_cold CODE 0 | `stability` in the clean-clone `make test` run, array stand-in load |
 | Regulator rail error over 32 codes (R5) | 10 mV | 1.67 mV at tt, at most 5.0 mV over all five corners | `regulator_dc`, each corner |
 | Smallest OTA input-pair VDS (R5) | at least 100 mV | 426 mV at tt, 250 mV at fs_hot | `regulator_dc`, each corner |
 | Canary trip at VCTRL 0.10 V, FAIL delay (R1) | 450 ns | 0.400 V, 282 ns at tt; 0.440 V, 518 ns at ss_cold | `canary_step` |
@@ -68,7 +68,7 @@ leakage) have not completed a run, so their rows stand in signoff/pending with t
 | Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
 | Lock cycles | 66, or 72 with one step up | 67 for a floor lock in the FSM testbench; not measured on transistors |
 | CPU, one retention run | 6 min | not measured: no run completed |
-| CPU, whole `signoff run` | 240 min | 139 to 160 CPU-minutes in two clean-clone `make test` runs, with the whole-macro benches other than function capped; uncapped they would exceed the budget |
+| CPU, whole `signoff run` | 240 min | about 250 CPU-minutes in the clean-clone `make test` run, 10 over: 180 for the five function runs and 66 for the 22 capped runs of the FSM benches (3 minutes each with signoff's patience); uncapped, the FSM benches would exceed it many times |
 
 ## CPU time
 
@@ -81,7 +81,7 @@ leakage) have not completed a run, so their rows stand in signoff/pending with t
 | logic | under 1 s | Icarus |
 | function | 35 min | 39.5 us transient, 13,453 accepted points, 4.0 iterations a point, about 1 min of it the operating point (hand run of the deck); 34 to 36 min at the other corners |
 | retention, ripple, standby, leakage | unfinished | capped at one minute in `make test`; standby ran past 50 minutes by hand at reltol=1e-4 |
-| whole `signoff run` in `make test` | 139 to 160 CPU-min, 29 to 35 min wall | clean-clone run of .ci/run on 8 cores; the five function runs take most of it, and the other whole-macro benches are capped at one minute |
+| whole `signoff run` in `make test` | about 250 CPU-min, 37 min wall | clean-clone run of .ci/run on 8 cores (2,229 s in all); the five function runs take 35 to 37 min each, and the FSM benches are capped |
 
 The whole macro costs about 32 ms a Newton iteration in the transient (about 3,300 PSP devices, 11,400 equations)
 and needs about 4 iterations an accepted point at reltol=1e-4, so the function bench's 32 access cycles and 20 us

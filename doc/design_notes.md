@@ -46,7 +46,7 @@ come from the schematic at tt unless said otherwise, and name the run that showe
   tt, ss_cold and ff_hot (hand runs).
 - **A 150 fF capacitor on VTGT made settling worse** (340 to 1700 ns at ss_cold). It was removed.
 - **Phase margin 42.5 degrees at CODE 0.** The OTA output pole sat near 2.5 MHz, under the crossover. A 5 kOhm
-  rhigh in series with the rail capacitor adds a zero near 6 MHz; margins are now 63.0 to 84.1 degrees (`stability` in the clean-clone `make test` run).
+  rhigh in series with the rail capacitor adds a zero near 6 MHz; margins are now 62.9 to 84.0 degrees (`stability` in the clean-clone `make test` run).
 - **37 uA in active mode.** The unbiased pair and mirror fed the pass gate's pull-down. A transmission gate now
   isolates the OTA output in active mode and the mirror is pulled up, which leaves 1.41 uA.
 - **Rail step at ss_cold settles in 510 to 530 ns** against 200 ns. Open. NBIAS follows the resistor corner, so
@@ -100,9 +100,11 @@ array that tools/gen_array.py writes when its ROWS and BITS are changed.
   VDD), and Verilog counts both 0 to X and X to 1 as rising edges, so a slow edge could clock the FSM twice. The
   bridges now switch at 0.5 VDD. No double step was seen in a run; none of the FSM benches had reached a search.
 - **The macro benches with the FSM crawl after reset.** Open. In the first 1.5 us of the retention deck with the
-  FSM's outputs replaced by fixed sources, a one-code CODE step (31 to 30) or bit 4 alone (0 to 16) ran in about 2
-  CPU-minutes, and the same deck with the FSM itself but its outputs left unconnected in 2 CPU-minutes. When all
-  five bits went from 0 to 31 at once, as they do when the FSM leaves reset (d_cosim holds its outputs at zero
-  before), the run passed 30 CPU-minutes unfinished, with ngspice cycling between 16 and 131 ps steps while the
-  string taps and the regulator's divider settled. With `itl4=40` it had not finished after 4.6 CPU-minutes either.
-  The node that holds the steps down is not found yet.
+  FSM's outputs replaced by fixed sources, a one-code CODE step from 31 to 30, or bit 4 alone from 0 to 16, ran in
+  about 2 CPU-minutes, and the same deck with the FSM itself but its outputs left unconnected in 2 CPU-minutes.
+  Every step that left CODE 0 through the low bits crawled: 0 to 1 and 0 to 15 passed 24 CPU-minutes unfinished,
+  and 0 to 31, the step the FSM makes when it leaves reset because d_cosim holds its outputs at zero before, passed
+  30. After such a step ngspice cycles between 16 and 131 ps steps while the string taps and the regulator's
+  divider settle. With `itl4=40` the 0 to 31 run had not finished after 4.6 CPU-minutes either. The node that holds
+  the steps down is not found yet. An FSM that drives CODE active-low would start at CODE 31 and never leave CODE 0
+  in a search that fails before the floor.
