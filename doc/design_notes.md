@@ -99,12 +99,12 @@ array that tools/gen_array.py writes when its ROWS and BITS are changed.
 - **The input bridges could pass X to the FSM.** The adc_bridge reads X between its two thresholds (0.3 and 0.7
   VDD), and Verilog counts both 0 to X and X to 1 as rising edges, so a slow edge could clock the FSM twice. The
   bridges now switch at 0.5 VDD. No double step was seen in a run; none of the FSM benches had reached a search.
-- **The macro benches with the FSM crawl after reset.** Open. In the first 1.5 us of the retention deck with the
-  FSM's outputs replaced by fixed sources, a one-code CODE step from 31 to 30, or bit 4 alone from 0 to 16, ran in
+- **The macro benches with the FSM crawl at CODE steps.** Open. In the first 1.5 us of the retention deck with the
+  FSM's outputs replaced by fixed sources, a CODE step at 0.5 us from 31 to 30, or bit 4 alone from 0 to 16, ran in
   about 2 CPU-minutes, and the same deck with the FSM itself but its outputs left unconnected in 2 CPU-minutes.
-  Every step that left CODE 0 through the low bits crawled: 0 to 1 and 0 to 15 passed 24 CPU-minutes unfinished,
-  and 0 to 31, the step the FSM makes when it leaves reset because d_cosim holds its outputs at zero before, passed
-  30. After such a step ngspice cycles between 16 and 131 ps steps while the string taps and the regulator's
-  divider settle. With `itl4=40` the 0 to 31 run had not finished after 4.6 CPU-minutes either. The node that holds
-  the steps down is not found yet. An FSM that drives CODE active-low would start at CODE 31 and never leave CODE 0
-  in a search that fails before the floor.
+  Steps that move bits 0 to 3 and start or end below CODE 16 crawled: 0 to 1 and 0 to 15 passed 24 CPU-minutes
+  unfinished, 16 to 15 and 12 to 11 passed 6, and 0 to 31, the step the FSM makes when it leaves reset because
+  d_cosim holds its outputs at zero before, passed 30. After such a step ngspice cycles between 16 and 131 ps steps
+  while the string taps and the regulator's divider settle. With `itl4=40` the 0 to 31 run had not finished after
+  4.6 CPU-minutes either. Every search passes such steps, so the FSM benches cannot finish until the node that
+  holds the steps down is found.
