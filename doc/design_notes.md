@@ -103,8 +103,10 @@ array that tools/gen_array.py writes when its ROWS and BITS are changed.
   FSM's outputs replaced by fixed sources, a CODE step at 0.5 us from 31 to 30, or bit 4 alone from 0 to 16, ran in
   about 2 CPU-minutes, and the same deck with the FSM itself but its outputs left unconnected in 2 CPU-minutes.
   Steps that move bits 0 to 3 and start or end below CODE 16 crawled: 0 to 1 and 0 to 15 passed 24 CPU-minutes
-  unfinished, 16 to 15 and 12 to 11 passed 6, and 0 to 31, the step the FSM makes when it leaves reset because
+  unfinished, 16 to 15 and 12 to 11 passed 12, and 0 to 31, the step the FSM makes when it leaves reset because
   d_cosim holds its outputs at zero before, passed 30. After such a step ngspice cycles between 16 and 131 ps steps
   while the string taps and the regulator's divider settle. With `itl4=40` the 0 to 31 run had not finished after
-  4.6 CPU-minutes either. Every search passes such steps, so the FSM benches cannot finish until the node that
-  holds the steps down is found.
+  4.6 CPU-minutes either. The string's rhigh units hold the steps down: while the taps settle back by about 11 mV
+  after the step, the steps cycle between 40 and 160 ps, and with the 100 string units as ideal 10 kOhm resistors
+  the 12 to 11 step ran in 2.2 CPU-minutes against more than 12 with rhigh. Every search makes such steps, so the
+  FSM benches cannot finish until the string settles without the rhigh model holding the step size down.
