@@ -108,5 +108,8 @@ array that tools/gen_array.py writes when its ROWS and BITS are changed.
   while the string taps and the regulator's divider settle. With `itl4=40` the 0 to 31 run had not finished after
   4.6 CPU-minutes either. The string's rhigh units hold the steps down: while the taps settle back by about 11 mV
   after the step, the steps cycle between 40 and 160 ps, and with the 100 string units as ideal 10 kOhm resistors
-  the 12 to 11 step ran in 2.2 CPU-minutes against more than 12 with rhigh. Every search makes such steps, so the
-  FSM benches cannot finish until the string settles without the rhigh model holding the step size down.
+  the 12 to 11 step ran in 2.2 CPU-minutes against more than 12 with rhigh. A copy of the rhigh model without its
+  thermal capacitance, and another without its area and perimeter capacitances, both passed 6 CPU-minutes
+  unfinished, so the crawl is in its resistive part, and the step pattern (40, 80, 160 ps, then back to 40) is that
+  of an attempt at 320 ps failing and the step cut by eight. Every search makes such steps, so the FSM benches
+  cannot finish until the string settles without the rhigh model holding the step size down.
