@@ -38,8 +38,6 @@ xcal vdd vss clk rst_n sleep fail code4 code3 code2 code1 code0 stby crst locked
 .ends probed_macro
 
 * SIMULATOR
-* reltol=1e-4 because gear at 1e-3 accepted steps in which cells with their word line low flipped; xtrtol keeps
-* trtol at 7 beside the FSM's XSPICE devices.
 .include macro_options.inc
 
 * SUPPLIES

@@ -5,8 +5,6 @@ DRIPS retention bench: write, search, hold at the lock, raise and read
 .include macro_start_inverse.inc
 
 * SIMULATOR
-* reltol=1e-4 because gear at 1e-3 accepted steps in which cells with their word line low flipped; xtrtol keeps
-* trtol at 7 beside the FSM's XSPICE devices.
 .include macro_options.inc
 
 * SUPPLIES
