@@ -95,9 +95,9 @@ deck).
      - Open. The function bench completes at every corner in 34 to 36 CPU-minutes (hand runs of the deck),
        against the 6 to 10 planned for a whole-macro run: about 32 ms a Newton iteration and 4 iterations an
        accepted point at reltol=1e-4, over 13,500 accepted points. The whole-macro benches with the FSM have not
-       completed a run and are capped in CI (see the design notes on the FSM benches). The clean-clone
-       ``make test`` run took 37 minutes on 8 cores and about 250 CPU-minutes, 180 of them in the five function
-       runs.
+       completed a run and are capped in CI (see the design notes on the FSM benches). Two clean-clone
+       ``make test`` runs took 35 and 37 minutes on 8 cores and about 235 to 250 CPU-minutes, 168 to 180 of them
+       in the five function runs.
    * - S1
      - A constant sink makes the trip follow the header's threshold, not the cell DRV.
      - serious

@@ -68,7 +68,7 @@ leakage) have not completed a run, so their rows stand in signoff/pending with t
 | Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
 | Lock cycles | 66, or 72 with one step up | 67 for a floor lock in the FSM testbench; not measured on transistors |
 | CPU, one retention run | 6 min | not measured: no run completed |
-| CPU, whole `signoff run` | 240 min | about 250 CPU-minutes in the clean-clone `make test` run, 10 over: 180 for the five function runs and 66 for the 22 capped runs of the FSM benches (3 minutes each with signoff's patience); uncapped, the FSM benches would exceed it many times |
+| CPU, whole `signoff run` | 240 min | about 235 to 250 CPU-minutes in two clean-clone `make test` runs, up to 10 over, estimated from run times: 168 to 180 for the five function runs and 66 for the 22 capped runs of the FSM benches (3 minutes each with signoff's patience); uncapped, the FSM benches would exceed it many times |
 
 ## CPU time
 
@@ -81,7 +81,7 @@ leakage) have not completed a run, so their rows stand in signoff/pending with t
 | logic | under 1 s | Icarus |
 | function | 35 min | 39.5 us transient, 13,453 accepted points, 4.0 iterations a point, about 1 min of it the operating point (hand run of the deck); 34 to 36 min at the other corners |
 | retention, ripple, standby, leakage | unfinished | capped at one minute in `make test`; standby ran past 50 minutes by hand at reltol=1e-4 |
-| whole `signoff run` in `make test` | about 250 CPU-min, 37 min wall | clean-clone run of .ci/run on 8 cores (2,229 s in all); the five function runs take 35 to 37 min each, and the FSM benches are capped |
+| whole `signoff run` in `make test` | about 235 to 250 CPU-min, 35 to 37 min wall | two clean-clone runs of .ci/run on 8 cores (2,229 s and 2,085 s in all); the five function runs take 32 to 37 min each, and the FSM benches are capped |
 
 The whole macro costs about 32 ms a Newton iteration in the transient (about 3,300 PSP devices, 11,400 equations)
 and needs about 4 iterations an accepted point at reltol=1e-4, so the function bench's 32 access cycles and 20 us
