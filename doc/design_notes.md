@@ -99,17 +99,19 @@ array that tools/gen_array.py writes when its ROWS and BITS are changed.
 - **The input bridges could pass X to the FSM.** The adc_bridge reads X between its two thresholds (0.3 and 0.7
   VDD), and Verilog counts both 0 to X and X to 1 as rising edges, so a slow edge could clock the FSM twice. The
   bridges now switch at 0.5 VDD. No double step was seen in a run; none of the FSM benches had reached a search.
-- **The macro benches with the FSM crawl at CODE steps.** Open. In the first 1.5 us of the retention deck with the
-  FSM's outputs replaced by fixed sources, a CODE step at 0.5 us from 31 to 30, or bit 4 alone from 0 to 16, ran in
-  about 2 CPU-minutes, and the same deck with the FSM itself but its outputs left unconnected in 2 CPU-minutes.
-  Steps that move bits 0 to 3 and start or end below CODE 16 crawled: 0 to 1 and 0 to 15 passed 24 CPU-minutes
-  unfinished, 16 to 15 and 12 to 11 passed 12, and 0 to 31, the step the FSM makes when it leaves reset because
-  d_cosim holds its outputs at zero before, passed 30. After such a step ngspice cycles between 16 and 131 ps steps
-  while the string taps and the regulator's divider settle. With `itl4=40` the 0 to 31 run had not finished after
-  4.6 CPU-minutes either. The string's rhigh units hold the steps down: while the taps settle back by about 11 mV
-  after the step, the steps cycle between 40 and 160 ps, and with the 100 string units as ideal 10 kOhm resistors
-  the 12 to 11 step ran in 2.2 CPU-minutes against more than 12 with rhigh. A copy of the rhigh model without its
-  thermal capacitance, and another without its area and perimeter capacitances, both passed 6 CPU-minutes
-  unfinished, so the crawl is in its resistive part, and the step pattern (40, 80, 160 ps, then back to 40) is that
-  of an attempt at 320 ps failing and the step cut by eight. Every search makes such steps, so the FSM benches
-  cannot finish until the string settles without the rhigh model holding the step size down.
+- **The macro benches with the FSM crawled at CODE steps.** Fixed with `pivrel=1e-4` in the shared option include.
+  In the first 1.5 us of the retention deck with the FSM's outputs replaced by fixed sources, a CODE step at 0.5 us
+  from 31 to 30, or bit 4 alone from 0 to 16, ran in about 2 CPU-minutes, but steps that move bits 0 to 3 and start
+  or end below CODE 16 crawled: 0 to 1 and 0 to 15 passed 24 CPU-minutes unfinished, 16 to 15 and 12 to 11 passed
+  12, and 0 to 31 (the step the FSM makes when it leaves reset, since d_cosim holds its outputs at zero before)
+  passed 30. With the 100 string units as ideal 10 kOhm resistors the 12 to 11 step ran in 2.2 CPU-minutes, and
+  copies of the rhigh model without its thermal or its junction capacitances crawled as before.
+  The string and regulator alone, with CODE stepped 12 to 11 by ideal sources, showed the same crawl in 18 CPU-s
+  for 10 ns after the step: 296 time points, 60 rejected, 20 Newton iterations a point, steps cycling 22, 44 and 89
+  ps. The same deck with Sparse in place of KLU, or with KLU and `pivrel` at 1e-4 or below, took 90 points, 7
+  rejected and 3 iterations a point; `pivrel=0.1` ran past 5 minutes, and `itl4` (3, 10 or 100), `trtol`, `abstol`,
+  `vntol`, the rhigh temperature coefficients, its thermal conductance and its contact resistance changed nothing.
+  Only the units between the taps that the tree switches (T30 to T61) mattered: rhigh there and ideal resistors
+  elsewhere crawled, the reverse did not. The cause is how KLU refactors with the default pivot threshold
+  (1e-3) once the switches' charge kicks the taps, not the circuit. With `pivrel=1e-4` on the whole macro, the 12 to
+  11 step ran in 3.0 CPU-minutes and 0 to 31 in 2.7, both with VTGT settled at the right tap (0.520 and 0.600 V).
