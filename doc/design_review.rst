@@ -84,9 +84,9 @@ deck).
      - serious
      - A bias monitor forces FAIL high without NBIAS.
      - ``vref_missing`` at tt
-     - Open: the bench stopped with "timestep too small" at the reset release, 0.5 us into the run (hand run at
-       tt with reltol=1e-4 and a 10 mOhm supply). It has not been run by hand since the bench clock and the FSM's
-       input bridges changed; it starts with the same CODE step from 0 to 31 as the other FSM benches.
+     - Open. A hand run at tt now completes (7.7 CPU-minutes for 8 us): the rail stays at VDD (VRAIL at least
+       0.998 VDD) and LOCKED stays low, but CAL_ERR has not risen 10 cycles after STBY, so the forced fail does
+       not reach the FSM's error exit within the run.
    * - R10
      - Whole-macro runs take 6 to 10 CPU-minutes each.
      - serious

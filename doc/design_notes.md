@@ -109,9 +109,31 @@ array that tools/gen_array.py writes when its ROWS and BITS are changed.
   The string and regulator alone, with CODE stepped 12 to 11 by ideal sources, showed the same crawl in 18 CPU-s
   for 10 ns after the step: 296 time points, 60 rejected, 20 Newton iterations a point, steps cycling 22, 44 and 89
   ps. The same deck with Sparse in place of KLU, or with KLU and `pivrel` at 1e-4 or below, took 90 points, 7
-  rejected and 3 iterations a point; `pivrel=0.1` ran past 5 minutes, and `itl4` (3, 10 or 100), `trtol`, `abstol`,
-  `vntol`, the rhigh temperature coefficients, its thermal conductance and its contact resistance changed nothing.
+  rejected and 3 iterations a point; `pivrel=0.1` ran past 5 minutes. `itl4` (3, 10 or 100), `trtol=1`, `vntol`,
+  the rhigh temperature coefficients, its thermal conductance and its contact resistance changed nothing, and
+  `abstol=1e-9` or trapezoidal integration only halved the iterations.
   Only the units between the taps that the tree switches (T30 to T61) mattered: rhigh there and ideal resistors
-  elsewhere crawled, the reverse did not. The cause is how KLU refactors with the default pivot threshold
-  (1e-3) once the switches' charge kicks the taps, not the circuit. With `pivrel=1e-4` on the whole macro, the 12 to
+  elsewhere crawled, the reverse did not. The crawl follows the solver's pivot threshold (default 1e-3) once the
+  switches' charge kicks those taps. With `pivrel=1e-4` on the whole macro, the 12 to
   11 step ran in 3.0 CPU-minutes and 0 to 31 in 2.7, both with VTGT settled at the right tap (0.520 and 0.600 V).
+- **The retention bench moved its addresses and data through the whole run.** Fixed. Its address and data sources
+  were free-running pulses, so through the search and the hold the host buffers and the array's address decoders
+  switched twice a microsecond, 40 time points an edge, and the hand run at tt (sample 1, with `pivrel=1e-4`)
+  stopped with "timestep too small" at one of those edges, 32.1 us into the run, after 60 CPU-minutes and 21,151
+  points. The search itself had run correctly to then: VRAIL came down 20 mV a code every two cycles from 0.915
+  V to 0.529 V. The sources now pulse only through the read pass.
+- **Dense clock edges cost 100 time points each.** In the same run 400 of the 650 points a microsecond sat inside
+  the 1 ns clock edges (five points in each 50 ps segment, because ngspice starts each segment at a tenth of its
+  length), and the circuit's own response added 10 to 40 points after an edge. Outside the read and write passes
+  the clock reaches only the FSM and the gated access logic. A copy of the retention deck with plain 1 ns edges
+  outside its access passes stopped with "timestep too small" at the first clock edge (250 ns, reset still low,
+  cells starting from the inverse data); the same deck started from the written checkerboard passed that edge.
+  The standby, ripple and leakage benches with plain edges gave the same figures as with dense ones (3.356 uA,
+  24.6 against 24.4 mV, 0.186) in 36, 36 and 45 CPU-minutes against 64, 64 and 73 (hand runs at tt), so their
+  clock, benches/clock_macro.inc, now has plain edges, and the retention bench's clock has dense edges only
+  through its read pass.
+- **The retention bench's host sat on the macro's supply node.** Its buffers and loads were on VDD, which is
+  behind 1 mOhm, while every other macro bench gives them their own supply. All three of its failed runs stopped
+  with "timestep too small" at a plain 1 ns edge of a host buffer (the first clock edge at 250 ns, naming node
+  vdd, and address edges at 32.1 us and at 67.6 us in the read pass). The host and loads now sit on their own
+  bench supply.
