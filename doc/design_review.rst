@@ -92,12 +92,13 @@ deck).
      - serious
      - CPU time of each bench measured and recorded.
      - README, CPU table
-     - Open. The function bench completes at every corner in 34 to 36 CPU-minutes (hand runs of the deck),
+     - Open. The function bench completes at every corner in 32 to 39 CPU-minutes (hand runs of the deck),
        against the 6 to 10 planned for a whole-macro run: about 32 ms a Newton iteration and 4 iterations an
-       accepted point at reltol=1e-4, over 13,500 accepted points. The whole-macro benches with the FSM have not
-       completed a run and are capped in CI (see the design notes on the FSM benches). Two clean-clone
-       ``make test`` runs took 35 and 37 minutes on 8 cores and about 235 to 250 CPU-minutes, 168 to 180 of them
-       in the five function runs.
+       accepted point at reltol=1e-4, over 13,500 accepted points. With the solver's pivot threshold at 1e-4 the
+       FSM benches complete by hand at tt: standby 37, ripple 36, leakage 45 and retention 58 CPU-minutes
+       (sample 1, about 10 times its 6-minute budget; samples 2 and 3 stopped in the read pass). Standby runs in ``make test``; retention and ripple stay capped there.
+       Two earlier clean-clone ``make test`` runs took 35 and 37 minutes on 8 cores and about 235 to 250
+       CPU-minutes.
    * - S1
      - A constant sink makes the trip follow the header's threshold, not the cell DRV.
      - serious

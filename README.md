@@ -50,25 +50,34 @@ named as hand runs of the same deck. The specification's rows and their limits a
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | `logic` in the clean-clone `make test` run |
 | Lock cycles, FSM alone | 80 | 43 (fail at CODE 12), 67 (floor lock) | `logic` |
 | Rail ripple, regulator and string (budget) | 12 mV | 4.0 mV (CODE 0), 3.8 mV (CODE 31) at tt | hand run, ripple on VDD |
+| standby_current | at most 6 uA | 3.36 uA at tt (1.85 uA from VDD, 1.51 uA from VREF), rail 0.361 V after the lock | `signoff sim ... standby --corner tt`, and hand runs of the deck with both clocks |
+| retention_errors, tt | 0 | 0 in sample 1 (all 16 rows). Samples 2 and 3 read their first 12 and 11 rows right, then ngspice stopped with "timestep too small" at an address edge of the read pass (71.6 and 71.1 us) | hand runs of the deck at tt, samples 1 to 3 |
+| lock_cycles, tt | 80 | 66, 62 and 60 (samples 1 to 3); calibrated rail 0.350, 0.379 and 0.400 V | the same hand runs; the FSM alone locks in 43 (fail at CODE 12) and 67 (floor lock) in `logic` |
+| ripple_rail, ripple_trips, tt | 25 mV, 0 | 24.6 mV, 0 trips, schematic canary bank | hand run of the deck at tt |
+| leakage_ratio (stretch, stated at ff_hot) | 0.2 | 0.186 at tt; not run at ff_hot | hand run of the deck at tt |
 
 The function bench writes the checkerboard, holds it for 20 us in standby at CODE 10 (the rail settles at 0.501 V
 at tt) and reads it back, with no error at any corner. Its host clock has a PWL corner every 50 ps through each edge
 (tools/gen_clock.py), because with plain 1 ns edges ngspice's steps grew through the edge and either diverged or
-accepted flipped cells (doc/design_notes.md). The whole-macro benches with the FSM (retention, ripple, standby,
-leakage) have not completed a run, so their rows stand in signoff/pending with the reason.
+accepted flipped cells (doc/design_notes.md). The retention bench starts from the checkerboard that the function
+bench writes at every corner, searches, holds at the lock with the clock stopped, raises the rail and reads back,
+with dense clock edges only in the read pass. The benches with the FSM (retention, ripple, standby, leakage) now
+complete, since the whole-macro decks set the solver's pivot threshold to 1e-4 (doc/design_notes.md). Standby runs
+in `make test`; retention and ripple, which run at 15 and 5 corner and sample pairs, are still capped there to keep
+CI near 40 minutes, so their rows stand in signoff/pending with the hand-run figures above.
 
 ## Budgets
 
 | Budget | Planned | Measured |
 |---|---|---|
-| Standby current, tt | 3.4 uA | not measured: the standby bench does not complete (see signoff/pending). By block, from block runs at tt: string 1.0 uA and NBIAS branch 0.51 uA from VREF, regulator 1.45 uA from VDD at CODE 0, canary bank 0.29 uA with two detectors, array 1.8 nA on VRAIL at 0.50 V, so about 3.3 uA before the FSM's buffers |
+| Standby current, tt | 3.4 uA | 3.36 uA (`signoff sim ... standby --corner tt`): 1.85 uA from VDD and 1.51 uA from VREF, with the FSM's buffers |
 | VTGT step settling | 100 ns | 63 to 84 ns at tt, 99 to 195 ns at ss_cold to first come within 1 mV (hand runs) |
 | VRAIL one-code step | 200 ns | 142 to 316 ns at tt, 209 to 532 ns at ss_cold (hand runs) |
 | Canary trip after the step | 350 ns | about 280 ns at tt, 518 ns at ss_cold, detector included (`canary_step`) |
 | Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
-| Lock cycles | 66, or 72 with one step up | 67 for a floor lock in the FSM testbench; not measured on transistors |
-| CPU, one retention run | 6 min | not measured: no run completed |
-| CPU, whole `signoff run` | 240 min | about 235 to 250 CPU-minutes in two clean-clone `make test` runs, up to 10 over, estimated from run times: 168 to 180 for the five function runs and 66 for the 22 capped runs of the FSM benches (3 minutes each with signoff's patience); uncapped, the FSM benches would exceed it many times |
+| Lock cycles | 66, or 72 with one step up | 67 for a floor lock in the FSM testbench; 66, 62 and 60 on transistors at tt (retention hand runs, samples 1 to 3) |
+| CPU, one retention run | 6 min | 58 CPU-minutes at tt for the complete run (sample 1, 73.5 us, 20,811 accepted points), about 10 times the budget; samples 2 and 3 stopped after 53 and 55 |
+| CPU, whole `signoff run` | 240 min | about 300 CPU-minutes estimated for `make test` with standby run in full: 160 to 185 for the five function runs, about 40 for standby, and about 60 for the 20 capped runs of retention and ripple (3 minutes each with signoff's patience); retention and ripple in full would add about 1,050 (15 retention runs of about 58 minutes and 5 ripple runs of about 36) |
 
 ## CPU time
 
@@ -79,9 +88,13 @@ leakage) have not completed a run, so their rows stand in signoff/pending with t
 | regulator_dc | 46.7 s | |
 | stability | 6.2 s | stand-in load for the array |
 | logic | under 1 s | Icarus |
-| function | 35 min | 39.5 us transient, 13,453 accepted points, 4.0 iterations a point, about 1 min of it the operating point (hand run of the deck); 34 to 36 min at the other corners |
-| retention, ripple, standby, leakage | unfinished | capped at one minute in `make test`; standby ran past 50 minutes by hand at reltol=1e-4 |
-| whole `signoff run` in `make test` | about 235 to 250 CPU-min, 35 to 37 min wall | two clean-clone runs of .ci/run on 8 cores (2,229 s and 2,085 s in all); the five function runs take 32 to 37 min each, and the FSM benches are capped |
+| function | 35 to 39 min | 39.5 us transient, 13,456 accepted points, 4.0 iterations a point, about 1 min of it the operating point (hand run of the deck with `pivrel=1e-4`, 39 CPU-minutes beside five other runs, 35 before the pivot change); 32 to 34 min at the other corners, 0 errors at each |
+| retention | 58 min | 73.5 us transient from the written checkerboard, 20,811 accepted points (hand run, sample 1; samples 2 and 3 stopped at 71 us after 53 and 55 min); capped at one minute in `make test` |
+| standby | 37 min | 52 us, 11,320 accepted points with plain clock edges (64 min with dense ones), hand run; runs in `make test` |
+| ripple | 36 min | 52 us, 11,391 accepted points (64 min with dense edges), hand run; capped at one minute in `make test` |
+| leakage | 45 min | 60 us, 13,234 accepted points (73 min with dense edges), hand run at tt; its row is at ff_hot, capped |
+| vref_missing | 7.7 min | 8 us, hand run |
+| whole `signoff run` in `make test` | about 235 to 250 CPU-min, 35 to 37 min wall | two clean-clone runs of .ci/run on 8 cores (2,229 s and 2,085 s in all) before standby ran in full; the five function runs took 32 to 37 min each, and the FSM benches were capped |
 
 The whole macro costs about 32 ms a Newton iteration in the transient (about 3,300 PSP devices, 11,400 equations)
 and needs about 4 iterations an accepted point at reltol=1e-4, so the function bench's 32 access cycles and 20 us
@@ -95,7 +108,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the retention bench at typical, printing its figures |
+| `make sim` | the retention bench at typical, printing its figures; its one-minute cap (see CPU time) stops it before the read until retention runs in full |
 | `make test` | the project's tests (pytest), then the whole sign-off run, `signoff run signoff/drips.toml` |
 | `make generated` | writes cells/drips_array.spice, the benches' start-state files and their clocks again from tools/ |
 

@@ -68,9 +68,10 @@ array that tools/gen_array.py writes when its ROWS and BITS are changed.
   same deck stopped at 1.25 us in 1 CPU-minute whatever the solver settings (KLU or Sparse, `pivrel` 0.1 to 1,
   `itl4=100`), and the failing step moved nothing in the macro but the host buffer's input. That deck passed when
   the clock's edges had a corner every 50 ps, because a PWL corner is a breakpoint and ngspice starts each segment
-  with a step of a tenth of its length. tools/gen_clock.py now writes every bench clock that way
-  (benches/clock_function.inc, benches/clock_macro.inc). The function deck then read 0 errors at tt, ss_cold,
-  fs_hot, sf_hot and ff_hot (hand runs of the deck, 34 to 36 CPU-minutes each).
+  with a step of a tenth of its length. tools/gen_clock.py writes the function bench's clock that way
+  (benches/clock_function.inc; the FSM benches' clocks are in the next section). The function deck then read 0
+  errors at tt, ss_cold, fs_hot, sf_hot and ff_hot (hand runs of the deck, 34 to 36 CPU-minutes each), and again
+  0 at every corner with `pivrel=1e-4` (32 to 39 CPU-minutes).
 - **What did not cure the flips.** `chgtol=1e-17`, which makes the truncation test see femtocoulomb cell nodes,
   stopped with "timestep too small" at 7.75 us (`reltol=1e-4`) and 33.75 us (`reltol=1e-3`, after three wrong rows).
   Smooth B-source edges, which have no breakpoints, failed at the same 1.25 us edge as the plain ramp. With the
@@ -136,4 +137,7 @@ array that tools/gen_array.py writes when its ROWS and BITS are changed.
   behind 1 mOhm, while every other macro bench gives them their own supply. All three of its failed runs stopped
   with "timestep too small" at a plain 1 ns edge of a host buffer (the first clock edge at 250 ns, naming node
   vdd, and address edges at 32.1 us and at 67.6 us in the read pass). The host and loads now sit on their own
-  bench supply.
+  bench supply. Open: with that change sample 1 at tt read all 16 rows right (58 CPU-minutes), but samples 2 and
+  3 still stopped with "timestep too small" at address edges of the read pass (71.6 and 71.1 us), after 12 and
+  11 right rows. The function bench reads with the same plain address edges at every corner; what differs in the
+  retention read is the rail just raised from standby and the FSM on the clock.
