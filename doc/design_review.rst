@@ -97,8 +97,8 @@ deck).
        accepted point at reltol=1e-4, over 13,500 accepted points. With the solver's pivot threshold at 1e-4 the
        FSM benches complete by hand at tt: standby 37, ripple 36, leakage 45 and retention 58 CPU-minutes
        (sample 1, about 10 times its 6-minute budget; samples 2 and 3 stopped in the read pass). Standby runs in ``make test``; retention and ripple stay capped there.
-       Two earlier clean-clone ``make test`` runs took 35 and 37 minutes on 8 cores and about 235 to 250
-       CPU-minutes.
+       The clean-clone ``make test`` run at 4d28499 took 41.5 minutes on 8 cores and 228 CPU-minutes, with
+       standby met at 3.36 uA.
    * - S1
      - A constant sink makes the trip follow the header's threshold, not the cell DRV.
      - serious

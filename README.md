@@ -50,7 +50,7 @@ named as hand runs of the same deck. The specification's rows and their limits a
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | `logic` in the clean-clone `make test` run |
 | Lock cycles, FSM alone | 80 | 43 (fail at CODE 12), 67 (floor lock) | `logic` |
 | Rail ripple, regulator and string (budget) | 12 mV | 4.0 mV (CODE 0), 3.8 mV (CODE 31) at tt | hand run, ripple on VDD |
-| standby_current | at most 6 uA | 3.36 uA at tt (1.85 uA from VDD, 1.51 uA from VREF), rail 0.361 V after the lock | `signoff sim ... standby --corner tt`, and hand runs of the deck with both clocks |
+| standby_current | at most 6 uA | 3.36 uA at tt (1.85 uA from VDD, 1.51 uA from VREF), rail 0.361 V after the lock | `standby` in the clean-clone `make test` run at 4d28499, `signoff sim ... standby --corner tt`, and hand runs of the deck with both clocks |
 | retention_errors, tt | 0 | 0 in sample 1 (all 16 rows). Samples 2 and 3 read their first 12 and 11 rows right, then ngspice stopped with "timestep too small" at an address edge of the read pass (71.6 and 71.1 us) | hand runs of the deck at tt, samples 1 to 3 |
 | lock_cycles, tt | 80 | 66, 62 and 60 (samples 1 to 3); calibrated rail 0.350, 0.379 and 0.400 V | the same hand runs; the FSM alone locks in 43 (fail at CODE 12) and 67 (floor lock) in `logic` |
 | ripple_rail, ripple_trips, tt | 25 mV, 0 | 24.6 mV, 0 trips, schematic canary bank | hand run of the deck at tt |
@@ -64,7 +64,7 @@ bench writes at every corner, searches, holds at the lock with the clock stopped
 with dense clock edges only in the read pass. The benches with the FSM (retention, ripple, standby, leakage) now
 complete, since the whole-macro decks set the solver's pivot threshold to 1e-4 (doc/design_notes.md). Standby runs
 in `make test`; retention and ripple, which run at 15 and 5 corner and sample pairs, are still capped there to keep
-CI near 40 minutes, so their rows stand in signoff/pending with the hand-run figures above.
+CI near 40 minutes (41.5 in the clean-clone run at 4d28499), so their rows stand in signoff/pending with the hand-run figures above.
 
 ## Budgets
 
@@ -77,7 +77,7 @@ CI near 40 minutes, so their rows stand in signoff/pending with the hand-run fig
 | Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
 | Lock cycles | 66, or 72 with one step up | 67 for a floor lock in the FSM testbench; 66, 62 and 60 on transistors at tt (retention hand runs, samples 1 to 3) |
 | CPU, one retention run | 6 min | 58 CPU-minutes at tt for the complete run (sample 1, 73.5 us, 20,811 accepted points), about 10 times the budget; samples 2 and 3 stopped after 53 and 55 |
-| CPU, whole `signoff run` | 240 min | about 300 CPU-minutes estimated for `make test` with standby run in full: 160 to 185 for the five function runs, about 40 for standby, and about 60 for the 20 capped runs of retention and ripple (3 minutes each with signoff's patience); retention and ripple in full would add about 1,050 (15 retention runs of about 58 minutes and 5 ripple runs of about 36) |
+| CPU, whole `signoff run` | 240 min | 228 CPU-minutes (user time of the whole .ci/run, pytest included) and 41.5 minutes on 8 cores, in the clean-clone `make test` run at 4d28499, with standby run in full and retention, ripple and leakage capped; retention and ripple in full would add about 1,050 (15 retention runs of about 58 minutes and 5 ripple runs of about 36) |
 
 ## CPU time
 
@@ -94,7 +94,7 @@ CI near 40 minutes, so their rows stand in signoff/pending with the hand-run fig
 | ripple | 36 min | 52 us, 11,391 accepted points (64 min with dense edges), hand run; capped at one minute in `make test` |
 | leakage | 45 min | 60 us, 13,234 accepted points (73 min with dense edges), hand run at tt; its row is at ff_hot, capped |
 | vref_missing | 7.7 min | 8 us, hand run |
-| whole `signoff run` in `make test` | about 235 to 250 CPU-min, 35 to 37 min wall | two clean-clone runs of .ci/run on 8 cores (2,229 s and 2,085 s in all) before standby ran in full; the five function runs took 32 to 37 min each, and the FSM benches were capped |
+| whole `signoff run` in `make test` | 228 CPU-min, 41.5 min wall | clean-clone run of .ci/run at 4d28499 on 8 cores, standby in full (about 40 min of it beside the five function runs); two earlier runs with every FSM bench capped took about 235 to 250 CPU-min and 35 to 37 min wall |
 
 The whole macro costs about 32 ms a Newton iteration in the transient (about 3,300 PSP devices, 11,400 equations)
 and needs about 4 iterations an accepted point at reltol=1e-4, so the function bench's 32 access cycles and 20 us
