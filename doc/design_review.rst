@@ -85,8 +85,8 @@ deck).
      - A bias monitor forces FAIL high without NBIAS.
      - ``vref_missing`` at tt
      - Open. A hand run at tt now completes (7.7 CPU-minutes for 8 us): the rail stays at VDD (VRAIL at least
-       0.998 VDD) and LOCKED stays low, but CAL_ERR has not risen 10 cycles after STBY, so the forced fail does
-       not reach the FSM's error exit within the run.
+       0.998 VDD) and LOCKED stays low, but CAL_ERR has not risen 10 cycles after STBY. FAIL was not recorded,
+       so whether the bias monitor forced it is not known yet.
    * - R10
      - Whole-macro runs take 6 to 10 CPU-minutes each.
      - serious

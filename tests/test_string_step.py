@@ -34,5 +34,5 @@ def test_code_step_settles_in_few_points(tmp_path):
     # CODE 12 sits at 540 mV and CODE 11 at 520 mV; 20 ns after the step VTGT has come 14 of the 20 mV.
     assert figures["vtgt_before"] == pytest.approx(0.540, abs=0.004)
     assert figures["vtgt_after"] == pytest.approx(0.525, abs=0.006)
-    # 83 points to 0.52 us with pivrel=1e-4; the default pivot threshold took 296 by 0.51 us.
+    # 83 points to 0.52 us with pivrel=1e-4; 409 with the default pivot threshold.
     assert figures["points"] < 150

@@ -6,7 +6,7 @@ tree switched, and Newton then either diverged or settled with unselected cells 
 ps the steps stay at a few picoseconds through the edge.
 
 Outside the array's access cycles the clock only reaches the FSM and the gated access logic, and a dense edge there
-costs about 100 time points for nothing, so the free-running clocks of the benches with the calibration FSM have
+costs about 100 time points while the array is idle, so the free-running clocks of the benches with the calibration FSM have
 dense edges only inside the windows where the bench reads or writes the array, and plain 1 ns edges elsewhere.
 
 benches/clock_function.inc: two bursts of 16 cycles, writes from 1.25 us and reads from 31.25 us.
