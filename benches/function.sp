@@ -24,6 +24,8 @@ vlow lo 0 0
 vchip_select cs_src 0 pwl(0 0 1.1u 0 1.101u {vdd} 9.1u {vdd} 9.101u 0 31.1u 0 31.101u {vdd} 39.1u {vdd} 39.101u 0)
 vwrite_enable we_src 0 pwl(0 0 1.1u 0 1.101u {vdd} 9.1u {vdd} 9.101u 0)
 vstandby stby_src 0 pwl(0 0 9.5u 0 9.501u {vdd} 29.5u {vdd} 29.501u 0)
+* soft wake-up: the rail switch and the array's gating follow STBY a cycle later
+visolate isolate_src 0 pwl(0 0 9.5u 0 9.501u {vdd} 30.0u {vdd} 30.001u 0)
 
 * ADDRESS
 * counts 0 to 15 in each pass
@@ -46,6 +48,7 @@ xbuf_clk clk clk_src vddb 0 sg13g2_buf_1
 xbuf_cs cs cs_src vddb 0 sg13g2_buf_1
 xbuf_we we we_src vddb 0 sg13g2_buf_1
 xbuf_stby stby stby_src vddb 0 sg13g2_buf_1
+xbuf_isolate isolate isolate_src vddb 0 sg13g2_buf_1
 xbuf_crst crst lo vddb 0 sg13g2_buf_1
 xbuf_a3 a3 a3_src vddb 0 sg13g2_buf_1
 xbuf_a2 a2 a2_src vddb 0 sg13g2_buf_1
@@ -68,12 +71,12 @@ xbuf_d2 d2 d_even vddb 0 sg13g2_buf_1
 xbuf_d1 d1 d_odd vddb 0 sg13g2_buf_1
 xbuf_d0 d0 d_even vddb 0 sg13g2_buf_1
 
-* CODE 10 AND TRIM
+* CODE 10 (Gray 01111) AND TRIM
 xbuf_code4 code4 lo vddb 0 sg13g2_buf_1
 xbuf_code3 code3 vddb vddb 0 sg13g2_buf_1
-xbuf_code2 code2 lo vddb 0 sg13g2_buf_1
+xbuf_code2 code2 vddb vddb 0 sg13g2_buf_1
 xbuf_code1 code1 vddb vddb 0 sg13g2_buf_1
-xbuf_code0 code0 lo vddb 0 sg13g2_buf_1
+xbuf_code0 code0 vddb vddb 0 sg13g2_buf_1
 xbuf_trim1 trim1 lo vddb 0 sg13g2_buf_1
 xbuf_trim0 trim0 vddb vddb 0 sg13g2_buf_1
 
@@ -81,7 +84,7 @@ xbuf_trim0 trim0 vddb vddb 0 sg13g2_buf_1
 x1 vdd 0 vref clk cs we a3 a2 a1 a0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
-+ trim1 trim0 code4 code3 code2 code1 code0 stby crst fail vrail drips_core
++ trim1 trim0 code4 code3 code2 code1 code0 stby isolate crst fail vrail drips_core
 
 * LOADS
 xload_fail fail_n fail vddb 0 sg13g2_inv_1

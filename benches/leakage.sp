@@ -14,11 +14,11 @@ DRIPS leakage bench: array rail current at the lock and at 1.2 V, through a 0 V 
 .subckt probed_core vdd vss vref clk cs we a3 a2 a1 a0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 
-+ trim1 trim0 code4 code3 code2 code1 code0 stby crst fail vrail
++ trim1 trim0 code4 code3 code2 code1 code0 stby isolate crst fail vrail
 xstring vdd vss vref code4 code3 code2 code1 code0 vtgt fbdiv vctrl3 vctrl2 vctrl1 vctrl0 nbias drips_string
-xregulator vdd vss vtgt fbdiv vrail vrail nbias stby drips_regulator
+xregulator vdd vss vtgt fbdiv vrail vrail nbias stby isolate drips_regulator
 vprobe vrail vrail_array 0
-xarray vdd vrail_array vss clk cs we stby a3 a2 a1 a0
+xarray vdd vrail_array vss clk cs we isolate a3 a2 a1 a0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0  drips_array
 xbank vdd vrail vss crst trim1 trim0 vctrl3 vctrl2 vctrl1 vctrl0 nbias fail drips_canary_bank
@@ -33,8 +33,8 @@ xw_nbias nbias vss cparasitic c=20f
 xcore vdd vss vref clk cs we a3 a2 a1 a0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 
-+ trim1 trim0 code4 code3 code2 code1 code0 stby crst fail vrail probed_core
-xcal vdd vss clk rst_n sleep fail code4 code3 code2 code1 code0 stby crst locked ready cal_err drips_cal
++ trim1 trim0 code4 code3 code2 code1 code0 stby isolate crst fail vrail probed_core
+xcal vdd vss clk rst_n sleep fail code4 code3 code2 code1 code0 stby crst locked ready cal_err isolate drips_cal
 .ends probed_macro
 
 * SIMULATOR

@@ -16,11 +16,12 @@ VREFS VREFX 0 {vref}
 RREF VREFX VREF 100
 
 * CODE AND STBY THROUGH KIT BUFFERS
-VC0 C0IN 0 pulse(0 {vdd} {dwell} {edge} {edge} {dwell-edge} {2*dwell})
-VC1 C1IN 0 pulse(0 {vdd} {2*dwell} {edge} {edge} {2*dwell-edge} {4*dwell})
-VC2 C2IN 0 pulse(0 {vdd} {4*dwell} {edge} {edge} {4*dwell-edge} {8*dwell})
-VC3 C3IN 0 pulse(0 {vdd} {8*dwell} {edge} {edge} {8*dwell-edge} {16*dwell})
-VC4 C4IN 0 pulse(0 {vdd} {16*dwell} {edge} {edge} {16*dwell-edge} {32*dwell})
+* Gray code, as the FSM drives it: bit i is high from code 2^i for 2^(i+1) codes in every 2^(i+2)
+VC0 C0IN 0 pulse(0 {vdd} {dwell} {edge} {edge} {2*dwell-edge} {4*dwell})
+VC1 C1IN 0 pulse(0 {vdd} {2*dwell} {edge} {edge} {4*dwell-edge} {8*dwell})
+VC2 C2IN 0 pulse(0 {vdd} {4*dwell} {edge} {edge} {8*dwell-edge} {16*dwell})
+VC3 C3IN 0 pulse(0 {vdd} {8*dwell} {edge} {edge} {16*dwell-edge} {32*dwell})
+VC4 C4IN 0 pulse(0 {vdd} {16*dwell} {edge} {edge} {32*dwell-edge} {64*dwell})
 VST STIN 0 {vdd}
 XB4 CODE4 C4IN VDD 0 sg13g2_buf_1
 XB3 CODE3 C3IN VDD 0 sg13g2_buf_1
@@ -31,7 +32,7 @@ XBS STBY STIN VDD 0 sg13g2_buf_1
 
 * DUT
 XSTR VDD 0 VREF CODE4 CODE3 CODE2 CODE1 CODE0 VTGT FBDIV VCTRL3 VCTRL2 VCTRL1 VCTRL0 NBIAS drips_string
-XREG VDD 0 VTGT FBDIV VRAIL VRAIL NBIAS STBY drips_regulator
+XREG VDD 0 VTGT FBDIV VRAIL VRAIL NBIAS STBY STBY drips_regulator
 
 * ARRAY LEAKAGE STAND-IN
 XML VRAIL 0 0 0 sg13_lv_nmos w=4u l=0.13u ng=1

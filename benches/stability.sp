@@ -2,11 +2,18 @@ DRIPS regulator loop gain by Tian's two-probe method
 .include ../cells/drips_string.spice
 .include ../cells/drips_regulator.spice
 
-.param bit4={floor(code/16)}
-.param bit3={floor(code/8)-2*floor(code/16)}
-.param bit2={floor(code/4)-2*floor(code/8)}
-.param bit1={floor(code/2)-2*floor(code/4)}
-.param bit0={code-2*floor(code/2)}
+.param bin4={floor(code/16)}
+.param bin3={floor(code/8)-2*floor(code/16)}
+.param bin2={floor(code/4)-2*floor(code/8)}
+.param bin1={floor(code/2)-2*floor(code/4)}
+.param bin0={code-2*floor(code/2)}
+
+* GRAY CODE, AS THE FSM DRIVES IT
+.param bit4={bin4}
+.param bit3={abs(bin4-bin3)}
+.param bit2={abs(bin3-bin2)}
+.param bit1={abs(bin2-bin1)}
+.param bit0={abs(bin1-bin0)}
 
 * SUPPLIES
 VDDS VDDX 0 {vdd}
@@ -30,7 +37,7 @@ XBS STBY STIN VDD 0 sg13g2_buf_1
 
 * STRING AND REGULATOR
 XSTR VDD 0 VREF CODE4 CODE3 CODE2 CODE1 CODE0 VTGT FBDIV VCTRL3 VCTRL2 VCTRL1 VCTRL0 NBIAS drips_string
-XREG VDD 0 VTGT FBDIV VRAIL VSENSE NBIAS STBY drips_regulator
+XREG VDD 0 VTGT FBDIV VRAIL VSENSE NBIAS STBY STBY drips_regulator
 
 * LOOP PROBES
 * Voltage probe from the rail (driven side) to the sense input, current probe into the rail

@@ -1,4 +1,4 @@
-.subckt drips_cal VDD VSS CLK RST_N SLEEP FAIL CODE4 CODE3 CODE2 CODE1 CODE0 STBY CRST LOCKED READY CAL_ERR
+.subckt drips_cal VDD VSS CLK RST_N SLEEP FAIL CODE4 CODE3 CODE2 CODE1 CODE0 STBY CRST LOCKED READY CAL_ERR ISOLATE
 
 * INPUT BUFFERS AND BRIDGES
 xbclk clk_b CLK VDD VSS sg13g2_buf_1
@@ -12,13 +12,14 @@ abridge_in [clk_b rst_b sleep_b fail_b] [clk_d rst_d sleep_d fail_d] cal_in
 * FSM
 * d_cosim holds every output at zero in DC and until its first step, which is the safe state.
 acal [clk_d rst_d sleep_d fail_d]
-+ [code4_d code3_d code2_d code1_d code0_d stby_d crst_d locked_d ready_d cal_err_d] null cal
++ [code4_d code3_d code2_d code1_d code0_d stby_d crst_d locked_d ready_d cal_err_d isolate_d] null cal
 .model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/drips_cal.vvp"]
 
 * BRIDGES AND OUTPUT BUFFERS
-abridge_out [code4_d code3_d code2_d code1_d code0_d stby_d crst_d locked_d ready_d cal_err_d]
-+ [code4_a code3_a code2_a code1_a code0_a stby_a crst_a locked_a ready_a cal_err_a] cal_out
-.model cal_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+* Edges short against the buffers that follow, so the buffers and not the bridges set the slopes that the blocks see.
+abridge_out [code4_d code3_d code2_d code1_d code0_d stby_d crst_d locked_d ready_d cal_err_d isolate_d]
++ [code4_a code3_a code2_a code1_a code0_a stby_a crst_a locked_a ready_a cal_err_a isolate_a] cal_out
+.model cal_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 xbcode4 CODE4 code4_a VDD VSS sg13g2_buf_1
 xbcode3 CODE3 code3_a VDD VSS sg13g2_buf_1
 xbcode2 CODE2 code2_a VDD VSS sg13g2_buf_1
@@ -29,4 +30,5 @@ xbcrst CRST crst_a VDD VSS sg13g2_buf_1
 xblocked LOCKED locked_a VDD VSS sg13g2_buf_1
 xbready READY ready_a VDD VSS sg13g2_buf_1
 xbcalerr CAL_ERR cal_err_a VDD VSS sg13g2_buf_1
+xbisolate ISOLATE isolate_a VDD VSS sg13g2_buf_1
 .ends drips_cal

@@ -1,4 +1,4 @@
-.subckt drips_regulator VDD VSS VTGT FBDIV VRAIL VSENSE NBIAS STBY
+.subckt drips_regulator VDD VSS VTGT FBDIV VRAIL VSENSE NBIAS STBY ISOLATE
 
 * CONTROL COMPLEMENTS
 XMSN STBYB STBY VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; minimum inverter
@@ -51,7 +51,9 @@ XMPD VGATE STBYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; pass fully on in ac
 * ACTIVE-MODE RAIL SWITCH
 * The small pass device and the rail capacitor behind its zero resistor cannot supply the bitline precharge, so
 * in active mode a wide switch ties VRAIL to VDD. It is off in standby, where its leakage adds to the pass current.
-XMA VRAIL STBY VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  ; rail within 70 mV of VDD during access
+* ISOLATE falls a clock cycle after STBY, once the pass device has lifted the rail, because closing the switch on a
+* standby rail draws about 10 mA from VDD in under a nanosecond.
+XMA VRAIL ISOLATE VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  ; rail within 70 mV of VDD during access
 
 * BLEED AND RAIL CAPACITOR
 XMBL VRAIL NBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1  ; one reference unit, 0.5 uA

@@ -143,70 +143,72 @@ XMFP FBDIV CODE4B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * TAP SELECTION TREE
 * CODE 0 to 15 pick T30 to T60 (the rail target), CODE 16 to 31 pick T31 to T46 (half of it).
+* CODE arrives in Gray code and the leaves are wired in reflected order, so a one-code step moves a single select
+* line. Several select lines switching at once had diverged Newton in this tree.
 XM1_0LN T30 CODE0B S1_0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; small switch, low leakage and charge
 XM1_0LP T30 CODE0T S1_0 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
 XM1_0HN T32 CODE0T S1_0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XM1_0HP T32 CODE0B S1_0 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_1LN T34 CODE0B S1_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_1LP T34 CODE0T S1_1 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_1HN T36 CODE0T S1_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_1HP T36 CODE0B S1_1 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_2LN T38 CODE0B S1_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_2LP T38 CODE0T S1_2 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_2HN T40 CODE0T S1_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_2HP T40 CODE0B S1_2 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_3LN T42 CODE0B S1_3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_3LP T42 CODE0T S1_3 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_3HN T44 CODE0T S1_3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_3HP T44 CODE0B S1_3 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_4LN T46 CODE0B S1_4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_4LP T46 CODE0T S1_4 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_4HN T48 CODE0T S1_4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_4HP T48 CODE0B S1_4 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_5LN T50 CODE0B S1_5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_5LP T50 CODE0T S1_5 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_5HN T52 CODE0T S1_5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_5HP T52 CODE0B S1_5 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_6LN T54 CODE0B S1_6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_6LP T54 CODE0T S1_6 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_6HN T56 CODE0T S1_6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_6HP T56 CODE0B S1_6 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_7LN T58 CODE0B S1_7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_7LP T58 CODE0T S1_7 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_7HN T60 CODE0T S1_7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_7HP T60 CODE0B S1_7 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_8LN T31 CODE0B S1_8 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_8LP T31 CODE0T S1_8 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_8HN T32 CODE0T S1_8 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_8HP T32 CODE0B S1_8 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_9LN T33 CODE0B S1_9 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_9LP T33 CODE0T S1_9 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_9HN T34 CODE0T S1_9 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_9HP T34 CODE0B S1_9 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_10LN T35 CODE0B S1_10 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_10LP T35 CODE0T S1_10 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_10HN T36 CODE0T S1_10 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_10HP T36 CODE0B S1_10 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_11LN T37 CODE0B S1_11 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_11LP T37 CODE0T S1_11 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_11HN T38 CODE0T S1_11 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_11HP T38 CODE0B S1_11 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_12LN T39 CODE0B S1_12 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_12LP T39 CODE0T S1_12 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_12HN T40 CODE0T S1_12 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_12HP T40 CODE0B S1_12 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_13LN T41 CODE0B S1_13 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_13LP T41 CODE0T S1_13 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_13HN T42 CODE0T S1_13 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_13HP T42 CODE0B S1_13 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_14LN T43 CODE0B S1_14 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_14LP T43 CODE0T S1_14 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_14HN T44 CODE0T S1_14 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_14HP T44 CODE0B S1_14 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_15LN T45 CODE0B S1_15 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_15LP T45 CODE0T S1_15 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM1_15HN T46 CODE0T S1_15 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM1_15HP T46 CODE0B S1_15 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_1LN T36 CODE0B S1_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_1LP T36 CODE0T S1_1 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_1HN T34 CODE0T S1_1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_1HP T34 CODE0B S1_1 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_2LN T44 CODE0B S1_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_2LP T44 CODE0T S1_2 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_2HN T42 CODE0T S1_2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_2HP T42 CODE0B S1_2 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_3LN T38 CODE0B S1_3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_3LP T38 CODE0T S1_3 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_3HN T40 CODE0T S1_3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_3HP T40 CODE0B S1_3 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_4LN T60 CODE0B S1_4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_4LP T60 CODE0T S1_4 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_4HN T58 CODE0T S1_4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_4HP T58 CODE0B S1_4 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_5LN T54 CODE0B S1_5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_5LP T54 CODE0T S1_5 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_5HN T56 CODE0T S1_5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_5HP T56 CODE0B S1_5 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_6LN T46 CODE0B S1_6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_6LP T46 CODE0T S1_6 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_6HN T48 CODE0T S1_6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_6HP T48 CODE0B S1_6 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_7LN T52 CODE0B S1_7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_7LP T52 CODE0T S1_7 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_7HN T50 CODE0T S1_7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_7HP T50 CODE0B S1_7 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_8LN T46 CODE0B S1_8 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_8LP T46 CODE0T S1_8 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_8HN T45 CODE0T S1_8 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_8HP T45 CODE0B S1_8 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_9LN T43 CODE0B S1_9 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_9LP T43 CODE0T S1_9 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_9HN T44 CODE0T S1_9 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_9HP T44 CODE0B S1_9 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_10LN T39 CODE0B S1_10 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_10LP T39 CODE0T S1_10 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_10HN T40 CODE0T S1_10 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_10HP T40 CODE0B S1_10 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_11LN T42 CODE0B S1_11 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_11LP T42 CODE0T S1_11 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_11HN T41 CODE0T S1_11 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_11HP T41 CODE0B S1_11 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_12LN T31 CODE0B S1_12 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_12LP T31 CODE0T S1_12 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_12HN T32 CODE0T S1_12 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_12HP T32 CODE0B S1_12 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_13LN T34 CODE0B S1_13 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_13LP T34 CODE0T S1_13 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_13HN T33 CODE0T S1_13 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_13HP T33 CODE0B S1_13 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_14LN T38 CODE0B S1_14 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_14LP T38 CODE0T S1_14 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_14HN T37 CODE0T S1_14 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_14HP T37 CODE0B S1_14 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_15LN T35 CODE0B S1_15 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_15LP T35 CODE0T S1_15 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM1_15HN T36 CODE0T S1_15 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM1_15HP T36 CODE0B S1_15 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 XM2_0LN S1_0 CODE1B S2_0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XM2_0LP S1_0 CODE1T S2_0 VDDQ sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -15,14 +15,15 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
 vreference vref_src 0 1.0
 rreference vref_src vref 1k
+* Gray code: 12 is 01010 and 11 is 01110
 vcode4 c4 0 0
 vcode3 c3 0 {vdd}
-vcode2 c2 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
-vcode1 c1 0 pwl(0 0 0.5u 0 0.501u {vdd})
-vcode0 c0 0 pwl(0 0 0.5u 0 0.501u {vdd})
+vcode2 c2 0 pwl(0 0 0.5u 0 0.501u {vdd})
+vcode1 c1 0 {vdd}
+vcode0 c0 0 0
 vstby stby 0 {vdd}
 xs vdd 0 vref c4 c3 c2 c1 c0 vtgt fbdiv vc3 vc2 vc1 vc0 nbias drips_string
-xr vdd 0 vtgt fbdiv vrail vrail nbias stby drips_regulator
+xr vdd 0 vtgt fbdiv vrail vrail nbias stby stby drips_regulator
 crail vrail 0 100p
 .control
 tran 20n 0.52u
