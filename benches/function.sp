@@ -27,21 +27,10 @@ vstandby stby_src 0 pwl(0 0 9.5u 0 9.501u {vdd} 29.5u {vdd} 29.501u 0)
 * soft wake-up: the rail switch and the array's gating follow STBY a cycle later
 visolate isolate_src 0 pwl(0 0 9.5u 0 9.501u {vdd} 30.0u {vdd} 30.001u 0)
 
-* ADDRESS
-* counts 0 to 15 in each pass
-va0_write a0_write 0 pulse(0 {vdd} 1.6u 1n 1n 499n 1u 8)
-va0_read a0_src a0_write pulse(0 {vdd} 31.6u 1n 1n 499n 1u 8)
-va1_write a1_write 0 pulse(0 {vdd} 2.1u 1n 1n 999n 2u 4)
-va1_read a1_src a1_write pulse(0 {vdd} 32.1u 1n 1n 999n 2u 4)
-va2_write a2_write 0 pulse(0 {vdd} 3.1u 1n 1n 1999n 4u 2)
-va2_read a2_src a2_write pulse(0 {vdd} 33.1u 1n 1n 1999n 4u 2)
-va3_write a3_write 0 pulse(0 {vdd} 5.1u 1n 1n 3999n 8u 1)
-va3_read a3_src a3_write pulse(0 {vdd} 35.1u 1n 1n 3999n 8u 1)
-
-* DATA
-* checkerboard: bit b of row r is (r + b) mod 2, so even bits follow r mod 2 and odd bits the inverse
-vdata_even d_even 0 pulse(0 {vdd} 1.6u 1n 1n 499n 1u 8)
-vdata_odd d_odd 0 pulse({vdd} 0 1.6u 1n 1n 499n 1u 8)
+* ADDRESS, DATA AND READ STROBE
+* Addresses count 0 to 15 in each pass. The checkerboard puts (row + bit) mod 2 on bit b of row r, so even
+* bits follow the row's parity and odd bits the inverse.
+.include host_function.inc
 
 * HOST BUFFERS
 xbuf_clk clk clk_src vddb 0 sg13g2_buf_1
@@ -104,10 +93,6 @@ xload_q3 q3_n q3 vddb 0 sg13g2_inv_1
 xload_q2 q2_n q2 vddb 0 sg13g2_inv_1
 xload_q1 q1_n q1 vddb 0 sg13g2_inv_1
 xload_q0 q0_n q0 vddb 0 sg13g2_inv_1
-
-* READ STROBE
-* 100 ns inside each read cycle, 350 ns after its rising edge
-vstrobe strobe 0 pulse(0 {vdd} 31.6u 1n 1n 99n 500n 16)
 
 .control
 save v(strobe) v(vrail) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)

@@ -50,10 +50,11 @@ vbench vddb 0 {vdd}
 vlow lo 0 0
 
 * HOST
-* SLEEP from 1.5 us to 46 us; the clock stops while LOCKED is high
+* RST_N at 0.6 us and SLEEP from 1.6 us to 46.1 us, 100 ns after falling clock edges; the clock stops while
+* LOCKED is high
 .include clock_macro.inc
-vreset rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
-vsleep sleep_src 0 pwl(0 0 1.5u 0 1.501u {vdd} 46u {vdd} 46.001u 0)
+vreset rst_src 0 pwl(0 0 0.6u 0 0.601u {vdd})
+vsleep sleep_src 0 pwl(0 0 1.6u 0 1.601u {vdd} 46.1u {vdd} 46.101u 0)
 xhost vddb 0 clk_src rst_src sleep_src lo lo lo lo lo lo lo lo lo lo locked
 + clk rst_n sleep cs we a3 a2 a1 a0 trim1 trim0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drips_host
@@ -67,6 +68,7 @@ xloads vddb 0 ready cal_err q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q
 .control
 save v(locked) v(vrail) i(v.x1.xcore.vprobe)
 tran 20n 60u
+rusage all
 meas tran lock_time when v(locked)=0.6 rise=1
 meas tran rail_lock_v avg v(vrail) from=41u to=45u
 meas tran leak_lock_a avg i(v.x1.xcore.vprobe) from=41u to=45u

@@ -17,16 +17,13 @@ vlow lo 0 0
 
 * HOST
 * 2 MHz clock rising at 250 ns + k x 500 ns, inputs changing 100 ns after a falling edge. The cells start from
-* the checkerboard that the function bench writes at every corner. SLEEP from 1.5 us to 60 us, then read rows 0
-* to 15 from 65.1 us; addresses move only in the read pass, and only there does the clock have dense edges.
+* the checkerboard that the function bench writes at every corner. SLEEP from 1.6 us to 60.1 us, then read rows
+* 0 to 15 from 65.1 us; addresses move only in the read pass, and only there does the clock have dense edges.
 .include clock_retention.inc
-vreset rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
-vsleep sleep_src 0 pwl(0 0 1.5u 0 1.501u {vdd} 60u {vdd} 60.001u 0)
+vreset rst_src 0 pwl(0 0 0.6u 0 0.601u {vdd})
+vsleep sleep_src 0 pwl(0 0 1.6u 0 1.601u {vdd} 60.1u {vdd} 60.101u 0)
 vchip_select cs_src 0 pwl(0 0 65.1u 0 65.101u {vdd} 73.1u {vdd} 73.101u 0)
-va0 a0_src 0 pulse(0 {vdd} 65.6u 1n 1n 499n 1u 8)
-va1 a1_src 0 pulse(0 {vdd} 66.1u 1n 1n 999n 2u 4)
-va2 a2_src 0 pulse(0 {vdd} 67.1u 1n 1n 1999n 4u 2)
-va3 a3_src 0 pulse(0 {vdd} 69.1u 1n 1n 3999n 8u 1)
+.include host_retention.inc
 xhost vddb 0 clk_src rst_src sleep_src cs_src lo a3_src a2_src a1_src a0_src lo lo lo lo locked
 + clk rst_n sleep cs we a3 a2 a1 a0 trim1 trim0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drips_host
@@ -39,19 +36,25 @@ x1 vdd 0 vref clk rst_n sleep trim1 trim0 cs we a3 a2 a1 a0
 xloads vddb 0 ready cal_err q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 drips_loads
 
 * MARKERS
-* hold marks the end of the hold, where the calibrated rail is read; strobe samples each read cycle
+* hold marks the end of the hold, where the calibrated rail is read
 vhold hold 0 pwl(0 0 59.9u 0 59.901u 1)
-vstrobe strobe 0 pulse(0 {vdd} 65.6u 1n 1n 99n 500n)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * SEARCH, HOLD, READ
-save v(clk) v(x1.stby) v(x1.fail) v(locked) v(cal_err) v(vrail) v(hold) v(strobe)
+save v(clk) v(x1.stby) v(x1.fail) v(locked) v(cal_err) v(vrail) v(hold) v(strobe) i(vsupply)
 + v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 tran 20n 73.5u
+rusage all
 wrdata search.txt v(clk) v(x1.stby) v(x1.fail) v(locked) v(cal_err) v(vrail) v(hold)
 wrdata read.txt v(strobe) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+
+* WAKE-UP CURRENT
+* STBY falls two to three cycles after SLEEP (61.25 us) and ISOLATE a cycle later
+meas tran supply_min_a min i(vsupply) from=60.6u to=62.6u
+let rush = -1e3*supply_min_a
+echo "rush_ma = $&rush"
 .endc
 .end

@@ -8,10 +8,8 @@ DRIPS ripple bench: search and lock, then 100 mV 1 MHz square ripple on VDD for 
 .include macro_options.inc
 
 * SUPPLIES
-* the two pulse sources add up to a +-50 mV square wave with 1 ns edges from 42 us
-vsupply vdd_src ripple_a {vdd}
-vripple_a ripple_a ripple_b pulse(0 0.05 42u 1n 1n 499n 1u)
-vripple_b ripple_b 0 pulse(0 -0.05 42.5u 1n 1n 499n 1u)
+vsupply vdd_dc 0 {vdd}
+.include ripple_supply.inc
 rsupply vdd_src vdd 1m  ; power grid at the macro pins
 vreference vref_src 0 {vref}
 rreference vref_src vref 100
@@ -19,10 +17,10 @@ vbench vddb 0 {vdd}
 vlow lo 0 0
 
 * HOST
-* SLEEP from 1.5 us; the clock stops once LOCKED is high
+* RST_N at 0.6 us and SLEEP from 1.6 us, 100 ns after falling clock edges; the clock stops once LOCKED is high
 .include clock_macro.inc
-vreset rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
-vsleep sleep_src 0 pwl(0 0 1.5u 0 1.501u {vdd})
+vreset rst_src 0 pwl(0 0 0.6u 0 0.601u {vdd})
+vsleep sleep_src 0 pwl(0 0 1.6u 0 1.601u {vdd})
 xhost vddb 0 clk_src rst_src sleep_src lo lo lo lo lo lo lo lo lo lo locked
 + clk rst_n sleep cs we a3 a2 a1 a0 trim1 trim0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drips_host
@@ -42,6 +40,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vrail) v(x1.fail) v(window) v(locked)
 tran 20n 52u
+rusage all
 wrdata ripple.txt v(vrail) v(x1.fail) v(window) v(locked)
 .endc
 .end

@@ -17,10 +17,10 @@ vbench vddb 0 {vdd}
 vlow lo 0 0
 
 * HOST
-* SLEEP from 1.5 us; the clock stops once LOCKED is high
+* RST_N at 0.6 us and SLEEP from 1.6 us, 100 ns after falling clock edges; the clock stops once LOCKED is high
 .include clock_macro.inc
-vreset rst_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
-vsleep sleep_src 0 pwl(0 0 1.5u 0 1.501u {vdd})
+vreset rst_src 0 pwl(0 0 0.6u 0 0.601u {vdd})
+vsleep sleep_src 0 pwl(0 0 1.6u 0 1.601u {vdd})
 xhost vddb 0 clk_src rst_src sleep_src lo lo lo lo lo lo lo lo lo lo locked
 + clk rst_n sleep cs we a3 a2 a1 a0 trim1 trim0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drips_host
@@ -35,6 +35,7 @@ xloads vddb 0 ready cal_err q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q
 .control
 save v(locked) v(vrail) i(vsupply) i(vreference)
 tran 20n 52u
+rusage all
 meas tran lock_time when v(locked)=0.6 rise=1
 meas tran supply_a avg i(vsupply) from=42u to=52u
 meas tran reference_a avg i(vreference) from=42u to=52u

@@ -66,7 +66,56 @@ def test_corners_out_of_order_fail():
         gen_clock.source([(2e-6, 0.0), (1e-6, 1.0)])
 
 
-@pytest.mark.parametrize("name", ["clock_function.inc", "clock_macro.inc", "clock_retention.inc"])
+def level_at(points, time):
+    points = np.array(points)
+    return np.interp(time, points[:, 0], points[:, 1])
+
+
+def test_address_bits_count_the_rows_of_each_pass():
+    passes = [1.1e-6, 31.1e-6]
+    bits = [[(0.0, 0.0), *gen_clock.address_bit(bit, passes)] for bit in range(4)]
+    for start in passes:
+        for row in range(16):
+            middle = start + (row + 0.5) * 500e-9
+            assert sum(int(round(level_at(bits[bit], middle))) << bit for bit in range(4)) == row
+        after = start + 16.5 * 500e-9
+        assert all(level_at(bits[bit], after) == 0 for bit in range(4))
+    # a0 rises at the second row of the read pass, with a 1 ns edge
+    assert level_at(bits[0], 31.6e-6 - 1e-12) == 0
+    assert level_at(bits[0], 31.6e-6 + 1e-9) == 1
+
+
+def test_strobe_sits_350_ns_after_each_read_edge():
+    points = np.array([(0.0, 0.0), *gen_clock.strobe(65.1e-6)])
+    rises = mid_crossings(points, rising=True)
+    assert rises == pytest.approx(65.6e-6 + 500e-9 * np.arange(16) + 1e-9, abs=1e-12)
+    assert mid_crossings(points, rising=False) - rises == pytest.approx(np.full(16, 100e-9), abs=1e-12)
+
+
+def test_data_follows_the_checkerboard():
+    even = [(0.0, 0.0), *gen_clock.data_even(1.1e-6)]
+    odd = [(0.0, 1.0), *gen_clock.inverted(gen_clock.data_even(1.1e-6))]
+    for row in range(16):
+        middle = 1.1e-6 + (row + 0.5) * 500e-9
+        assert level_at(even, middle) == row % 2
+        assert level_at(odd, middle) == 1 - row % 2
+
+
+def test_ripple_is_a_square_of_100_mv_peak_to_peak():
+    points = np.array([(0.0, 0.0), *gen_clock.square(42e-6, 10, 0.05)])
+    assert level_at(points, 41e-6) == 0
+    assert level_at(points, 42.25e-6) == pytest.approx(0.05)
+    assert level_at(points, 42.75e-6) == pytest.approx(-0.05)
+    assert level_at(points, 51.75e-6) == pytest.approx(-0.05)
+    assert level_at(points, 52.5e-6) == 0
+    rising = np.flatnonzero(np.diff(points[:, 1]) > 0)
+    assert np.diff(points[:, 0])[rising] == pytest.approx(np.full(rising.size, 1e-9), rel=1e-6)
+    # one rise a period, and the return to zero at the end
+    assert rising.size == 10 + 1
+
+
+@pytest.mark.parametrize("name", ["clock_function.inc", "clock_macro.inc", "clock_retention.inc",
+                                  "host_function.inc", "host_retention.inc", "ripple_supply.inc"])
 def test_committed_clocks_match_the_generator(tmp_path, monkeypatch, name):
     monkeypatch.setattr(gen_clock, "BENCHES", tmp_path)
     gen_clock.main()

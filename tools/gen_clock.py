@@ -1,4 +1,10 @@
-"""Write the benches' host clocks as piecewise-linear sources whose 1 ns edges have 20 segments each.
+"""Write the benches' host clocks, and the host's address, data and strobe sequences, as piecewise-linear sources.
+
+Every source that repeats is a PWL, because every PWL corner is a breakpoint. A `pulse` source finds its period by
+(t - TD)/PER, which at 71.6 us computed as 5.999999999999997 and rounded down, so the end of that 1 ns address edge
+set no breakpoint, the step grew across the whole edge, and the retention run stopped with "timestep too small".
+
+The clocks' 1 ns edges have 20 segments each where the array is accessed.
 
 Every corner of a PWL source is a breakpoint, and ngspice takes its first step after a breakpoint at a tenth of the
 gap to the next one. A plain 1 ns edge let the steps grow to 400 ps while the host buffer and the macro's clock
@@ -13,6 +19,9 @@ benches/clock_function.inc: two bursts of 16 cycles, writes from 1.25 us and rea
 benches/clock_macro.inc: a free-running clock from 250 ns with plain edges, for the FSM benches that never access
 the array.
 benches/clock_retention.inc: the same clock with dense edges through the retention bench's reads.
+benches/host_function.inc: the function bench's addresses and data for both passes, and its read strobe.
+benches/host_retention.inc: the retention bench's read addresses and its read strobe.
+benches/ripple_supply.inc: the ripple bench's 100 mV peak-to-peak, 1 MHz square wave with 1 ns edges, added to VDD.
 """
 
 from pathlib import Path
@@ -30,6 +39,11 @@ def header(what):
 
 
 RETENTION_ACCESS = [(65.1e-6, 73.4e-6)]
+FUNCTION_WRITE = 1.1e-6
+FUNCTION_READ = 31.1e-6
+RETENTION_READ = 65.1e-6
+RIPPLE_START = 42e-6
+RIPPLE_PERIODS = 10
 
 
 def edge(start, rising, segments=SEGMENTS):
@@ -46,13 +60,66 @@ def burst(start, cycles, dense=None):
             yield from edge(time, rising, SEGMENTS if inside else 1)
 
 
-def source(points):
-    corners = [(0.0, 0.0), *points]
+def source(points, name="vclock", node="clk_src", start=0.0):
+    corners = [(0.0, start), *points]
     for (t0, _), (t1, _) in zip(corners, corners[1:]):
         if t1 <= t0:
-            raise ValueError(f"clock corners out of order at {t1:.4e} s")
+            raise ValueError(f"{name} corners out of order at {t1:.4e} s")
     lines = [f"+ {time:.6e} {{vdd*{level:.2f}}}" for time, level in corners]
-    return "vclock clk_src 0 pwl(\n" + "\n".join(lines) + ")\n"
+    return f"{name} {node} 0 pwl(\n" + "\n".join(lines) + ")\n"
+
+
+# HOST SEQUENCES
+# Row r of a pass is addressed from start + r periods, and each input moves with a 1 ns edge.
+def steps(levels, start):
+    previous = levels[0]
+    for row, level in enumerate(levels[1:], start=1):
+        if level != previous:
+            time = start + row * PERIOD
+            yield time, previous
+            yield time + EDGE, level
+            previous = level
+
+
+def address_bit(bit, passes, rows=16):
+    points, level = [], 0
+    for start in passes:
+        levels = [level] + [(row >> bit) & 1 for row in range(rows)] + [0]
+        points += steps(levels, start - PERIOD)
+    return points
+
+
+def data_even(start, rows=16):
+    """Even data bits of the checkerboard, (row + bit) mod 2 with bit even, through one write pass."""
+    return list(steps([0] + [row % 2 for row in range(rows)] + [0], start - PERIOD))
+
+
+def strobe(start, rows=16, width=100e-9):
+    """A pulse 350 ns after each read cycle's rising clock edge, as the next row's address moves."""
+    points = []
+    for row in range(rows):
+        time = start + (row + 1) * PERIOD
+        points += [(time, 0), (time + EDGE, 1), (time + width, 1), (time + width + EDGE, 0)]
+    return points
+
+
+def inverted(points):
+    return [(time, 1 - level) for time, level in points]
+
+
+def square(start, periods, amplitude, period=1e-6):
+    """A square wave of +-amplitude from start, high first, back at zero after the last period."""
+    points, level = [], 0.0
+    for half in range(2 * periods + 1):
+        time = start + half * period / 2
+        new = 0.0 if half == 2 * periods else (amplitude if half % 2 == 0 else -amplitude)
+        points += [(time, level), (time + EDGE, new)]
+        level = new
+    return points
+
+
+def host_file(what, sources):
+    return header(what) + "".join(source(points, name, node, start) for name, node, points, start in sources)
 
 
 def main():
@@ -68,6 +135,27 @@ def main():
         header("Host clock of the retention bench: 500 ns cycles from 250 ns to 90 us, dense edges from 65.1 to "
                "73.4 us.")
         + source(burst(250e-9, cycles, dense=RETENTION_ACCESS)))
+
+    write, read = FUNCTION_WRITE, FUNCTION_READ
+    addresses = [(f"va{bit}", f"a{bit}_src", address_bit(bit, [write, read]), 0) for bit in range(4)]
+    (BENCHES / "host_function.inc").write_text(host_file(
+        f"Function bench host: rows 0 to 15 written from {write * 1e6:.1f} us and read from {read * 1e6:.1f} us.",
+        [*addresses,
+         ("vdata_even", "d_even", data_even(write), 0),
+         ("vdata_odd", "d_odd", inverted(data_even(write)), 1),
+         ("vstrobe", "strobe", strobe(read), 0)]))
+
+    corners = [(0.0, 0.0), *square(RIPPLE_START, RIPPLE_PERIODS, 0.05)]
+    lines = "\n".join(f"+ {time:.6e} {level:.3f}" for time, level in corners)
+    (BENCHES / "ripple_supply.inc").write_text(
+        header(f"Supply ripple: +-50 mV square at 1 MHz with 1 ns edges, {RIPPLE_PERIODS} periods from "
+               f"{RIPPLE_START * 1e6:.0f} us.")
+        + f"vripple vdd_src vdd_dc pwl(\n{lines})\n")
+    read = RETENTION_READ
+    (BENCHES / "host_retention.inc").write_text(host_file(
+        f"Retention bench host: rows 0 to 15 read from {read * 1e6:.1f} us.",
+        [*[(f"va{bit}", f"a{bit}_src", address_bit(bit, [read]), 0) for bit in range(4)],
+         ("vstrobe", "strobe", strobe(read), 0)]))
 
 
 if __name__ == "__main__":
