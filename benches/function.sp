@@ -96,7 +96,8 @@ xload_q0 q0_n q0 vddb 0 sg13g2_inv_1
 
 .control
 save v(strobe) v(vrail) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-tran 20n 39.5u
+tran 20n 39.5u 0 100n
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata read.txt v(strobe) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)

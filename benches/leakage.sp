@@ -52,7 +52,7 @@ vlow lo 0 0
 * HOST
 * RST_N at 0.6 us and SLEEP from 1.6 us to 46.1 us, 100 ns after falling clock edges; the clock stops while
 * LOCKED is high
-.include clock_macro.inc
+.include clock_leakage.inc
 vreset rst_src 0 pwl(0 0 0.6u 0 0.601u {vdd})
 vsleep sleep_src 0 pwl(0 0 1.6u 0 1.601u {vdd} 46.1u {vdd} 46.101u 0)
 xhost vddb 0 clk_src rst_src sleep_src lo lo lo lo lo lo lo lo lo lo locked
@@ -67,7 +67,7 @@ xloads vddb 0 ready cal_err q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q
 
 .control
 save v(locked) v(vrail) i(v.x1.xcore.vprobe)
-tran 20n 60u
+tran 20n 60u 0 100n
 rusage all
 meas tran lock_time when v(locked)=0.6 rise=1
 meas tran rail_lock_v avg v(vrail) from=41u to=45u

@@ -17,12 +17,12 @@ vlow lo 0 0
 
 * HOST
 * 2 MHz clock rising at 250 ns + k x 500 ns, inputs changing 100 ns after a falling edge. The cells start from
-* the checkerboard that the function bench writes at every corner. SLEEP from 1.6 us to 60.1 us, then read rows
-* 0 to 15 from 65.1 us; addresses move only in the read pass, and only there does the clock have dense edges.
+* the checkerboard that the function bench writes at every corner. SLEEP from 1.6 us to 60.1 us, then, once READY
+* has risen at 63.25 us, read rows 0 to 15 from 63.6 us; addresses move only in the read pass.
 .include clock_retention.inc
 vreset rst_src 0 pwl(0 0 0.6u 0 0.601u {vdd})
 vsleep sleep_src 0 pwl(0 0 1.6u 0 1.601u {vdd} 60.1u {vdd} 60.101u 0)
-vchip_select cs_src 0 pwl(0 0 65.1u 0 65.101u {vdd} 73.1u {vdd} 73.101u 0)
+vchip_select cs_src 0 pwl(0 0 63.6u 0 63.601u {vdd} 71.6u {vdd} 71.601u 0)
 .include host_retention.inc
 xhost vddb 0 clk_src rst_src sleep_src cs_src lo a3_src a2_src a1_src a0_src lo lo lo lo locked
 + clk rst_n sleep cs we a3 a2 a1 a0 trim1 trim0
@@ -46,7 +46,7 @@ set wr_vecnames
 * SEARCH, HOLD, READ
 save v(clk) v(x1.stby) v(x1.fail) v(locked) v(cal_err) v(vrail) v(hold) v(strobe) i(vsupply)
 + v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-tran 20n 73.5u
+tran 20n 72u 0 100n
 rusage all
 wrdata search.txt v(clk) v(x1.stby) v(x1.fail) v(locked) v(cal_err) v(vrail) v(hold)
 wrdata read.txt v(strobe) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)

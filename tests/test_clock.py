@@ -44,15 +44,17 @@ def test_every_edge_has_a_corner_every_50_ps():
     assert ramp.sum() == 4 * (gen_clock.SEGMENTS - 1)
 
 
-def test_retention_clock_is_dense_only_in_its_access_windows():
-    points = corners(gen_clock.source(gen_clock.burst(250e-9, 179, dense=gen_clock.RETENTION_ACCESS)))
-    starts = 250e-9 + 250e-9 * np.arange(2 * 179)
-    inner = np.array([((points[:, 0] > t + 1e-13) & (points[:, 0] < t + 1e-9 - 1e-13)).sum() for t in starts])
-    in_window = (starts > 65.1e-6) & (starts < 73.4e-6)
-    # the 33 edges from 65.25 to 73.25 us
-    assert in_window.sum() == 33
-    assert (inner[in_window] == gen_clock.SEGMENTS - 1).all()
-    assert (inner[~in_window] == 0).all()
+def test_retention_clock_pauses_through_the_hold():
+    pause = (gen_clock.CLOCK_STOP, gen_clock.RETENTION_WAKE)
+    points = corners(gen_clock.source(gen_clock.burst(250e-9, 179, dense=[], pauses=[pause])))
+    rises = mid_crossings(points, rising=True)
+    falls = mid_crossings(points, rising=False)
+    # the last edge before the pause falls at 42 us, and the clock rises again at 60.25 us
+    assert rises[rises < 50e-6][-1] == pytest.approx(41.75e-6 + 1e-9, abs=1e-12)
+    assert falls[falls < 50e-6][-1] == pytest.approx(42e-6 + 1e-9, abs=1e-12)
+    assert rises[rises > 50e-6][0] == pytest.approx(60.25e-6 + 1e-9, abs=1e-12)
+    assert not ((points[:, 0] > 42.01e-6) & (points[:, 0] < 60.2e-6)).any()
+    assert len(rises) == 179 - 36
 
 
 def test_macro_clock_has_plain_edges():
@@ -85,11 +87,17 @@ def test_address_bits_count_the_rows_of_each_pass():
     assert level_at(bits[0], 31.6e-6 + 1e-9) == 1
 
 
-def test_strobe_sits_350_ns_after_each_read_edge():
-    points = np.array([(0.0, 0.0), *gen_clock.strobe(65.1e-6)])
+def test_strobe_sits_200_ns_after_each_read_edge():
+    points = np.array([(0.0, 0.0), *gen_clock.strobe(63.6e-6)])
     rises = mid_crossings(points, rising=True)
-    assert rises == pytest.approx(65.6e-6 + 500e-9 * np.arange(16) + 1e-9, abs=1e-12)
-    assert mid_crossings(points, rising=False) - rises == pytest.approx(np.full(16, 100e-9), abs=1e-12)
+    # the clock rises 150 ns after the row's address moves
+    assert rises == pytest.approx(63.6e-6 + 150e-9 + 200e-9 + 500e-9 * np.arange(16) + 1e-9, abs=1e-12)
+    assert mid_crossings(points, rising=False) - rises == pytest.approx(np.full(16, 250e-9), abs=1e-12)
+
+
+def test_strobe_is_a_marker_without_breakpoints():
+    line = gen_clock.marker([(1e-6, 0), (1.001e-6, 1)], "bstrobe", "strobe")
+    assert line.startswith("bstrobe strobe 0 v = pwl(time, 0.000000e+00, {vdd*0.00}, 1.000000e-06, {vdd*0.00}")
 
 
 def test_data_follows_the_checkerboard():
@@ -114,7 +122,7 @@ def test_ripple_is_a_square_of_100_mv_peak_to_peak():
     assert rising.size == 10 + 1
 
 
-@pytest.mark.parametrize("name", ["clock_function.inc", "clock_macro.inc", "clock_retention.inc",
+@pytest.mark.parametrize("name", ["clock_function.inc", "clock_macro.inc", "clock_retention.inc", "clock_leakage.inc",
                                   "host_function.inc", "host_retention.inc", "ripple_supply.inc"])
 def test_committed_clocks_match_the_generator(tmp_path, monkeypatch, name):
     monkeypatch.setattr(gen_clock, "BENCHES", tmp_path)
