@@ -35,6 +35,8 @@ def header(what):
 FUNCTION_WRITE = 1.1e-6
 FUNCTION_READ = 31.1e-6
 RETENTION_READ = 63.6e-6
+RETENTION_ACCESS = [(RETENTION_READ, RETENTION_READ + 16 * PERIOD + 250e-9)]
+READ_SEGMENTS = 5
 
 # The search locks within 80 cycles of STBY rising at 2.75 us, so by 42.75 us. After 42 us the host's own clock
 # stops until the macro is woken, because every edge of the source is a breakpoint even while the host gates the
@@ -52,14 +54,14 @@ def edge(start, rising, segments=SEGMENTS):
         yield start + fraction * EDGE, fraction if rising else 1 - fraction
 
 
-def burst(start, cycles, dense=None, pauses=()):
+def burst(start, cycles, dense=None, pauses=(), segments=SEGMENTS):
     for cycle in range(cycles):
         rise = start + cycle * PERIOD
         if any(begin <= rise < end for begin, end in pauses):
             continue
         for time, rising in ((rise, True), (rise + HIGH, False)):
             inside = dense is None or any(begin <= time < end for begin, end in dense)
-            yield from edge(time, rising, SEGMENTS if inside else 1)
+            yield from edge(time, rising, segments if inside else 1)
 
 
 def source(points, name="vclock", node="clk_src", start=0.0):
@@ -141,10 +143,12 @@ def main():
     for name, what, pause in (
             ("clock_macro.inc", "stopped from 42 us", (CLOCK_STOP, MACRO_END)),
             ("clock_leakage.inc", "paused from 42 to 46 us", (CLOCK_STOP, LEAKAGE_WAKE)),
-            ("clock_retention.inc", "paused from 42 to 60 us", (CLOCK_STOP, RETENTION_WAKE))):
+            ("clock_retention.inc", "paused from 42 to 60 us, dense edges through the read",
+             (CLOCK_STOP, RETENTION_WAKE))):
+        dense = RETENTION_ACCESS if name == "clock_retention.inc" else []
         (BENCHES / name).write_text(
             header(f"Host clock of the macro benches: 500 ns cycles from 250 ns, plain 1 ns edges, {what}.")
-            + source(burst(250e-9, cycles, dense=[], pauses=[pause])))
+            + source(burst(250e-9, cycles, dense=dense, pauses=[pause], segments=READ_SEGMENTS)))
 
     write, read = FUNCTION_WRITE, FUNCTION_READ
     addresses = [(f"va{bit}", f"a{bit}_src", address_bit(bit, [write, read]), 0) for bit in range(4)]
