@@ -31,16 +31,17 @@ def test_function_clock_has_its_two_bursts():
     points = corners(gen_clock.source([*gen_clock.burst(1.25e-6, 16), *gen_clock.burst(31.25e-6, 16)]))
     rises = mid_crossings(points, rising=True)
     falls = mid_crossings(points, rising=False)
-    expected = np.concatenate([1.25e-6 + 0.5e-6 * np.arange(16), 31.25e-6 + 0.5e-6 * np.arange(16)]) + 0.5e-9
+    # the first corner at or past half of the edge
+    expected = np.concatenate([1.25e-6 + 0.5e-6 * np.arange(16), 31.25e-6 + 0.5e-6 * np.arange(16)]) + 0.6e-9
     assert rises == pytest.approx(expected, abs=1e-12)
     assert falls == pytest.approx(expected + 250e-9, abs=1e-12)
 
 
-def test_every_edge_has_a_corner_every_50_ps():
+def test_every_edge_has_a_corner_every_200_ps():
     points = corners(gen_clock.source(gen_clock.burst(250e-9, 2)))
     ramp = (points[:, 1] > 0) & (points[:, 1] < 1)
     steps = np.diff(points[:, 0])[ramp[1:]]
-    assert steps.max() == pytest.approx(50e-12, rel=1e-6)
+    assert steps.max() == pytest.approx(200e-12, rel=1e-6)
     assert ramp.sum() == 4 * (gen_clock.SEGMENTS - 1)
 
 

@@ -4,10 +4,10 @@ Every source that repeats is a PWL, because every PWL corner is a breakpoint. A 
 (t - TD)/PER, which at 71.6 us computed as 5.999999999999997 and rounded down, so the end of that 1 ns address edge
 set no breakpoint, the step grew across the whole edge, and the retention run stopped with "timestep too small".
 
-ngspice takes its first step after a breakpoint at a tenth of the gap to the next one. The function bench's clock
-edges have a corner every 50 ps, because with a plain 1 ns edge its steps grew to 400 ps while the host buffer and
-the array's clock tree switched. The benches with the calibration FSM have plain 1 ns edges, which ran through
-their searches and reads once every source was a PWL.
+ngspice takes its first step after a breakpoint at a tenth of the gap to the next one. Where the array is read or
+written the clock's edges have a corner every 200 ps, because with a plain 1 ns edge the steps grew to 400 ps while
+the host buffer and the array's clock tree switched, and Newton either diverged or settled with cells flipped.
+Elsewhere the edges are plain.
 
 benches/clock_function.inc: two bursts of 16 cycles, writes from 1.25 us and reads from 31.25 us.
 benches/clock_macro.inc: a clock from 250 ns that stops at 42 us (standby, ripple, missing reference).
@@ -23,7 +23,7 @@ from pathlib import Path
 PERIOD = 500e-9
 HIGH = 250e-9
 EDGE = 1e-9
-SEGMENTS = 20
+SEGMENTS = 5
 MACRO_END = 90e-6
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
@@ -36,7 +36,6 @@ FUNCTION_WRITE = 1.1e-6
 FUNCTION_READ = 31.1e-6
 RETENTION_READ = 63.6e-6
 RETENTION_ACCESS = [(RETENTION_READ, RETENTION_READ + 16 * PERIOD + 250e-9)]
-READ_SEGMENTS = 5
 
 # The search locks within 80 cycles of STBY rising at 2.75 us, so by 42.75 us. After 42 us the host's own clock
 # stops until the macro is woken, because every edge of the source is a breakpoint even while the host gates the
@@ -54,14 +53,14 @@ def edge(start, rising, segments=SEGMENTS):
         yield start + fraction * EDGE, fraction if rising else 1 - fraction
 
 
-def burst(start, cycles, dense=None, pauses=(), segments=SEGMENTS):
+def burst(start, cycles, dense=None, pauses=()):
     for cycle in range(cycles):
         rise = start + cycle * PERIOD
         if any(begin <= rise < end for begin, end in pauses):
             continue
         for time, rising in ((rise, True), (rise + HIGH, False)):
             inside = dense is None or any(begin <= time < end for begin, end in dense)
-            yield from edge(time, rising, segments if inside else 1)
+            yield from edge(time, rising, SEGMENTS if inside else 1)
 
 
 def source(points, name="vclock", node="clk_src", start=0.0):
@@ -148,7 +147,7 @@ def main():
         dense = RETENTION_ACCESS if name == "clock_retention.inc" else []
         (BENCHES / name).write_text(
             header(f"Host clock of the macro benches: 500 ns cycles from 250 ns, plain 1 ns edges, {what}.")
-            + source(burst(250e-9, cycles, dense=dense, pauses=[pause], segments=READ_SEGMENTS)))
+            + source(burst(250e-9, cycles, dense=dense, pauses=[pause])))
 
     write, read = FUNCTION_WRITE, FUNCTION_READ
     addresses = [(f"va{bit}", f"a{bit}_src", address_bit(bit, [write, read]), 0) for bit in range(4)]

@@ -141,3 +141,40 @@ array that tools/gen_array.py writes when its ROWS and BITS are changed.
   3 still stopped with "timestep too small" at address edges of the read pass (71.6 and 71.1 us), after 12 and
   11 right rows. The function bench reads with the same plain address edges at every corner; what differs in the
   retention read is the rail just raised from standby and the FSM on the clock.
+
+## Whole-macro runs at every corner
+
+Found with `signoff sim signoff/drips.toml retention --corner C --samples 2` on copies of the tree, schematic, one
+thread a run. Counts are ngspice's `rusage` figures; CPU seconds are from one machine and scale with it.
+
+- **RST_N and SLEEP moved on a falling clock edge.** RST_N rose at 0.5 us and SLEEP fell at 60 us, both exactly on
+  falling edges, and the ss_cold run stopped 2 ns after the first. Every host input now moves 100 ns after a
+  falling edge (RST_N at 0.6 us, SLEEP at 1.6 and 60.1 us) in every macro bench.
+- **Closing the 40 um rail switch on a standby rail.** Runs stopped at 61.25 us, where STBY fell and the switch and
+  the pass device lifted VRAIL and every cell node from about 0.35 V to VDD at once. The switch now has its own
+  FSM output, ISOLATE, which falls one clock cycle after STBY, and the array leaves its standby gating with it. The
+  pass device alone lifts the rail, drawing at most 0.35 mA from VDD at tt and 0.19 mA at ss_cold (rush_ma); the
+  retention bench prints the figure and the project row wake_rush_current holds it under 2 mA.
+- **A `pulse` source lost a breakpoint.** At 71.6 us the address source's period count rounded down, its edge set
+  no breakpoint and the read ran to NaN after a step across the whole edge. Every repeating source of the benches
+  is now a PWL written by tools/gen_clock.py: clocks, addresses, data and the ripple. The read strobe is a B source,
+  which sets no breakpoints, because the circuit never sees it.
+- **Several CODE bits switching at once diverged in the string's tree.** The FSM now drives CODE in Gray code and
+  moves it one code at a time, so every step switches one select line; the tree's leaves are wired in reflected
+  order. The FSM's output bridges have 100 ps edges, so the kit buffers behind them set the slopes. The ss_cold
+  runs that stopped at a CODE step pass every step.
+- **Plain clock edges in the read pass.** With every source a PWL, plain 1 ns edges carried the search, the hold
+  and the wake-up at every corner tried, but tt sample 2 still stopped at a falling clock edge 0.3 ns in, in the
+  read pass (64.5 us). Edges with a corner every 200 ps through the read pass run through it, at 82,000 iterations
+  against 87,000 with a corner every 50 ps.
+- **Where the points go.** In the search every clock edge costs about 30 accepted points inside its 1 ns ramp and 7
+  more after it, because the kit buffers that pass the clock switch at about 10 ps steps under reltol=1e-4, and
+  each FSM output event adds 35 more: about 240 points a microsecond. With the host clock running through the hold
+  every source corner still restarted the step, 74 points a microsecond with nothing switching; the host clock now
+  stops from 42 us until the wake-up.
+- **Looser tolerances cost more.** reltol=3e-4 and 1e-3 each stopped in the read pass (64.50 and 64.75 us) after
+  more Newton iterations than the whole run takes at 1e-4, and trtol raised to 30, or xtrtol to 700, stopped there
+  too (66.25 and 65.75 us). On the first 8 us of the retention deck (10,522 iterations at the settings kept),
+  trapezoidal integration saved 11%, xtrtol=14 7%, the host's clock gating in XSPICE gates 12% and 100 ps host
+  clock edges 15%; maxord=3 changed nothing. An `option` command between `stop` and `resume` did not change the
+  running analysis.
