@@ -67,7 +67,7 @@ xloads vddb 0 ready cal_err q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q
 
 .control
 save v(locked) v(vrail) i(v.x1.xcore.vprobe)
-tran 20n 60u 0 100n
+tran 20n 60u
 rusage all
 meas tran lock_time when v(locked)=0.6 rise=1
 meas tran rail_lock_v avg v(vrail) from=41u to=45u

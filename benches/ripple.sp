@@ -39,7 +39,7 @@ vwindow window 0 pwl(0 0 42u 0 42.001u 1)
 set wr_singlescale
 set wr_vecnames
 save v(vrail) v(x1.fail) v(window) v(locked)
-tran 20n 52u 0 100n
+tran 20n 52u
 rusage all
 wrdata ripple.txt v(vrail) v(x1.fail) v(window) v(locked)
 .endc

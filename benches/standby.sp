@@ -34,7 +34,7 @@ xloads vddb 0 ready cal_err q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q
 
 .control
 save v(locked) v(vrail) i(vsupply) i(vreference)
-tran 20n 52u 0 100n
+tran 20n 52u
 rusage all
 meas tran lock_time when v(locked)=0.6 rise=1
 meas tran supply_a avg i(vsupply) from=42u to=52u

@@ -34,7 +34,7 @@ xloads vddb 0 ready cal_err q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q
 
 .control
 save v(x1.stby) v(cal_err) v(locked) v(vrail) v(vdd)
-tran 20n 8u 0 100n
+tran 20n 8u
 rusage all
 meas tran search_start when v(x1.stby)=0.6 rise=1
 meas tran error_time when v(cal_err)=0.6 rise=1

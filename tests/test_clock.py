@@ -32,16 +32,16 @@ def test_function_clock_has_its_two_bursts():
     rises = mid_crossings(points, rising=True)
     falls = mid_crossings(points, rising=False)
     # the first corner at or past half of the edge
-    expected = np.concatenate([1.25e-6 + 0.5e-6 * np.arange(16), 31.25e-6 + 0.5e-6 * np.arange(16)]) + 0.6e-9
+    expected = np.concatenate([1.25e-6 + 0.5e-6 * np.arange(16), 31.25e-6 + 0.5e-6 * np.arange(16)]) + 60e-12
     assert rises == pytest.approx(expected, abs=1e-12)
     assert falls == pytest.approx(expected + 250e-9, abs=1e-12)
 
 
-def test_every_edge_has_a_corner_every_200_ps():
+def test_every_dense_edge_has_a_corner_every_20_ps():
     points = corners(gen_clock.source(gen_clock.burst(250e-9, 2)))
     ramp = (points[:, 1] > 0) & (points[:, 1] < 1)
     steps = np.diff(points[:, 0])[ramp[1:]]
-    assert steps.max() == pytest.approx(200e-12, rel=1e-6)
+    assert steps.max() == pytest.approx(20e-12, rel=1e-6)
     assert ramp.sum() == 4 * (gen_clock.SEGMENTS - 1)
 
 
@@ -51,9 +51,9 @@ def test_retention_clock_pauses_through_the_hold():
     rises = mid_crossings(points, rising=True)
     falls = mid_crossings(points, rising=False)
     # the last edge before the pause falls at 42 us, and the clock rises again at 60.25 us
-    assert rises[rises < 50e-6][-1] == pytest.approx(41.75e-6 + 1e-9, abs=1e-12)
-    assert falls[falls < 50e-6][-1] == pytest.approx(42e-6 + 1e-9, abs=1e-12)
-    assert rises[rises > 50e-6][0] == pytest.approx(60.25e-6 + 1e-9, abs=1e-12)
+    assert rises[rises < 50e-6][-1] == pytest.approx(41.75e-6 + 100e-12, abs=1e-12)
+    assert falls[falls < 50e-6][-1] == pytest.approx(42e-6 + 100e-12, abs=1e-12)
+    assert rises[rises > 50e-6][0] == pytest.approx(60.25e-6 + 100e-12, abs=1e-12)
     assert not ((points[:, 0] > 42.01e-6) & (points[:, 0] < 60.2e-6)).any()
     assert len(rises) == 179 - 36
 
@@ -61,7 +61,7 @@ def test_retention_clock_pauses_through_the_hold():
 def test_macro_clock_has_plain_edges():
     points = corners(gen_clock.source(gen_clock.burst(250e-9, 4, dense=[])))
     assert len(points) == 1 + 4 * 4
-    assert mid_crossings(points, rising=True) == pytest.approx(250e-9 + 500e-9 * np.arange(4) + 1e-9, abs=1e-12)
+    assert mid_crossings(points, rising=True) == pytest.approx(250e-9 + 500e-9 * np.arange(4) + 100e-12, abs=1e-12)
 
 
 def test_corners_out_of_order_fail():
@@ -86,6 +86,8 @@ def test_address_bits_count_the_rows_of_each_pass():
     # a0 rises at the second row of the read pass, with a 1 ns edge
     assert level_at(bits[0], 31.6e-6 - 1e-12) == 0
     assert level_at(bits[0], 31.6e-6 + 1e-9) == 1
+    inside = [time for time, _ in bits[0] if 31.6e-6 < time < 31.6e-6 + 1e-9 - 1e-15]
+    assert len(inside) == gen_clock.SEGMENTS - 1
 
 
 def test_strobe_sits_200_ns_after_each_read_edge():

@@ -5,9 +5,10 @@ Every source that repeats is a PWL, because every PWL corner is a breakpoint. A 
 set no breakpoint, the step grew across the whole edge, and the retention run stopped with "timestep too small".
 
 ngspice takes its first step after a breakpoint at a tenth of the gap to the next one. Where the array is read or
-written the clock's edges have a corner every 200 ps, because with a plain 1 ns edge the steps grew to 400 ps while
-the host buffer and the array's clock tree switched, and Newton either diverged or settled with cells flipped.
-Elsewhere the edges are plain.
+written the clock's edges have five segments, because with a plain edge the steps grew through it while the host
+buffer and the array's clock tree switched, and Newton either diverged or settled with cells flipped. Elsewhere
+the edges are plain. The clock's edges last 100 ps, as a kit buffer's output does; the other host inputs and the
+supply ripple have 1 ns edges.
 
 benches/clock_function.inc: two bursts of 16 cycles, writes from 1.25 us and reads from 31.25 us.
 benches/clock_macro.inc: a clock from 250 ns that stops at 42 us (standby, ripple, missing reference).
@@ -23,6 +24,7 @@ from pathlib import Path
 PERIOD = 500e-9
 HIGH = 250e-9
 EDGE = 1e-9
+CLOCK_EDGE = 100e-12  # as a kit buffer drives it; a 1 ns clock ramp kept every buffer after it switching in 10 ps steps
 SEGMENTS = 5
 MACRO_END = 90e-6
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
@@ -50,7 +52,7 @@ RIPPLE_PERIODS = 10
 def edge(start, rising, segments=SEGMENTS):
     for step in range(segments + 1):
         fraction = step / segments
-        yield start + fraction * EDGE, fraction if rising else 1 - fraction
+        yield start + fraction * CLOCK_EDGE, fraction if rising else 1 - fraction
 
 
 def burst(start, cycles, dense=None, pauses=()):
@@ -73,14 +75,16 @@ def source(points, name="vclock", node="clk_src", start=0.0):
 
 
 # HOST SEQUENCES
-# Row r of a pass is addressed from start + r periods, and each input moves with a 1 ns edge.
+# Row r of a pass is addressed from start + r periods, and each input moves with a 1 ns edge of five segments,
+# because a plain address edge stopped the retention read at ss_cold with xtrtol=14.
 def steps(levels, start):
     previous = levels[0]
     for row, level in enumerate(levels[1:], start=1):
         if level != previous:
             time = start + row * PERIOD
-            yield time, previous
-            yield time + EDGE, level
+            for segment in range(SEGMENTS + 1):
+                fraction = segment / SEGMENTS
+                yield time + fraction * EDGE, previous + fraction * (level - previous)
             previous = level
 
 
