@@ -1,6 +1,7 @@
-DRIPS regulator loop gain by Tian's two-probe method
+DRIPS regulator loop gain by Tian's two-probe method, with the array in the written checkerboard as the load
 .include ../cells/drips_string.spice
 .include ../cells/drips_regulator.spice
+.include ../cells/drips_array.spice
 
 .param bin4={floor(code/16)}
 .param bin3={floor(code/8)-2*floor(code/16)}
@@ -15,6 +16,10 @@ DRIPS regulator loop gain by Tian's two-probe method
 .param bit1={abs(bin2-bin1)}
 .param bit0={abs(bin1-bin0)}
 
+* TARGETS
+.param rail={0.30+0.02*code}
+.param sense={rail/(1+bin4)}  ; OTA input, half the rail from CODE 16
+
 * SUPPLIES
 VDDS VDDX 0 {vdd}
 RDD VDDX VDD 1
@@ -28,30 +33,57 @@ VC2 C2IN 0 {bit2*vdd}
 VC1 C1IN 0 {bit1*vdd}
 VC0 C0IN 0 {bit0*vdd}
 VST STIN 0 {vdd}
+VLO LOIN 0 0
 XB4 CODE4 C4IN VDD 0 sg13g2_buf_1
 XB3 CODE3 C3IN VDD 0 sg13g2_buf_1
 XB2 CODE2 C2IN VDD 0 sg13g2_buf_1
 XB1 CODE1 C1IN VDD 0 sg13g2_buf_1
 XB0 CODE0 C0IN VDD 0 sg13g2_buf_1
 XBS STBY STIN VDD 0 sg13g2_buf_1
+XBL LO LOIN VDD 0 sg13g2_buf_1
 
-* STRING AND REGULATOR
+* STRING, REGULATOR AND ARRAY
+* STBY also stands for ISOLATE and the array's standby gating, as in standby once the rail has settled.
 XSTR VDD 0 VREF CODE4 CODE3 CODE2 CODE1 CODE0 VTGT FBDIV VCTRL3 VCTRL2 VCTRL1 VCTRL0 NBIAS drips_string
 XREG VDD 0 VTGT FBDIV VRAIL VSENSE NBIAS STBY STBY drips_regulator
+XARRAY VDD VRAIL 0 LO LO LO STBY LO LO LO LO
++ LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO LO
++ Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 drips_array
+XWRAIL VRAIL 0 cparasitic c=40f  ; rail wire, as in drips_core
 
 * LOOP PROBES
 * Voltage probe from the rail (driven side) to the sense input, current probe into the rail
 VPROBE VRAIL VSENSE dc 0 ac 0
 IPROBE 0 VRAIL dc 0 ac 0
 
-* ARRAY STAND-IN
-* A leakage device and the bit-line capacitance stand in for the array. The array's own cells sit at
-* their metastable point in an AC operating point and would load the rail with about 130 uA.
-XLEAK VRAIL 0 0 0 sg13_lv_nmos w=4u l=0.13u ng=1  ; array leakage
-XCARR VRAIL 0 cparasitic c=2p  ; bit lines and cells
+* WRITTEN CHECKERBOARD
+* Symmetric cells without mismatch stay at their metastable point in the operating point, and direct Newton ends in
+* NaN in the array's logic, so every cell is held in its written state by a pull that is off at the written levels
+* (benches/stability_hold.inc). The control block checks the split of every cell.
+.include stability_hold.inc
 
 .control
-save vrail i(vprobe)
+
+* CELLS IN THE OPERATING POINT
+op
+print v(vrail) v(xarray.xr0c0.q) v(xarray.xr0c0.qb) v(xarray.xr7c8.q) v(xarray.xr7c8.qb) v(xarray.xr15c15.q) v(xarray.xr15c15.qb)
+let split = 1
+let row = 0
+while row < 16
+  let col = 0
+  while col < 16
+    let sign = 2*(row + col - 2*floor((row + col)/2)) - 1
+    let cell = sign*(v(xarray.xr{$&row}c{$&col}.q) - v(xarray.xr{$&row}c{$&col}.qb))/v(vrail)
+    if cell < split
+      let split = cell
+    end
+    let col = col + 1
+  end
+  let row = row + 1
+end
+
+* LOOP GAIN
+save vrail i(vprobe) xarray.xr0c1.q xarray.xr0c1.qb xarray.xr7c8.q xarray.xr7c8.qb xarray.xr15c0.q xarray.xr15c0.qb
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 20 10k 1g
@@ -62,9 +94,33 @@ alter iprobe acmag=1
 ac dec 20 10k 1g
 let vx2 = v(vrail)
 let ix2 = i(vprobe)
+
+* CELLS IN THE AC OPERATING POINTS
+* A written cell's high node follows the rail and its low node stays at VSS; a metastable cell's nodes move alike.
+let acsplit = 1
+foreach analysis ac1 ac2
+  foreach instance xr0c1 xr7c8 xr15c0
+    let swing = mag({$analysis}.xarray.{$instance}.q[0]) - mag({$analysis}.xarray.{$instance}.qb[0])
+    let swing = swing/mag({$analysis}.vrail[0])
+    if swing < acsplit
+      let acsplit = swing
+    end
+  end
+end
+let split = op1.split
+echo "cell_split = $&split"
+echo "cell_split_ac = $&acsplit"
+if split < 0.8 or acsplit < 0.8
+  echo "Cells are not at their written levels in the operating point, so the loop gain is not measured."
+  echo "phase_margin_deg = 0"
+  rusage all
+  quit
+end
+
 let loop = -1/(1 - 1/(2*(ac1.ix1*vx2 - ac1.vx1*ix2) + ac1.vx1 + ix2))
 let loopdb = db(loop)
 let loopph = 180/pi*cph(loop)
+
 * First unity-gain crossing, interpolated on a log frequency axis
 let freq = real(frequency)
 let fc = 0
@@ -85,5 +141,6 @@ end
 let fc_mhz = fc/1e6
 echo "phase_margin_deg = $&pm"
 echo "crossover_mhz = $&fc_mhz"
+rusage all
 .endc
 .end

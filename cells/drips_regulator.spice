@@ -55,8 +55,11 @@ XMPD VGATE STBYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; pass fully on in ac
 * standby rail draws about 10 mA from VDD in under a nanosecond.
 XMA VRAIL ISOLATE VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  ; rail within 70 mV of VDD during access
 
-* BLEED AND RAIL CAPACITOR
+* BLEED AND RAIL CAPACITORS
+* Behind its zero resistor the main capacitor cannot act within a 1 ns supply edge, which VDD couples onto the
+* rail through the rail switch, the pass device and the array, so a fifth of the area sits directly on the rail.
 XMBL VRAIL NBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1  ; one reference unit, 0.5 uA
-XCR VRAIL VCZ cap_cmim w=57.7u l=57.7u  ; 5 pF
-XRZ VCZ VSS VSS rhigh w=0.5u l=1.5u b=0  ; 5 kohm, zero near 6 MHz for phase margin
+XCR VRAIL VCZ cap_cmim w=51.6u l=51.6u  ; 4 pF
+XRZ VCZ VSS VSS rhigh w=0.5u l=1.5u b=0  ; 5 kohm, zero near 8 MHz for phase margin
+XCD VRAIL VSS cap_cmim w=25.8u l=25.8u  ; 1 pF with no series resistor, for the supply-edge spikes
 .ends drips_regulator

@@ -10,6 +10,9 @@ benches/macro_start_inverse.inc: the same in the inverse checkerboard, so the re
 every cell.
 benches/core_start.inc: initial conditions that start drips_core's cells in the inverse checkerboard, so the
 function bench's write must flip every cell.
+benches/stability_hold.inc: the stability bench's hold on the checkerboard. No .ic reaches an AC operating point, and
+there gmin stepping drops nodesets, so each cell's low node has a pull to VSS that acts only while the cell is split
+by less than half the rail. At the written levels it carries no current and adds no admittance.
 """
 
 from pathlib import Path
@@ -44,6 +47,14 @@ def initial_conditions(core, inverse):
         yield f".ic v({bank}.qh{canary_set})={{vdd}} v({bank}.ql{canary_set})=0"
 
 
+def hold_pulls(array):
+    for row, col, bit in cells():
+        cell = f"{array}.xr{row}c{col}"
+        low, high = ("qb", "q") if bit else ("q", "qb")
+        yield (f"BW{row}_{col} {cell}.{low} 0 "
+               f"I=1e-5*max(0, v({cell}.{low})-v({cell}.{high})+0.5*v(vrail))")
+
+
 def main():
     (BENCHES / "macro_start.inc").write_text(
         header("The macro's cell (row, col) starts at (row + col) mod 2.")
@@ -54,6 +65,9 @@ def main():
     (BENCHES / "core_start.inc").write_text(
         header("drips_core's cell (row, col) starts at the inverse of (row + col) mod 2.")
         + "\n".join(initial_conditions("x1", 1)) + "\n")
+    (BENCHES / "stability_hold.inc").write_text(
+        header("The stability bench's array holds (row + col) mod 2 on each cell's q in the operating point.")
+        + "\n".join(hold_pulls("xarray")) + "\n")
 
 
 if __name__ == "__main__":
