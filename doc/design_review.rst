@@ -113,3 +113,128 @@ deck).
        ``ripple_extracted_bank`` fails until it is.
      - ``ripple`` post script and its pytest cases
      - Held open on purpose until the bank is drawn.
+
+Review of the first cut and the whole-macro runs
+------------------------------------------------
+
+The first cut was reviewed after it landed (R11 to R23), and again after the FSM benches completed at typical
+(R24 to R32). The canary's tracking, the bias monitor and the hold sweep (R11, R14, R15, R19 to R21, R29, R30) are
+taken up with the canary's rebuild and stay open here. Figures below come from the schematic, in the ``signoff run``
+of a05c0f7 on a clean clone (``signoff run signoff/drips.toml``), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 22 18 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R12
+     - FAIL enters several FSM flops unsynchronised, so a split at CODE 12 or 30 gives a wrong lock or an ERROR
+       without CAL_ERR.
+     - serious
+     - FAIL is recorded in one flop with its code; every decision uses that record.
+     - ``logic`` cases with FAIL moving at the sampling edge at CODE 12 and 30
+     - Met: early and late outcomes at CODE 12 lock two codes above the recorded code (14 or 13), and at CODE 30
+       give CAL_ERR with STBY low or a lock at 31. The rewrite at the start of a search step is gated by the
+       recorded bit itself, so only that path has half a cycle, not a whole one, to resolve.
+   * - R13
+     - The back-off pulses CRST while CODE is still at the failing code.
+     - serious
+     - CODE moves up to c + 2 one code at a time, the rail settles a cycle, then CRST.
+     - ``logic`` monitor of CRST against every CODE rise; ``lock_cycles``
+     - Met: CRST comes 1.5 cycles after the last rise, never below c + 2. ``lock_cycles`` 61 to 74 over the 15
+       retention runs.
+   * - R16
+     - No whole-macro transient completes.
+     - blocking
+     - Written start states, PWL sources, single-bit CODE steps, soft wake-up, edges with five segments where the
+       array is accessed.
+     - Every whole-macro bench at every corner and sample
+     - Met: all 15 retention runs, 5 function, 5 ripple, standby and leakage complete.
+   * - R17
+     - The stability bench loads the regulator with a stand-in for the array.
+     - serious
+     - The real array, cells written, as the load.
+     - ``stability`` at CODE 0 and 31, five corners
+     - STATUS_R17
+   * - R18
+     - ``make sim`` stops at a one-minute cap and prints no figure.
+     - serious
+     - No cap; ``make sim`` runs the retention bench at tt, three samples.
+     - ``make sim``
+     - Met: the bench's runs complete in 6 to 7 CPU-minutes each and print errors, lock_cycles, rail_v and rush_ma.
+   * - R22
+     - A two-flop synchroniser reads FAIL from before the code moved.
+     - blocking
+     - One flop with its code; lock in 71 cycles, 76 with one extra step up.
+     - ``logic``; ``lock_cycles``
+     - Met: 71 cycles for a fail at CODE 0 and for the floor lock, 76 with one step up, 47 for a fail at CODE 12
+       (testbench). On transistors 61 to 74 cycles.
+   * - R23
+     - The function bench at ss_cold read four rows with the wrong pattern.
+     - blocking
+     - Host clock edges with corners through the access passes.
+     - ``function`` at every corner
+     - Met: 0 errors at all five corners.
+   * - R24
+     - RST_N rose on a falling clock edge and stopped the ss_cold run 2 ns later.
+     - blocking
+     - Every host input moves 100 ns after a falling edge.
+     - ``retention`` at ss_cold, every sample
+     - Met: all three ss_cold samples complete.
+   * - R25
+     - Closing the 40 um rail switch with the pass device lifts every cell node by up to 1 V at once, about 10 mA.
+     - blocking
+     - Soft wake-up: ISOLATE, a separate FSM output, closes the switch and ends the array's gating a cycle after
+       STBY falls.
+     - ``rush_ma`` at every corner and sample, row ``wake_rush_current``
+     - Met: 0.19 to 0.58 mA against 2 mA, highest at ff_hot; no run stops at the wake-up.
+   * - R26
+     - A ``pulse`` source lost a breakpoint; several CODE bits ramping together diverged in the string's tree.
+     - blocking
+     - Every repeating source a PWL; CODE in Gray code with the tree's leaves in reflected order, one select line a
+       step; 100 ps bridge edges.
+     - ``retention`` at every corner and sample
+     - Met: all 15 runs complete. Plain clock edges in the read pass still stopped tt sample 2 (64.5 us), so the
+       read and write passes keep five-segment edges.
+   * - R27
+     - CPU figures do not carry between machines, and the uncapped run would pass CI's limit on a slow machine.
+     - serious
+     - Budget by count: 50,000 iterations a retention run, 30,000 a function run, 1.2 million in all.
+     - ``rusage`` of every run, README CPU table
+     - Open: 58,800 to 65,300 a retention run, 32,300 to 33,900 a function run, 1.37 million in all (20 minutes on 8
+       cores, 110 CPU-minutes). The attempts are in doc/design_notes.md.
+   * - R28
+     - Rail scaling saves little leakage in this process.
+     - serious
+     - The analysis is recorded and the leakage bench prints its ratio at ff_hot.
+     - ``leakage`` at ff_hot; README
+     - Recorded: ratio 0.355 at ff_hot against the 0.2 stretch row, which is out of reach by rail scaling alone.
+   * - R29
+     - The DC hold sweep cannot hold VRAIL at the swept supply.
+     - blocking
+     - VREF held at 0 V through the sweep.
+     - The hold sweep's own check
+     - Open: the hold sweep is not built.
+   * - R30
+     - The DC deck has no shown way to start from the written pattern, and draws depend on instance order.
+     - blocking
+     - A start check on every cell's sign, and equal draws shown on a small deck.
+     - A pytest case and the sweep's start check
+     - Open: the hold sweep is not built.
+   * - R31
+     - SLEEP rising during the wake-up raises READY for one cycle.
+     - minor
+     - Straight back to the search without READY.
+     - ``logic`` case
+     - Met in the testbench.
+   * - R32
+     - Rail ripple misses at ss_cold: spikes at each 1 ns supply edge.
+     - serious
+     - Direct high-frequency decoupling on VRAIL, with the phase margin checked again.
+     - ``ripple`` and ``stability`` at every corner
+     - STATUS_R32

@@ -27,78 +27,94 @@ In active mode the regulator's pass device is fully on and the array runs at VDD
 | drips_string | cells/drips_string.spice | 100-unit rhigh string from VREF, five-level transmission-gate tree on CODE, VCTRL taps at 10, 30, 50 and 70 mV, NBIAS diode |
 | drips_regulator | cells/drips_regulator.spice | NMOS-input 5T OTA, 2:1 feedback tap for CODE 16 to 31, PMOS pass device, NBIAS bleed, 5 pF cap_cmim, and a 40 um switch that ties VRAIL to VDD in active mode |
 | drips_core | cells/drips_core.spice | connects the four leaf blocks, with estimated wire loads |
-| drips_cal | rtl/drips_cal.sv, cells/drips_cal.spice | calibration FSM, run in ngspice through d_cosim and Icarus with kit buffer cells on every input and output |
+| drips_cal | rtl/drips_cal.sv, cells/drips_cal.spice | calibration FSM with Gray-coded CODE and the ISOLATE output, run in ngspice through d_cosim and Icarus with kit buffer cells on every input and output |
 | drips_macro | cells/drips_macro.spice | drips_core with drips_cal: the macro's ports |
 
 The regulator has one port more than the plan: VSENSE, its feedback input, which drips_core ties to VRAIL. It
-lets the stability bench break the loop between VRAIL and VSENSE.
+lets the stability bench break the loop between VRAIL and VSENSE. The FSM has one output more than the plan:
+ISOLATE, which rises with STBY and falls one clock cycle after it. It drives the 40 um active-mode rail switch and
+the array's standby gating, so at wake-up the small pass device lifts the rail to VDD first and the switch closes
+on a rail already there (soft wake-up). CODE leaves the FSM in Gray code and moves one code at a time, and the
+string's selection tree has its leaves in reflected order, so every search step switches one select line.
 
 ## Results
 
-Every figure comes from the schematic. Runs are `signoff sim signoff/drips.toml BENCH --corner CORNER` unless
-named as hand runs of the same deck. The specification's rows and their limits are in signoff/drips.limits.toml.
+Every figure comes from the schematic, in the `signoff run` of a05c0f7 on a clean clone (20 minutes on 8 cores)
+unless another run is named. The specification's rows and their limits are in signoff/drips.limits.toml, and
+wake_rush_current is the project's own row.
 
-| Row or budget | Limit | Figure | Run |
-|---|---|---|---|
-| function_tt (checkerboard read errors at CODE 10) | 0 | 0 errors | `function` in the clean-clone `make test` run |
-| function, every corner | 0 | 0 errors at tt, ss_cold, ff_hot, sf_hot and fs_hot; hold rail 0.499 to 0.502 V | `function` in the clean-clone `make test` run, and hand runs of the deck |
-| loop_phase_margin, CODE 0 / 31 | at least 45 deg | 62.9 to 84.0 deg over all five corners and both codes, worst at ss_cold CODE 0 | `stability` in the clean-clone `make test` run, array stand-in load |
-| Regulator rail error over 32 codes (R5) | 10 mV | 1.67 mV at tt, at most 5.0 mV over all five corners | `regulator_dc`, each corner |
-| Smallest OTA input-pair VDS (R5) | at least 100 mV | 426 mV at tt, 250 mV at fs_hot | `regulator_dc`, each corner |
-| Canary trip at VCTRL 0.10 V, FAIL delay (R1) | 450 ns | 0.400 V, 282 ns at tt; 0.440 V, 518 ns at ss_cold | `canary_step` |
-| Detector levels and current (R3) | 0.1 VDD / 0.9 VDD, 0.1 uA | 0.55 mV / 1.2 V, 105 nA at tt | `detector` |
-| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | `logic` in the clean-clone `make test` run |
-| Lock cycles, FSM alone | 80 | 43 (fail at CODE 12), 67 (floor lock) | `logic` |
-| Rail ripple, regulator and string (budget) | 12 mV | 4.0 mV (CODE 0), 3.8 mV (CODE 31) at tt | hand run, ripple on VDD |
-| standby_current | at most 6 uA | 3.36 uA at tt (1.85 uA from VDD, 1.51 uA from VREF), rail 0.361 V after the lock | `standby` in the clean-clone `make test` run at 4d28499, `signoff sim ... standby --corner tt`, and hand runs of the deck with both clocks |
-| retention_errors, tt | 0 | 0 in sample 1 (all 16 rows). Samples 2 and 3 read their first 12 and 11 rows right, then ngspice stopped with "timestep too small" at an address edge of the read pass (71.6 and 71.1 us) | hand runs of the deck at tt, samples 1 to 3 |
-| lock_cycles, tt | 80 | 66, 62 and 60 (samples 1 to 3); calibrated rail 0.350, 0.379 and 0.400 V | the same hand runs; the FSM alone locks in 43 (fail at CODE 12) and 67 (floor lock) in `logic` |
-| ripple_rail, ripple_trips, tt | 25 mV, 0 | 24.6 mV, 0 trips, schematic canary bank | hand run of the deck at tt |
-| leakage_ratio (stretch, stated at ff_hot) | 0.2 | 0.186 at tt; not run at ff_hot | hand run of the deck at tt |
+| Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | State |
+|---|---|---|---|---|---|---|---|
+| function_tt, function (read errors at CODE 10) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| retention_errors, samples 1 to 3 | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
+| lock_cycles, samples 1 to 3 | 80 | 71, 67, 65 | 74, 63, 61 | 71, 71, 71 | 71, 71, 71 | 71, 67, 65 | met |
+| calibrated rail (rail_v, V), samples 1 to 3 | | 0.350, 0.379, 0.400 | 0.387, 0.416, 0.437 | 0.351, 0.341, 0.341 | 0.351, 0.341, 0.341 | 0.350, 0.379, 0.400 | printed |
+| wake_rush_current (mA), samples 1 to 3 | 2 | 0.34, 0.35, 0.35 | 0.19, 0.19, 0.19 | 0.55, 0.58, 0.57 | 0.28, 0.29, 0.29 | 0.22, 0.23, 0.22 | met |
+| rail_margin, rail_margin_tight | 60 to 250, 120 mV | | | | | | not measured, no hold sweep yet |
+| ripple_rail (mV) | 25 | 24.7 | 28.8 | 16.1 | 18.1 | 23.5 | missed at ss_cold, pending |
+| ripple_trips | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic bank |
+| ripple_extracted_bank | 1 | 0 | 0 | 0 | 0 | 0 | pending, bank not drawn |
+| standby_current (uA) | 6 | 3.36 | | | | | met |
+| leakage_ratio (stretch) | 0.2 | | | 0.355 | | | missed, out of reach (below) |
+| loop_phase_margin (deg), CODE 0 / 31 | 45 | STABILITY_TT | 62.6 / 75.8 | 64.2 / 76.8 | 65.8 / 78.5 | 70.0 / 83.8 | STABILITY_STATE |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
 
-The function bench writes the checkerboard, holds it for 20 us in standby at CODE 10 (the rail settles at 0.501 V
-at tt) and reads it back, with no error at any corner. Its host clock has a PWL corner every 50 ps through each edge
-(tools/gen_clock.py), because with plain 1 ns edges ngspice's steps grew through the edge and either diverged or
-accepted flipped cells (doc/design_notes.md). The retention bench starts from the checkerboard that the function
-bench writes at every corner, searches, holds at the lock with the clock stopped, raises the rail and reads back,
-with dense clock edges only in the read pass. The benches with the FSM (retention, ripple, standby, leakage) now
-complete, since the whole-macro decks set the solver's pivot threshold to 1e-4 (doc/design_notes.md). Standby runs
-in `make test`; retention and ripple, which run at 15 and 5 corner and sample pairs, are still capped there to keep
-CI near 40 minutes (41.5 in the clean-clone run at 4d28499), so their rows stand in signoff/pending with the hand-run figures above.
+The function bench writes the checkerboard, holds it for 20 us in standby at CODE 10 and reads it back. The
+retention bench starts from that written checkerboard, searches from the top code, holds at the lock with the clock
+stopped, wakes the macro and reads every row once READY has risen. Every host input moves 100 ns after a falling
+clock edge, every repeating source is a PWL, and where the array is read or written the clock and address edges
+have five segments (tools/gen_clock.py writes them).
+
+A lock of 71 cycles at 0.341 to 0.351 V is the floor lock at CODE 2: at ff_hot and sf_hot, and in sample 1 at tt
+and fs_hot, the first-cut canary fails at CODE 0 or not at all. The canary that tracks the core comes with the hold
+sweep, and until then rail_margin has no figure. The FSM alone locks in 47 cycles for a fail at CODE 12, 71 for a
+fail at CODE 0 or the floor lock, and 76 with one extra step up (`logic`).
+
+Leakage. One bit cell leaks 24 pA at 1.2 V and 6.5 pA at 0.34 V at tt, and 1.01 nA and 0.49 nA at ff_hot (DC runs
+of one cell). The process has little DIBL, so the ratio at the 0.30 V floor is already 0.47 at ff_hot, and the
+leakage bench reads 0.355 (99 nA at the lock against 280 nA at 1.2 V). The stretch row's 0.2 is out of reach by
+rail scaling alone. The whole array at the lock leaks about 1.7 nA at tt and 100 nA at ff_hot, far below the
+3.4 uA that the string, regulator and detectors draw, so at 256 bits the calibration saves less than it costs.
 
 ## Budgets
 
 | Budget | Planned | Measured |
 |---|---|---|
-| Standby current, tt | 3.4 uA | 3.36 uA (`signoff sim ... standby --corner tt`): 1.85 uA from VDD and 1.51 uA from VREF, with the FSM's buffers |
-| VTGT step settling | 100 ns | 63 to 84 ns at tt, 99 to 195 ns at ss_cold to first come within 1 mV (hand runs) |
-| VRAIL one-code step | 200 ns | 142 to 316 ns at tt, 209 to 532 ns at ss_cold (hand runs) |
-| Canary trip after the step | 350 ns | about 280 ns at tt, 518 ns at ss_cold, detector included (`canary_step`) |
+| Standby current, tt | 3.4 uA | 3.36 uA (`standby`) |
+| Wake-up current from VDD | 2 mA | 0.19 to 0.58 mA (`retention`, all 15 runs) |
+| Lock cycles | 71, or 76 with one step up | 71 and 76 in the FSM testbench; 61 to 74 on transistors |
+| Rail ripple | 12 mV | 16.1 to 28.8 mV (`ripple`) |
+| VTGT step settling | 100 ns | 63 to 84 ns at tt, 99 to 195 ns at ss_cold (hand runs of the first cut) |
+| VRAIL one-code step | 200 ns | 142 to 316 ns at tt, 209 to 532 ns at ss_cold (hand runs of the first cut) |
+| Canary trip after the step | 350 ns | about 280 ns at tt, 518 ns at ss_cold (`canary_step`, first cut) |
 | Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
-| Lock cycles | 66, or 72 with one step up | 67 for a floor lock in the FSM testbench; 66, 62 and 60 on transistors at tt (retention hand runs, samples 1 to 3) |
-| CPU, one retention run | 6 min | 58 CPU-minutes at tt for the complete run (sample 1, 73.5 us, 20,811 accepted points), about 10 times the budget; samples 2 and 3 stopped after 53 and 55 |
-| CPU, whole `signoff run` | 240 min | 228 CPU-minutes (user time of the whole .ci/run, pytest included) and 41.5 minutes on 8 cores, in the clean-clone `make test` run at 4d28499, with standby run in full and retention, ripple and leakage capped; retention and ripple in full would add about 1,050 (15 retention runs of about 58 minutes and 5 ripple runs of about 36) |
+| Newton iterations, one retention run | 50,000 | 58,800 to 65,300 |
+| Newton iterations, one function run | 30,000 | 32,300 to 33,900 |
+| Newton iterations, whole `signoff run` | 1.2 million | 1.37 million |
 
-## CPU time
+## Simulation cost
 
-| Bench | CPU at tt | Note |
-|---|---|---|
-| detector | 8.7 s | |
-| canary_step | 122.5 s | |
-| regulator_dc | 46.7 s | |
-| stability | 6.2 s | stand-in load for the array |
-| logic | under 1 s | Icarus |
-| function | 35 to 39 min | 39.5 us transient, 13,456 accepted points, 4.0 iterations a point, about 1 min of it the operating point (hand run of the deck with `pivrel=1e-4`, 39 CPU-minutes beside five other runs, 35 before the pivot change); 32 to 34 min at the other corners, 0 errors at each |
-| retention | 58 min | 73.5 us transient from the written checkerboard, 20,811 accepted points (hand run, sample 1; samples 2 and 3 stopped at 71 us after 53 and 55 min); capped at one minute in `make test` |
-| standby | 37 min | 52 us, 11,320 accepted points with plain clock edges (64 min with dense ones), hand run; runs in `make test` |
-| ripple | 36 min | 52 us, 11,391 accepted points (64 min with dense edges), hand run; capped at one minute in `make test` |
-| leakage | 45 min | 60 us, 13,234 accepted points (73 min with dense edges), hand run at tt; its row is at ff_hot, capped |
-| vref_missing | 7.7 min | 8 us, hand run |
-| whole `signoff run` in `make test` | 228 CPU-min, 41.5 min wall | clean-clone run of .ci/run at 4d28499 on 8 cores, standby in full (about 40 min of it beside the five function runs); two earlier runs with every FSM bench capped took about 235 to 250 CPU-min and 35 to 37 min wall |
+Whole-macro budgets are kept as counts, because the same deck runs five to seven times slower on some machines
+than on others. The counts are ngspice's `rusage` figures (`rusage all` ends every whole-macro deck) from the
+`signoff run` of a05c0f7, where one Newton iteration of the whole macro (11,574 equations, about 3,300 PSP devices)
+cost about 6.3 ms. Each bench's `minutes` in signoff/drips.toml leaves room for a machine seven times slower.
 
-The whole macro costs about 32 ms a Newton iteration in the transient (about 3,300 PSP devices, 11,400 equations)
-and needs about 4 iterations an accepted point at reltol=1e-4, so the function bench's 32 access cycles and 20 us
-hold take about 35 CPU-minutes. The block benches' figures are from the first cut's runs.
+| Bench | Runs | Simulated | Newton iterations a run | Accepted points a run | CPU a run |
+|---|---|---|---|---|---|
+| function | 5 corners | 39.5 us | 32,300 to 33,900 | 7,270 to 7,480 | 197 to 215 s |
+| retention | 5 corners x 3 samples | 72 us | 58,800 to 65,300 | 14,040 to 15,150 | 360 to 431 s |
+| ripple | 5 corners | 52 us | 36,900 to 39,900 | 9,260 to 9,740 | 204 to 246 s |
+| standby | tt | 52 us | 38,700 | 9,325 | 164 s |
+| leakage | ff_hot | 60 us | 45,800 | 11,317 | 197 s |
+| stability | 5 corners x 2 codes | AC | | | STABILITY_CPU |
+| logic | 1 | Icarus | | | under 1 s |
+| whole `signoff run` | | | 1.37 million | | 110 CPU-minutes, 20 minutes on 8 cores |
+
+In the search every clock edge costs about 30 accepted points while the kit buffers that pass it switch in 10 ps
+steps, and every FSM output event about 35 more, so a two-cycle search step takes about 240 points. The host's clock
+stops from 42 us until the wake-up, the read strobe is a B source that sets no breakpoint, and the clock edges last
+100 ps. The block benches (canary_step, detector, regulator_dc, array_block, vref_missing) hold no row and are not
+run by `signoff run`; their figures in this README come from hand runs of the first cut.
 
 ## Use
 
@@ -108,7 +124,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the retention bench at typical, printing its figures; its one-minute cap (see CPU time) stops it before the read until retention runs in full |
+| `make sim` | the retention bench at typical, three mismatch samples, printing its figures (about 7 CPU-minutes a sample on the machine of the cost table) |
 | `make test` | the project's tests (pytest), then the whole sign-off run, `signoff run signoff/drips.toml` |
 | `make generated` | writes cells/drips_array.spice, the benches' start-state files and their clocks again from tools/ |
 
