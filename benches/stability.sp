@@ -16,10 +16,6 @@ DRIPS regulator loop gain by Tian's two-probe method, with the array in the writ
 .param bit1={abs(bin2-bin1)}
 .param bit0={abs(bin1-bin0)}
 
-* TARGETS
-.param rail={0.30+0.02*code}
-.param sense={rail/(1+bin4)}  ; OTA input, half the rail from CODE 16
-
 * SUPPLIES
 VDDS VDDX 0 {vdd}
 RDD VDDX VDD 1

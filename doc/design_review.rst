@@ -92,13 +92,7 @@ deck).
      - serious
      - CPU time of each bench measured and recorded.
      - README, CPU table
-     - Open. The function bench completes at every corner in 32 to 39 CPU-minutes (hand runs of the deck),
-       against the 6 to 10 planned for a whole-macro run: about 32 ms a Newton iteration and 4 iterations an
-       accepted point at reltol=1e-4, over 13,500 accepted points. With the solver's pivot threshold at 1e-4 the
-       FSM benches complete by hand at tt: standby 37, ripple 36, leakage 45 and retention 58 CPU-minutes
-       (sample 1, about 10 times its 6-minute budget; samples 2 and 3 stopped in the read pass). Standby runs in ``make test``; retention and ripple stay capped there.
-       The clean-clone ``make test`` run at 4d28499 took 41.5 minutes on 8 cores and 228 CPU-minutes, with
-       standby met at 3.36 uA.
+     - Superseded by R27, which budgets by count. No bench is capped any more; see R27 for the figures.
    * - S1
      - A constant sink makes the trip follow the header's threshold, not the cell DRV.
      - serious
@@ -119,8 +113,8 @@ Review of the first cut and the whole-macro runs
 
 The first cut was reviewed after it landed (R11 to R23), and again after the FSM benches completed at typical
 (R24 to R32). The canary's tracking, the bias monitor and the hold sweep (R11, R14, R15, R19 to R21, R29, R30) are
-taken up with the canary's rebuild and stay open here. Figures below come from the schematic, in the ``signoff run``
-of a05c0f7 on a clean clone (``signoff run signoff/drips.toml``), unless another run is named.
+taken up with the canary's rebuild and stay open here. Figures below come from the schematic, in the clean-clone run
+of ``.ci/run`` at 0d96bc8, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +140,7 @@ of a05c0f7 on a clean clone (``signoff run signoff/drips.toml``), unless another
      - serious
      - CODE moves up to c + 2 one code at a time, the rail settles a cycle, then CRST.
      - ``logic`` monitor of CRST against every CODE rise; ``lock_cycles``
-     - Met: CRST comes 1.5 cycles after the last rise, never below c + 2. ``lock_cycles`` 61 to 74 over the 15
+     - Met: CRST comes 1.5 cycles after the last rise, never below c + 2. ``lock_cycles`` 59 to 71 over the 15
        retention runs.
    * - R16
      - No whole-macro transient completes.
@@ -160,20 +154,23 @@ of a05c0f7 on a clean clone (``signoff run signoff/drips.toml``), unless another
      - serious
      - The real array, cells written, as the load.
      - ``stability`` at CODE 0 and 31, five corners
-     - STATUS_R17
+     - Met: 59.7 to 78.6 degrees at both codes and all five corners, worst at ff_hot CODE 0, with every cell split
+       by at least 0.998 of the rail in the operating point. The cells are held by bench pulls that are off at
+       the written levels (benches/stability_hold.inc).
    * - R18
      - ``make sim`` stops at a one-minute cap and prints no figure.
      - serious
      - No cap; ``make sim`` runs the retention bench at tt, three samples.
      - ``make sim``
-     - Met: the bench's runs complete in 6 to 7 CPU-minutes each and print errors, lock_cycles, rail_v and rush_ma.
+     - Met: the bench's runs complete (360 to 1,230 CPU-seconds each, by the machine's load) and print errors,
+       lock_cycles, rail_v and rush_ma.
    * - R22
      - A two-flop synchroniser reads FAIL from before the code moved.
      - blocking
      - One flop with its code; lock in 71 cycles, 76 with one extra step up.
      - ``logic``; ``lock_cycles``
      - Met: 71 cycles for a fail at CODE 0 and for the floor lock, 76 with one step up, 47 for a fail at CODE 12
-       (testbench). On transistors 61 to 74 cycles.
+       (testbench). On transistors 59 to 71 cycles.
    * - R23
      - The function bench at ss_cold read four rows with the wrong pattern.
      - blocking
@@ -192,7 +189,7 @@ of a05c0f7 on a clean clone (``signoff run signoff/drips.toml``), unless another
      - Soft wake-up: ISOLATE, a separate FSM output, closes the switch and ends the array's gating a cycle after
        STBY falls.
      - ``rush_ma`` at every corner and sample, row ``wake_rush_current``
-     - Met: 0.19 to 0.58 mA against 2 mA, highest at ff_hot; no run stops at the wake-up.
+     - Met: 0.22 to 0.63 mA against 2 mA, highest at ff_hot; no run stops at the wake-up.
    * - R26
      - A ``pulse`` source lost a breakpoint; several CODE bits ramping together diverged in the string's tree.
      - blocking
@@ -206,8 +203,9 @@ of a05c0f7 on a clean clone (``signoff run signoff/drips.toml``), unless another
      - serious
      - Budget by count: 50,000 iterations a retention run, 30,000 a function run, 1.2 million in all.
      - ``rusage`` of every run, README CPU table
-     - Open: 58,800 to 65,300 a retention run, 32,300 to 33,900 a function run, 1.37 million in all (20 minutes on 8
-       cores, 110 CPU-minutes). The attempts are in doc/design_notes.md.
+     - Open: 59,100 to 64,400 a retention run, 32,300 to 33,900 a function run, 1.37 million in all (63.5 minutes
+       on 8 cores and 429 CPU-minutes in the clean-clone run, 20 and 110 in the ``signoff run`` of a05c0f7 on the
+       same machine under less load). The attempts are in doc/design_notes.md.
    * - R28
      - Rail scaling saves little leakage in this process.
      - serious
@@ -237,4 +235,5 @@ of a05c0f7 on a clean clone (``signoff run signoff/drips.toml``), unless another
      - serious
      - Direct high-frequency decoupling on VRAIL, with the phase margin checked again.
      - ``ripple`` and ``stability`` at every corner
-     - STATUS_R32
+     - Met: a fifth of the rail capacitor (1 pF cap_cmim) sits directly on VRAIL, same area. Ripple 7.4 to 8.2 mV
+       at the five corners (16.1 to 28.8 mV before, in the ``signoff run`` of a05c0f7), phase margin above.

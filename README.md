@@ -39,36 +39,41 @@ string's selection tree has its leaves in reflected order, so every search step 
 
 ## Results
 
-Every figure comes from the schematic, in the `signoff run` of a05c0f7 on a clean clone (20 minutes on 8 cores)
-unless another run is named. The specification's rows and their limits are in signoff/drips.limits.toml, and
-wake_rush_current is the project's own row.
+Every figure comes from the schematic, in the clean-clone run of `.ci/run` at 0d96bc8 (`make test`, whose
+`signoff run signoff/drips.toml` ended SIGNOFF OPEN with only the rows of signoff/pending open), unless another run
+is named. The specification's rows and their limits are in signoff/drips.limits.toml, and wake_rush_current is the
+project's own row.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | State |
 |---|---|---|---|---|---|---|---|
 | function_tt, function (read errors at CODE 10) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | retention_errors, samples 1 to 3 | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
-| lock_cycles, samples 1 to 3 | 80 | 71, 67, 65 | 74, 63, 61 | 71, 71, 71 | 71, 71, 71 | 71, 67, 65 | met |
-| calibrated rail (rail_v, V), samples 1 to 3 | | 0.350, 0.379, 0.400 | 0.387, 0.416, 0.437 | 0.351, 0.341, 0.341 | 0.351, 0.341, 0.341 | 0.350, 0.379, 0.400 | printed |
-| wake_rush_current (mA), samples 1 to 3 | 2 | 0.34, 0.35, 0.35 | 0.19, 0.19, 0.19 | 0.55, 0.58, 0.57 | 0.28, 0.29, 0.29 | 0.22, 0.23, 0.22 | met |
+| lock_cycles, samples 1 to 3 | 80 | 69, 69, 63 | 63, 65, 59 | 71, 71, 71 | 71, 71, 71 | 69, 69, 65 | met |
+| calibrated rail (rail_v, V), samples 1 to 3 | | 0.369, 0.359, 0.419 | 0.427, 0.396, 0.458 | 0.351, 0.341, 0.341 | 0.351, 0.341, 0.341 | 0.369, 0.359, 0.400 | printed |
+| wake_rush_current (mA), samples 1 to 3 | 2 | 0.38, 0.40, 0.38 | 0.22, 0.23, 0.22 | 0.60, 0.63, 0.62 | 0.31, 0.33, 0.33 | 0.24, 0.25, 0.25 | met |
 | rail_margin, rail_margin_tight | 60 to 250, 120 mV | | | | | | not measured, no hold sweep yet |
-| ripple_rail (mV) | 25 | 24.7 | 28.8 | 16.1 | 18.1 | 23.5 | missed at ss_cold, pending |
+| ripple_rail (mV) | 25 | 8.0 | 7.5 | 8.2 | 7.4 | 7.8 | met on the schematic bank |
 | ripple_trips | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic bank |
 | ripple_extracted_bank | 1 | 0 | 0 | 0 | 0 | 0 | pending, bank not drawn |
 | standby_current (uA) | 6 | 3.36 | | | | | met |
 | leakage_ratio (stretch) | 0.2 | | | 0.355 | | | missed, out of reach (below) |
-| loop_phase_margin (deg), CODE 0 / 31 | 45 | STABILITY_TT | 62.6 / 75.8 | 64.2 / 76.8 | 65.8 / 78.5 | 70.0 / 83.8 | STABILITY_STATE |
+| loop_phase_margin (deg), CODE 0 / 31 | 45 | 64.7 / 73.4 | 62.6 / 71.3 | 59.7 / 71.4 | 61.9 / 73.6 | 69.7 / 78.6 | met, array as the load |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
 
 The function bench writes the checkerboard, holds it for 20 us in standby at CODE 10 and reads it back. The
 retention bench starts from that written checkerboard, searches from the top code, holds at the lock with the clock
 stopped, wakes the macro and reads every row once READY has risen. Every host input moves 100 ns after a falling
 clock edge, every repeating source is a PWL, and where the array is read or written the clock and address edges
-have five segments (tools/gen_clock.py writes them).
+have five segments (tools/gen_clock.py writes them). The stability bench loads the regulator with the array, its
+cells held in the written checkerboard (benches/stability_hold.inc), and fails unless every cell is split by at
+least 0.8 of the rail.
 
-A lock of 71 cycles at 0.341 to 0.351 V is the floor lock at CODE 2: at ff_hot and sf_hot, and in sample 1 at tt
-and fs_hot, the first-cut canary fails at CODE 0 or not at all. The canary that tracks the core comes with the hold
-sweep, and until then rail_margin has no figure. The FSM alone locks in 47 cycles for a fail at CODE 12, 71 for a
-fail at CODE 0 or the floor lock, and 76 with one extra step up (`logic`).
+A lock of 71 cycles at 0.341 to 0.351 V is the floor lock at CODE 2: at ff_hot and sf_hot the first-cut canary
+fails at CODE 0 or not at all. The canary that tracks the core comes with the hold sweep, and until then
+rail_margin has no figure. The FSM alone locks in 47 cycles for a fail at CODE 12, 71 for a fail at CODE 0 or the
+floor lock, and 76 with one extra step up (`logic`). Splitting the rail capacitor took the ripple from 16.1 to
+28.8 mV (the `signoff run` of a05c0f7) to 7.4 to 8.2 mV, with the phase margin from 62.6 to 83.8 degrees on the
+old stand-in load to 59.7 to 78.6 on the array.
 
 Leakage. One bit cell leaks 24 pA at 1.2 V and 6.5 pA at 0.34 V at tt, and 1.01 nA and 0.49 nA at ff_hot (DC runs
 of one cell). The process has little DIBL, so the ratio at the 0.30 V floor is already 0.47 at ff_hot, and the
@@ -81,40 +86,43 @@ rail scaling alone. The whole array at the lock leaks about 1.7 nA at tt and 100
 | Budget | Planned | Measured |
 |---|---|---|
 | Standby current, tt | 3.4 uA | 3.36 uA (`standby`) |
-| Wake-up current from VDD | 2 mA | 0.19 to 0.58 mA (`retention`, all 15 runs) |
-| Lock cycles | 71, or 76 with one step up | 71 and 76 in the FSM testbench; 61 to 74 on transistors |
-| Rail ripple | 12 mV | 16.1 to 28.8 mV (`ripple`) |
+| Wake-up current from VDD | 2 mA | 0.22 to 0.63 mA (`retention`, all 15 runs) |
+| Lock cycles | 71, or 76 with one step up | 71 and 76 in the FSM testbench; 59 to 71 on transistors |
+| Rail ripple | 12 mV | 7.4 to 8.2 mV (`ripple`) |
+| Loop phase margin | 55 degrees | 59.7 to 78.6 degrees (`stability`) |
 | VTGT step settling | 100 ns | 63 to 84 ns at tt, 99 to 195 ns at ss_cold (hand runs of the first cut) |
 | VRAIL one-code step | 200 ns | 142 to 316 ns at tt, 209 to 532 ns at ss_cold (hand runs of the first cut) |
 | Canary trip after the step | 350 ns | about 280 ns at tt, 518 ns at ss_cold (`canary_step`, first cut) |
 | Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
-| Newton iterations, one retention run | 50,000 | 58,800 to 65,300 |
+| Newton iterations, one retention run | 50,000 | 59,100 to 64,400 |
 | Newton iterations, one function run | 30,000 | 32,300 to 33,900 |
 | Newton iterations, whole `signoff run` | 1.2 million | 1.37 million |
 
 ## Simulation cost
 
-Whole-macro budgets are kept as counts, because the same deck runs five to seven times slower on some machines
-than on others. The counts are ngspice's `rusage` figures (`rusage all` ends every whole-macro deck) from the
-`signoff run` of a05c0f7, where one Newton iteration of the whole macro (11,574 equations, about 3,300 PSP devices)
-cost about 6.3 ms. Each bench's `minutes` in signoff/drips.toml leaves room for a machine seven times slower.
+Whole-macro budgets are kept as counts, because the same deck runs several times slower on some machines than on
+others, and even on one machine under other load. The counts are ngspice's `rusage` figures (`rusage all` ends
+every whole-macro deck) from the clean-clone run at 0d96bc8. One Newton iteration of the whole macro (11,574
+equations, about 3,300 PSP devices) cost about 19 ms in that run and 6.3 ms in the `signoff run` of a05c0f7 on the
+same machine with less load beside it. Each bench's `minutes` in signoff/drips.toml leaves room for a run three
+to four times slower than the slower of the two.
 
-| Bench | Runs | Simulated | Newton iterations a run | Accepted points a run | CPU a run |
+| Bench | Runs | Simulated | Newton iterations a run | Accepted points a run | CPU a run, 0d96bc8 / a05c0f7 |
 |---|---|---|---|---|---|
-| function | 5 corners | 39.5 us | 32,300 to 33,900 | 7,270 to 7,480 | 197 to 215 s |
-| retention | 5 corners x 3 samples | 72 us | 58,800 to 65,300 | 14,040 to 15,150 | 360 to 431 s |
-| ripple | 5 corners | 52 us | 36,900 to 39,900 | 9,260 to 9,740 | 204 to 246 s |
-| standby | tt | 52 us | 38,700 | 9,325 | 164 s |
-| leakage | ff_hot | 60 us | 45,800 | 11,317 | 197 s |
-| stability | 5 corners x 2 codes | AC | | | STABILITY_CPU |
+| function | 5 corners | 39.5 us | 32,300 to 33,900 | 7,270 to 7,510 | 197 to 215 s in a05c0f7 |
+| retention | 5 corners x 3 samples | 72 us | 59,100 to 64,400 | 14,000 to 15,200 | 1,120 to 1,230 s / 360 to 431 s |
+| ripple | 5 corners | 52 us | 36,700 to 40,100 | 9,260 to 9,740 | about 710 s / 204 to 246 s |
+| standby | tt | 52 us | 38,800 | 9,330 | 711 s / 164 s |
+| leakage | ff_hot | 60 us | 45,900 | 11,320 | 823 s / 197 s |
+| stability | 5 corners x 2 codes | operating point and AC | 740 to 2,330 (operating points) | | 15 to 24 s |
 | logic | 1 | Icarus | | | under 1 s |
-| whole `signoff run` | | | 1.37 million | | 110 CPU-minutes, 20 minutes on 8 cores |
+| whole `.ci/run` | | | 1.37 million | | 429 CPU-minutes and 63.5 minutes on 8 cores / 110 and 20 |
 
 In the search every clock edge costs about 30 accepted points while the kit buffers that pass it switch in 10 ps
-steps, and every FSM output event about 35 more, so a two-cycle search step takes about 240 points. The host's clock
-stops from 42 us until the wake-up, the read strobe is a B source that sets no breakpoint, and the clock edges last
-100 ps. The block benches (canary_step, detector, regulator_dc, array_block, vref_missing) hold no row and are not
-run by `signoff run`; their figures in this README come from hand runs of the first cut.
+steps, and every FSM output event about 35 more, so a two-cycle search step takes about 200 points. The host's
+clock stops from 42 us until the wake-up, the read strobe is a B source that sets no breakpoint, and the clock
+edges last 100 ps. The block benches (canary_step, detector, regulator_dc, array_block, vref_missing) hold no row
+and are not run by `signoff run`; their figures in this README come from hand runs of the first cut.
 
 ## Use
 

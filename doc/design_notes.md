@@ -100,6 +100,12 @@ array that tools/gen_array.py writes when its ROWS and BITS are changed.
 - **The input bridges could pass X to the FSM.** The adc_bridge reads X between its two thresholds (0.3 and 0.7
   VDD), and Verilog counts both 0 to X and X to 1 as rising edges, so a slow edge could clock the FSM twice. The
   bridges now switch at 0.5 VDD. No double step was seen in a run; none of the FSM benches had reached a search.
+- **A registered rewrite does not fit a two-cycle step.** The rewrite of each search step starts at the edge that
+  records FAIL, so registering CRST a cycle later would make every step three cycles (about 96 to the worst
+  lock). CRST at a step's start is gated by the recorded FAIL bit itself, glitch-free because that bit and the step
+  flag change only at that edge; only this path has half a cycle, not a whole one, to resolve.
+- **Icarus 13 miscounts `$countones` of an expression** (10 for a one-bit XOR on its first call). The testbench
+  counts bits with its own function.
 - **The macro benches with the FSM crawled at CODE steps.** Fixed with `pivrel=1e-4` in the shared option include.
   In the first 1.5 us of the retention deck with the FSM's outputs replaced by fixed sources, a CODE step at 0.5 us
   from 31 to 30, or bit 4 alone from 0 to 16, ran in about 2 CPU-minutes, but steps that move bits 0 to 3 and start
@@ -153,8 +159,8 @@ thread a run. Counts are ngspice's `rusage` figures; CPU seconds are from one ma
 - **Closing the 40 um rail switch on a standby rail.** Runs stopped at 61.25 us, where STBY fell and the switch and
   the pass device lifted VRAIL and every cell node from about 0.35 V to VDD at once. The switch now has its own
   FSM output, ISOLATE, which falls one clock cycle after STBY, and the array leaves its standby gating with it. The
-  pass device alone lifts the rail, drawing at most 0.35 mA from VDD at tt and 0.19 mA at ss_cold (rush_ma); the
-  retention bench prints the figure and the project row wake_rush_current holds it under 2 mA.
+  pass device alone lifts the rail, drawing at most 0.40 mA from VDD at tt and 0.63 mA at ff_hot (rush_ma, clean-clone
+  run of 0d96bc8); the retention bench prints the figure and the project row wake_rush_current holds it under 2 mA.
 - **A `pulse` source lost a breakpoint.** At 71.6 us the address source's period count rounded down, its edge set
   no breakpoint and the read ran to NaN after a step across the whole edge. Every repeating source of the benches
   is now a PWL written by tools/gen_clock.py: clocks, addresses, data and the ripple. The read strobe is a B source,
@@ -167,6 +173,13 @@ thread a run. Counts are ngspice's `rusage` figures; CPU seconds are from one ma
   and the wake-up at every corner tried, but tt sample 2 still stopped at a falling clock edge 0.3 ns in, in the
   read pass (64.5 us). Edges with a corner every 200 ps through the read pass run through it, at 82,000 iterations
   against 87,000 with a corner every 50 ps.
+- **A 100 ns step ceiling stepped across a slow canary flip.** With `tran 20n 72u 0 100n` fourteen of fifteen
+  retention runs completed, but fs_hot sample 3 stopped at 31.37 us, in the middle of a search step, where the '0'
+  canary was regenerating slowly (QL from 5 to 14 mV over 120 ns) and the step had grown to 61 ns. The same deck
+  with a 50 ns or a 20 ns ceiling ran to the end; the benches with the FSM keep the 20 ns that `tran 20n` sets.
+- **Faster host clock edges moved a canary fail at ss_cold.** With 100 ps clock edges ss_cold sample 1 locked in 74
+  cycles instead of 67 at the same rail (0.387 V): FAIL pulsed for 25 ns at a clock edge at 32.75 us and the
+  canary failed again in the confirm. The canary's sensitivity to the clock is left to its rebuild.
 - **Where the points go.** In the search every clock edge costs about 30 accepted points inside its 1 ns ramp and 7
   more after it, because the kit buffers that pass the clock switch at about 10 ps steps under reltol=1e-4, and
   each FSM output event adds 35 more: about 240 points a microsecond. With the host clock running through the hold
@@ -177,4 +190,24 @@ thread a run. Counts are ngspice's `rusage` figures; CPU seconds are from one ma
   too (66.25 and 65.75 us). On the first 8 us of the retention deck (10,522 iterations at the settings kept),
   trapezoidal integration saved 11%, xtrtol=14 7%, the host's clock gating in XSPICE gates 12% and 100 ps host
   clock edges 15%; maxord=3 changed nothing. An `option` command between `stop` and `resume` did not change the
-  running analysis.
+  running analysis. On whole runs, 100 ps clock edges and xtrtol=14 together took a retention run from 81,500 to
+  62,300 iterations (tt sample 2), but a plain 1 ns address edge then stopped ss_cold sample 1 at 67.10 us in the
+  read pass, so the address and data edges have five segments too. The whole sign-off run went from 1.77 to 1.37
+  million iterations, still over the 1.2 million budget (signoff/pending).
+
+## Rail ripple and stability with the array
+
+Found by hand runs of scratch decks of drips_core without the FSM and then with `signoff sim` of the ripple and
+stability benches at every corner.
+
+- **Ripple spikes at the supply edges.** The 12 to 15 mV spikes that set 24.7 mV at tt and 28.8 mV at ss_cold come
+  in the first nanoseconds after each 1 ns edge, before the rail capacitor behind its 5 kOhm zero resistor can
+  act. A fifth of the capacitor (1 pF cap_cmim) now sits directly on VRAIL and 4 pF behind the resistor, which keeps
+  the zero and the area. The whole-macro ripple bench reads 7.4 to 8.2 mV at the five corners.
+- **The stability bench could not hold the array's cells.** In the AC operating point the cells sit at their
+  metastable point: gmin stepping drops nodesets, and direct Newton ended in NaN in the array's logic. Each cell's
+  low node now has a bench pull to VSS that acts only while the cell is split by less than half the rail, so it
+  carries no current and adds no admittance at the written levels, and the bench fails unless every cell is split
+  by at least 0.8 of the rail in the operating point and moves as a written cell in both AC runs.
+- **The old stand-in bench lost its operating point at tt CODE 0** once CODE was Gray-coded ("Transient op failed"
+  in the sign-off run of a05c0f7); the bench with the real array converges at every corner and code.
