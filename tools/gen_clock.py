@@ -39,7 +39,7 @@ FUNCTION_READ = 31.1e-6
 RETENTION_READ = 63.6e-6
 RETENTION_ACCESS = [(RETENTION_READ, RETENTION_READ + 16 * PERIOD + 250e-9)]
 
-# The search locks within 80 cycles of STBY rising at 2.75 us, so by 42.75 us. After 42 us the host's own clock
+# The FSM locks within 76 cycles of STBY rising at 2.75 us, so by 40.75 us. After 42 us the host's own clock
 # stops until the macro is woken, because every edge of the source is a breakpoint even while the host gates the
 # clock off, and each costs about ten time points.
 CLOCK_STOP = 42e-6
@@ -146,11 +146,11 @@ def main():
     for name, what, pause in (
             ("clock_macro.inc", "stopped from 42 us", (CLOCK_STOP, MACRO_END)),
             ("clock_leakage.inc", "paused from 42 to 46 us", (CLOCK_STOP, LEAKAGE_WAKE)),
-            ("clock_retention.inc", "paused from 42 to 60 us, dense edges through the read",
+            ("clock_retention.inc", "paused from 42 to 60 us, five segments an edge through the read",
              (CLOCK_STOP, RETENTION_WAKE))):
         dense = RETENTION_ACCESS if name == "clock_retention.inc" else []
         (BENCHES / name).write_text(
-            header(f"Host clock of the macro benches: 500 ns cycles from 250 ns, plain 1 ns edges, {what}.")
+            header(f"Host clock of the macro benches: 500 ns cycles from 250 ns, 100 ps edges, {what}.")
             + source(burst(250e-9, cycles, dense=dense, pauses=[pause])))
 
     write, read = FUNCTION_WRITE, FUNCTION_READ

@@ -25,7 +25,7 @@ In active mode the regulator's pass device is fully on and the array runs at VDD
 | drips_canary_bank | cells/drips_canary_bank.spice | four sets of a '1' and a '0' canary behind PMOS headers at VCTRL with matched PMOS sinks, a word-line hold level that sets a defined disturb current, TRIM decode, bias monitor, eight detectors |
 | drips_detector | cells/drips_detector.spice | PMOS-input subthreshold pair with a built-in offset, then an NMOS common-source stage to a rail-to-rail FAIL |
 | drips_string | cells/drips_string.spice | 100-unit rhigh string from VREF, five-level transmission-gate tree on CODE, VCTRL taps at 10, 30, 50 and 70 mV, NBIAS diode |
-| drips_regulator | cells/drips_regulator.spice | NMOS-input 5T OTA, 2:1 feedback tap for CODE 16 to 31, PMOS pass device, NBIAS bleed, 5 pF cap_cmim, and a 40 um switch that ties VRAIL to VDD in active mode |
+| drips_regulator | cells/drips_regulator.spice | NMOS-input 5T OTA, 2:1 feedback tap for CODE 16 to 31, PMOS pass device, NBIAS bleed, a 4 pF cap_cmim behind a 5 kOhm zero resistor and 1 pF directly on the rail, and a 40 um switch, driven by ISOLATE, that ties VRAIL to VDD in active mode |
 | drips_core | cells/drips_core.spice | connects the four leaf blocks, with estimated wire loads |
 | drips_cal | rtl/drips_cal.sv, cells/drips_cal.spice | calibration FSM with Gray-coded CODE and the ISOLATE output, run in ngspice through d_cosim and Icarus with kit buffer cells on every input and output |
 | drips_macro | cells/drips_macro.spice | drips_core with drips_cal: the macro's ports |
