@@ -132,7 +132,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the retention bench at typical, three mismatch samples, printing its figures (about 7 CPU-minutes a sample on the machine of the cost table) |
+| `make sim` | the retention bench at typical, three mismatch samples, printing its figures (6 to 21 CPU-minutes a sample on the machine of the cost table, by its load) |
 | `make test` | the project's tests (pytest), then the whole sign-off run, `signoff run signoff/drips.toml` |
 | `make generated` | writes cells/drips_array.spice, the benches' start-state files and their clocks again from tools/ |
 
