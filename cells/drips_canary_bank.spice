@@ -1,4 +1,5 @@
 .include drips_detector.spice
+.include drips_bias_monitor.spice
 
 .subckt drips_canary_cell VV VSS Q QB BL BLB WL RST
 XPD1 Q QB VSS VSS sg13_lv_nmos w=0.80u l=0.26u ng=1  ; core sizes doubled
@@ -137,9 +138,7 @@ XWL3 VVL3 VSS cparasitic c=2f
 XVL3 VVL3 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
 
 * BIAS MONITOR
-* MON is held low by an NBIAS mirror and rises through PMOS off-leakage when NBIAS is absent.
-XMP MON VDD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  ; off-state leaker
-XMN MON NBIAS VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1
+XMON VDD VSS NBIAS MON drips_bias_monitor
 
 * FAIL OR
 XO0P1 O0A FH0 VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
