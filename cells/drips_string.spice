@@ -103,12 +103,13 @@ XRS3 T3 T2 VSS rhigh w=0.5u l=3u b=0
 XRS2 T2 T1 VSS rhigh w=0.5u l=3u b=0
 XRS1 T1 VSS VSS rhigh w=0.5u l=3u b=0
 
-* CANARY HEADER TAPS
-* Move a VCTRL level by changing its tap number alone, the strap carries no current.
-XRV0 T1 VCTRL0 VSS rhigh w=0.5u l=1u b=0  ; 10 mV, trip near 0.31 V at tt
-XRV1 T3 VCTRL1 VSS rhigh w=0.5u l=1u b=0
-XRV2 T5 VCTRL2 VSS rhigh w=0.5u l=1u b=0
-XRV3 T7 VCTRL3 VSS rhigh w=0.5u l=1u b=0
+* CANARY DISTURB TAPS
+* Move a VCTRL level by changing its tap number alone. Each strap carries only the selected set's
+* PMOS disturb current, a few nA, so it adds well under a millivolt.
+XRV0 T26 VCTRL0 VSS rhigh w=0.5u l=1u b=0  ; 0.26 V, set 0 trips below the floor at tt
+XRV1 T28 VCTRL1 VSS rhigh w=0.5u l=1u b=0
+XRV2 T30 VCTRL2 VSS rhigh w=0.5u l=1u b=0
+XRV3 T32 VCTRL3 VSS rhigh w=0.5u l=1u b=0
 
 * QUIET SUPPLY FOR THE SELECTION LOGIC
 * The switch drivers and switch wells sit on an RC-filtered copy of VDD. On VDD itself, supply
