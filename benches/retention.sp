@@ -3,6 +3,8 @@ DRIPS retention bench: search from the written checkerboard, hold at the lock, r
 .include ../cells/drips_macro.spice
 .include host.inc
 .include macro_start.inc
+* The DC hold sweeps that drips.post runs on this deck turn these pulls on. Here they are exactly zero.
+.include retention_hold.inc
 
 * SIMULATOR
 .include macro_options.inc

@@ -157,6 +157,72 @@ def array_drv(table, rail_name, pattern):
     return drv
 
 
+# HOLD SWEEPS
+MAX_RAIL_DROP_V = 0.005
+START_SPLIT = 0.9
+DRV_RANGE_V = (0.05, 0.45)
+MAX_SWEEP_STEP_V = 0.005
+
+
+def cell_pattern(rows=16, cols=16, inverse=False):
+    """pattern[row][col] is the bit on q of cell (row, col): (row + col) mod 2, as the benches' start files write it."""
+    return [[((row + col) % 2) ^ int(inverse) for col in range(cols)] for row in range(rows)]
+
+
+def rail_drop(table, supply="v(vdd)", rail="v(vrail)"):
+    """Largest supply minus rail over a sweep."""
+    return float((table[supply] - table[rail]).max())
+
+
+def unforced_points(table, gate):
+    """The sweep from its first point with the hold pulls' gate exactly zero. The pulls must stay off from there."""
+    off = np.nonzero(table[gate] == 0)[0]
+    if off.size == 0:
+        raise MeasureError("the hold pulls are on at every point of the sweep")
+    if np.any(table[gate][off[0]:] != 0):
+        raise MeasureError("the hold pulls turn on again after their first unforced point")
+    return {name: values[off[0]:] for name, values in table.items()}
+
+
+def check_start(table, pattern, supply="v(vdd)", fraction=START_SPLIT):
+    """Every cell must hold its written sign at the sweep's first point, split by at least fraction of the supply."""
+    level = fraction * table[supply][0]
+    for (row, col), pair in cell_columns(table).items():
+        split = table[pair["q"]][0] - table[pair["qb"]][0]
+        if not pattern[row][col]:
+            split = -split
+        if split <= level:
+            raise MeasureError(f"cell r{row}c{col} starts the sweep split by {split:.3f} V, not above {level:.3f} V")
+
+
+def check_resolution(rail, low=DRV_RANGE_V[0], high=DRV_RANGE_V[1], step=MAX_SWEEP_STEP_V):
+    """The unforced sweep spans the DRV range with no gap wider than step."""
+    if rail.size < 2 or rail.min() > low or rail.max() < high:
+        raise MeasureError(f"the sweep does not span {low} to {high} V of rail")
+    gaps = np.abs(np.diff(np.sort(rail)))
+    if gaps.max() > step * 1.001:
+        raise MeasureError(f"the sweep steps by up to {gaps.max() * 1000:.2f} mV")
+
+
+def hold_sweep_drv(table, pattern, gate, supply="v(vdd)", rail="v(vrail)"):
+    """Each cell's DRV from one DC hold sweep, and the sweep's largest supply-to-rail drop.
+
+    The sweep fails if the rail leaves the supply by MAX_RAIL_DROP_V anywhere, if any cell of pattern has no columns,
+    or if a cell does not start from its written data at the first unforced point.
+    """
+    drop = rail_drop(table, supply, rail)
+    if not drop < MAX_RAIL_DROP_V:
+        raise MeasureError(f"the rail drops {drop * 1000:.2f} mV below the supply in the hold sweep")
+    free = unforced_points(table, gate)
+    expected = {(row, col) for row in range(len(pattern)) for col in range(len(pattern[row]))}
+    found = set(cell_columns(free))
+    if found != expected:
+        raise MeasureError(f"the sweep holds {len(found)} cells, not the pattern's {len(expected)}")
+    check_resolution(free[rail])
+    check_start(free, pattern, supply)
+    return array_drv(free, rail, pattern), drop
+
+
 def worst_cell(*drv_maps):
     """The highest DRV over every map, and its cell."""
     worst_key, worst_value = None, -math.inf

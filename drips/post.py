@@ -4,14 +4,22 @@ Run from the project's root as `python3 -m drips.post BENCH`; the run folder is 
 """
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from drips import measure
 
 Q_NAMES = [f"v(q{bit})" for bit in range(15, -1, -1)]
 STBY = "v(x1.stby)"
 FAIL = "v(x1.fail)"
+ROOT = Path(__file__).resolve().parent.parent
+SWEEP_CONTROL = ROOT / "benches" / "retention_sweep.ctl"
+HOLD_ERRORS = re.compile(r"(?im)^\s*error\b|aborted|timestep too small|can ?not be reused|mismatched|unable to open|"
+                         r"no such vector|^\s*fatal|transient op")
 
 
 def run_folder():
@@ -33,6 +41,77 @@ def function_figures(folder, vdd):
     return {"errors": measure.count_read_errors(table, Q_NAMES, measure.checkerboard(), vdd)}
 
 
+def hold_deck(deck, control):
+    """The bench's own deck with its control block replaced by the hold sweeps', so both runs draw the same mismatch."""
+    blocks = re.findall(r"(?ims)^\.control\b.*?^\.endc\b", deck)
+    if len(blocks) != 1:
+        raise measure.MeasureError(f"the deck has {len(blocks)} control blocks, not one")
+    sweep = re.findall(r"(?ims)^\.control\b.*?^\.endc\b", control)
+    if len(sweep) != 1:
+        raise measure.MeasureError("the hold sweep file holds no control block")
+    return deck.replace(blocks[0], sweep[0])
+
+
+def run_hold_sweeps(folder):
+    """Run the DC hold sweeps on the deck that signoff ran, in its folder, and fail on any ngspice error.
+
+    d_cosim cannot serve a dc analysis and then a transient in one ngspice run (the second analysis finds the
+    Icarus simulation spent and runs the FSM with no outputs), so the sweeps are a second run of the same deck.
+    """
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise measure.MeasureError(f"no bench deck {deck}")
+    (folder / "hold.sp").write_text(hold_deck(deck.read_text(), SWEEP_CONTROL.read_text()))
+    (folder / "hold.txt").unlink(missing_ok=True)
+    with open(folder / "hold.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "hold.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "hold.log").read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if HOLD_ERRORS.search(line)]
+    if done.returncode != 0 or errors:
+        raise measure.MeasureError(f"the hold sweeps failed ({errors[:2] or done.returncode}); see {folder / 'hold.log'}")
+
+
+def total_iterations(text):
+    found = re.findall(r"(?m)^Total iterations = (\d+)\s*$", text)
+    if len(found) != 1:
+        raise measure.MeasureError("the hold log holds no single iteration count")
+    return int(found[0])
+
+
+HOLD_COLUMNS = ["v(vdd)", "v(vrail)", "v(hold_select)", "v(hold_a)", "v(hold_b)"]
+
+
+def hold_drv(table, rows=16, cols=16):
+    """Each cell's DRV for the checkerboard (vhold_select = 0) and its inverse (1), and each sweep's rail drop."""
+    if not np.all(np.isin(table["v(hold_select)"], (0, 1))):
+        raise measure.MeasureError("the hold sweep has points at a pattern select other than 0 and 1")
+    drv, drops = [], []
+    for select, gate, inverse in ((0, "v(hold_a)", False), (1, "v(hold_b)", True)):
+        points = table["v(hold_select)"] == select
+        if not points.any():
+            raise measure.MeasureError(f"the hold sweep has no points at vhold_select = {select}")
+        part = {name: values[points] for name, values in table.items()}
+        cells, drop = measure.hold_sweep_drv(part, measure.cell_pattern(rows, cols, inverse), gate)
+        drv.append(cells)
+        drops.append(drop)
+    return drv, drops
+
+
+def hold_figures(folder):
+    """Worst DRV over both patterns of the hold sweeps, and its figures: the DRV, its cell, the sweeps' largest
+    supply-to-rail drop and their size."""
+    table = measure.read_table(folder / "hold.txt", HOLD_COLUMNS)
+    drv, drops = hold_drv(table)
+    (row, col), worst = measure.worst_cell(*drv)
+    return worst, {
+        "worst_drv_v": round(worst, 4),
+        "worst_cell": row * 16 + col,
+        "rail_drop_mv": round(max(drops) * 1000, 3),
+        "hold_points": int(table["scale"].size),
+        "hold_iterations": total_iterations((folder / "hold.log").read_text(errors="replace")),
+    }
+
+
 def retention_figures(folder, vdd):
     figures = {}
 
@@ -46,18 +125,14 @@ def retention_figures(folder, vdd):
     read = measure.read_table(folder / "read.txt", ["v(strobe)", *Q_NAMES])
     figures["errors"] = measure.count_read_errors(read, Q_NAMES, measure.checkerboard(), vdd)
 
-    # The margin needs the hold sweep; without it the figure is left out, so its rows fail as not measured.
-    try:
-        held = measure.read_table(folder / "hold0.txt", ["v(vrail)", "v(vdd)"])
-        drv = measure.array_drv(held, "v(vrail)", measure.checkerboard())
-        (row, col), worst = measure.worst_cell(drv)
-        figures["margin_mv"] = round((rail - worst) * 1000, 2)
-        figures["worst_drv_v"] = round(worst, 4)
-        figures["worst_cell"] = row * 16 + col
-        figures["rail_drop_mv"] = round(float((held["v(vdd)"] - held["v(vrail)"]).max()) * 1000, 3)
-    except measure.MeasureError as error:
-        print(f"post retention: margin_mv not measured: {error}", file=sys.stderr)
-    return figures
+    worst, held = hold_figures(folder)
+    figures["margin_mv"] = round((rail - worst) * 1000, 2)
+    return figures | held
+
+
+def retention(folder, vdd):
+    run_hold_sweeps(folder)
+    return retention_figures(folder, vdd)
 
 
 def ripple_figures(folder, vdd):
@@ -78,7 +153,7 @@ def ripple_figures(folder, vdd):
     }
 
 
-BENCHES = {"function": function_figures, "retention": retention_figures, "ripple": ripple_figures}
+BENCHES = {"function": function_figures, "retention": retention, "ripple": ripple_figures}
 
 
 def main(argv):

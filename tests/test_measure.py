@@ -215,3 +215,95 @@ def test_bank_schematic_is_not_flat_and_extraction_is():
 def test_bank_missing_from_netlist_fails():
     with pytest.raises(measure.MeasureError):
         measure.subcircuit_is_flat(".subckt other A\n.ends\n", "drips_canary_bank")
+
+
+# HOLD SWEEPS
+def hold_sweep(drv_of_cell, pattern, drop=0.001, step=0.0025, split=1.0):
+    """A DC hold sweep from 0.6 V down to 0.05 V with the pulls released at 0.5 V; each cell holds its bit down to drv.
+
+    Cells not given a DRV hold down to the bottom. split scales the held cells' levels.
+    """
+    supply = np.round(np.arange(0.6, 0.05 - step / 2, -step), 6)
+    rail = supply - drop
+    table = {"scale": supply, "v(vdd)": supply, "v(vrail)": rail,
+             "v(hold_a)": np.clip((supply - 0.5) / 0.05, 0, 1)}
+    for row, bits in enumerate(pattern):
+        for col, bit in enumerate(bits):
+            q, qb = held_cell(rail, drv_of_cell.get((row, col), -1.0), bool(bit))
+            table[f"v(x1.xcore.xarray.xr{row}c{col}.q)"] = q * split
+            table[f"v(x1.xcore.xarray.xr{row}c{col}.qb)"] = qb * split
+    return table
+
+
+def test_cell_pattern_matches_the_start_files():
+    pattern = measure.cell_pattern()
+    assert pattern[0][0] == 0 and pattern[0][1] == 1 and pattern[1][0] == 1
+    assert measure.cell_pattern(inverse=True)[0][0] == 1
+    assert len(pattern) == 16 and all(len(row) == 16 for row in pattern)
+
+
+def test_hold_sweep_drv_known_answer():
+    pattern = measure.cell_pattern(2, 2)
+    drv, drop = measure.hold_sweep_drv(hold_sweep({(0, 1): 0.1625, (1, 1): 0.3150}, pattern), pattern, "v(hold_a)")
+    assert drv[(0, 1)] == pytest.approx(0.1625, abs=0.003)
+    assert drv[(1, 1)] == pytest.approx(0.3150, abs=0.003)
+    # a cell that never flips gets the bottom of the rail sweep
+    assert drv[(0, 0)] == pytest.approx(0.049, abs=0.001)
+    assert drop == pytest.approx(0.001, abs=1e-6)
+
+
+def test_hold_sweep_worst_in_both_orders():
+    pattern = measure.cell_pattern(1, 2)
+    first, _ = measure.hold_sweep_drv(hold_sweep({(0, 0): 0.12, (0, 1): 0.19}, pattern), pattern, "v(hold_a)")
+    second, _ = measure.hold_sweep_drv(hold_sweep({(0, 0): 0.19, (0, 1): 0.12}, pattern), pattern, "v(hold_a)")
+    assert measure.worst_cell(first) == ((0, 1), pytest.approx(0.19, abs=0.003))
+    assert measure.worst_cell(second) == ((0, 0), pytest.approx(0.19, abs=0.003))
+
+
+def test_hold_sweep_rail_drop_fails():
+    pattern = measure.cell_pattern(1, 2)
+    measure.hold_sweep_drv(hold_sweep({}, pattern, drop=0.0049), pattern, "v(hold_a)")
+    with pytest.raises(measure.MeasureError):
+        measure.hold_sweep_drv(hold_sweep({}, pattern, drop=0.0051), pattern, "v(hold_a)")
+    table = hold_sweep({}, pattern)
+    table["v(vrail)"][-1] -= 0.01
+    with pytest.raises(measure.MeasureError):
+        measure.hold_sweep_drv(table, pattern, "v(hold_a)")
+
+
+def test_hold_sweep_start_from_the_written_data():
+    pattern = measure.cell_pattern(1, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.hold_sweep_drv(hold_sweep({}, pattern), measure.cell_pattern(1, 2, inverse=True), "v(hold_a)")
+    # split by 0.85 of the supply at the first unforced point is too little
+    with pytest.raises(measure.MeasureError):
+        measure.hold_sweep_drv(hold_sweep({}, pattern, split=0.85), pattern, "v(hold_a)")
+    # a cell that has flipped by the first unforced point
+    with pytest.raises(measure.MeasureError):
+        measure.hold_sweep_drv(hold_sweep({(0, 1): 0.55}, pattern), pattern, "v(hold_a)")
+
+
+def test_hold_sweep_missing_cell_or_gate_fails():
+    pattern = measure.cell_pattern(1, 2)
+    table = hold_sweep({}, pattern)
+    del table["v(x1.xcore.xarray.xr0c1.q)"], table["v(x1.xcore.xarray.xr0c1.qb)"]
+    with pytest.raises(measure.MeasureError):
+        measure.hold_sweep_drv(table, pattern, "v(hold_a)")
+    table = hold_sweep({}, pattern)
+    table["v(hold_a)"][:] = 1
+    with pytest.raises(measure.MeasureError):
+        measure.hold_sweep_drv(table, pattern, "v(hold_a)")
+    table = hold_sweep({}, pattern)
+    table["v(hold_a)"][-3] = 0.2
+    with pytest.raises(measure.MeasureError):
+        measure.hold_sweep_drv(table, pattern, "v(hold_a)")
+
+
+def test_hold_sweep_resolution_and_range():
+    pattern = measure.cell_pattern(1, 2)
+    measure.hold_sweep_drv(hold_sweep({}, pattern, step=0.005), pattern, "v(hold_a)")
+    with pytest.raises(measure.MeasureError):
+        measure.hold_sweep_drv(hold_sweep({}, pattern, step=0.01), pattern, "v(hold_a)")
+    table = {name: values[:-20] for name, values in hold_sweep({}, pattern).items()}
+    with pytest.raises(measure.MeasureError):
+        measure.hold_sweep_drv(table, pattern, "v(hold_a)")

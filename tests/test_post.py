@@ -77,12 +77,91 @@ def retention_folder(tmp_path):
     return tmp_path
 
 
-def test_retention_figures_without_sweep_leave_out_the_margin(tmp_path):
-    figures = post.retention_figures(retention_folder(tmp_path), VDD)
+def hold_folder(tmp_path, worst_a=0.15, worst_b=0.12, drop=0.002, iterations=2345):
+    """hold.txt with both patterns; in each, cell (2, 3) holds its bit down to the given DRV and the others to 0.08 V."""
+    supply = np.round(np.arange(0.6, 0.05 - 0.00125, -0.0025), 6)
+    rail = supply - drop
+    columns = {"v-sweep": np.concatenate([supply, supply]), "v(vdd)": np.concatenate([supply, supply]),
+               "v(vrail)": np.concatenate([rail, rail]),
+               "v(hold_select)": np.concatenate([np.zeros_like(supply), np.ones_like(supply)])}
+    gate = np.clip((supply - 0.5) / 0.05, 0, 1)
+    columns["v(hold_a)"] = np.concatenate([gate, 0 * gate])
+    columns["v(hold_b)"] = np.concatenate([0 * gate, gate])
+    for row in range(16):
+        for col in range(16):
+            q, qb = [], []
+            for inverse, worst in ((0, worst_a), (1, worst_b)):
+                drv = worst if (row, col) == (2, 3) else 0.08
+                one = ((row + col) % 2) ^ inverse
+                held = np.where(rail > drv, rail, 0.0)
+                flipped = np.where(rail > drv, 0.0, rail)
+                q.append(held if one else flipped)
+                qb.append(flipped if one else held)
+            columns[f"v(x1.xcore.xarray.xr{row}c{col}.q)"] = np.concatenate(q)
+            columns[f"v(x1.xcore.xarray.xr{row}c{col}.qb)"] = np.concatenate(qb)
+    write_table(tmp_path / "hold.txt", columns)
+    (tmp_path / "hold.log").write_text(f"Total analysis time = 1.0\nTotal iterations = {iterations}\n")
+    return tmp_path
+
+
+def test_retention_figures_known_answer(tmp_path):
+    figures = post.retention_figures(hold_folder(retention_folder(tmp_path)), VDD)
     assert figures["errors"] == 0
     assert figures["lock_cycles"] == 66
     assert figures["rail_v"] == pytest.approx(0.36)
-    assert "margin_mv" not in figures
+    assert figures["worst_drv_v"] == pytest.approx(0.15, abs=0.003)
+    assert figures["margin_mv"] == pytest.approx(210, abs=3)
+    assert figures["worst_cell"] == 2 * 16 + 3
+    assert figures["rail_drop_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["hold_points"] == 2 * 221
+    assert figures["hold_iterations"] == 2345
+
+
+@pytest.mark.parametrize("worst_a, worst_b", [(0.19, 0.11), (0.11, 0.19)])
+def test_retention_worst_drv_from_either_pattern(tmp_path, worst_a, worst_b):
+    figures = post.retention_figures(hold_folder(retention_folder(tmp_path), worst_a, worst_b), VDD)
+    assert figures["worst_drv_v"] == pytest.approx(0.19, abs=0.003)
+    assert figures["margin_mv"] == pytest.approx(170, abs=3)
+
+
+def test_retention_without_hold_sweep_fails(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        post.retention_figures(retention_folder(tmp_path), VDD)
+
+
+def test_retention_hold_sweep_with_rail_drop_fails(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        post.retention_figures(hold_folder(retention_folder(tmp_path), drop=0.006), VDD)
+
+
+def test_retention_hold_sweep_missing_a_pattern_fails(tmp_path):
+    folder = hold_folder(retention_folder(tmp_path))
+    lines = (folder / "hold.txt").read_text().splitlines()
+    (folder / "hold.txt").write_text("\n".join(lines[:1 + 221]) + "\n")
+    with pytest.raises(post.measure.MeasureError):
+        post.retention_figures(folder, VDD)
+
+
+def test_retention_hold_log_without_iterations_fails(tmp_path):
+    folder = hold_folder(retention_folder(tmp_path))
+    (folder / "hold.log").write_text("dc simulation(s) aborted\n")
+    with pytest.raises(post.measure.MeasureError):
+        post.retention_figures(folder, VDD)
+
+
+def test_hold_deck_replaces_the_control_block():
+    deck = "title\nv1 a 0 1\n.control\ntran 1n 1u\n.endc\nr1 a 0 1k\n.end\n"
+    control = "* generated\n.control\ndc v1 0 1 0.1\n.endc\n"
+    assert post.hold_deck(deck, control) == "title\nv1 a 0 1\n.control\ndc v1 0 1 0.1\n.endc\nr1 a 0 1k\n.end\n"
+    with pytest.raises(post.measure.MeasureError):
+        post.hold_deck(deck.replace("r1 a 0 1k", ".control\nop\n.endc"), control)
+    with pytest.raises(post.measure.MeasureError):
+        post.hold_deck(deck, "* nothing\n")
+
+
+def test_hold_sweeps_without_deck_fail(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        post.run_hold_sweeps(tmp_path)
 
 
 def test_retention_without_search_data_fails(tmp_path):

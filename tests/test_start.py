@@ -22,8 +22,33 @@ def test_hold_pulls_sit_on_each_cells_low_node():
     assert len(set(nodes)) == 256
 
 
+def test_sweep_pulls_sit_on_each_patterns_low_node():
+    lines = list(gen_start.hold_pulls_sweep("x1.xcore.xarray"))
+    pulls = [line for line in lines if line.startswith("BH")]
+    assert len(pulls) == 512
+    # cell (0, 0) holds 0 on q in the checkerboard (pattern a), cell (0, 1) holds 1 there
+    assert "BHQ0_0 x1.xcore.xarray.xr0c0.q 0 I=0.0001*v(hold_a)*v(x1.xcore.xarray.xr0c0.q)" in pulls
+    assert "BHB0_0 x1.xcore.xarray.xr0c0.qb 0 I=0.0001*v(hold_b)*v(x1.xcore.xarray.xr0c0.qb)" in pulls
+    assert "BHQ0_1 x1.xcore.xarray.xr0c1.q 0 I=0.0001*v(hold_b)*v(x1.xcore.xarray.xr0c1.q)" in pulls
+    assert "BHQ1_0 x1.xcore.xarray.xr1c0.q 0 I=0.0001*v(hold_b)*v(x1.xcore.xarray.xr1c0.q)" in pulls
+    nodes = [line.split()[1] for line in pulls]
+    assert len(set(nodes)) == 512
+    # both pattern gates are zero at and below the release and scale with the enable
+    gates = [line for line in lines if line.startswith("bhold_")]
+    assert all("(v(vdd_src)-0.5)/0.05" in gate and "v(hold_enable)" in gate for gate in gates)
+    assert "vhold_enable hold_enable 0 0" in lines
+
+
+def test_sweep_control_runs_one_dc_for_both_patterns():
+    lines = gen_start.sweep_control("x1.xcore.xarray")
+    assert [line for line in lines if line.startswith("dc ")] == ["dc vsupply 0.6 0.05 -2.5m vhold_select 0 1 1"]
+    assert "alter vreference dc=0" in lines and "alter vhold_enable dc=1" in lines
+    text = "\n".join(lines)
+    assert text.count("x1.xcore.xarray.xr15c15.qb") == 2  # saved and written
+
+
 @pytest.mark.parametrize("name", ["macro_start.inc", "macro_start_inverse.inc", "core_start.inc",
-                                  "stability_hold.inc"])
+                                  "stability_hold.inc", "retention_hold.inc", "retention_sweep.ctl"])
 def test_committed_start_files_match_the_generator(tmp_path, monkeypatch, name):
     monkeypatch.setattr(gen_start, "BENCHES", tmp_path)
     gen_start.main()

@@ -13,6 +13,11 @@ function bench's write must flip every cell.
 benches/stability_hold.inc: the stability bench's hold on the checkerboard. No .ic reaches an AC operating point, and
 there gmin stepping drops nodesets, so each cell's low node has a pull to VSS that acts only while the cell is split
 by less than half the rail. At the written levels it carries no current and adds no admittance.
+benches/retention_hold.inc: the retention bench's hold pulls for its DC hold sweeps, off unless vhold_enable turns
+them on. A DC analysis takes no .ic and .nodeset left the cells metastable, so each cell's low node is pulled to VSS
+while the swept supply is above HOLD_RELEASE_V. The pulls are exactly zero from there down, across the DRV range.
+They are B sources, which draw no mismatch.
+benches/retention_sweep.ctl: the control block of the hold sweeps, which drips.post runs in place of the transient's.
 """
 
 from pathlib import Path
@@ -55,6 +60,59 @@ def hold_pulls(array):
                f"I=1e-5*max(0, v({cell}.{low})-v({cell}.{high})+0.5*v(vrail))")
 
 
+# HOLD SWEEPS
+HOLD_RELEASE_V = 0.50  # pulls fully on 50 mV above, exactly zero at and below
+HOLD_CONDUCTANCE = 1e-4  # 10 kOhm against a 0.15 um pull-up
+SWEEP = "vsupply 0.6 0.05 -2.5m vhold_select 0 1 1"  # both patterns in one analysis
+PATTERNS = ("a", "b")  # checkerboard at vhold_select = 0, inverse at 1
+
+
+def hold_pulls_sweep(array):
+    """Gates for each pattern, and one pull on each cell node, active when that node is the pattern's low one."""
+    yield "vhold_enable hold_enable 0 0"
+    yield "vhold_select hold_select 0 0"
+    ramp = f"min(1, max(0, (v(vdd_src)-{HOLD_RELEASE_V})/0.05))"
+    yield f"bhold_a hold_a 0 V=v(hold_enable)*(1-v(hold_select))*{ramp}"
+    yield f"bhold_b hold_b 0 V=v(hold_enable)*v(hold_select)*{ramp}"
+    for row, col, bit in cells():
+        cell = f"{array}.xr{row}c{col}"
+        q_low, qb_low = PATTERNS[bit], PATTERNS[1 - bit]
+        yield f"BHQ{row}_{col} {cell}.q 0 I={HOLD_CONDUCTANCE:g}*v(hold_{q_low})*v({cell}.q)"
+        yield f"BHB{row}_{col} {cell}.qb 0 I={HOLD_CONDUCTANCE:g}*v(hold_{qb_low})*v({cell}.qb)"
+
+
+def sweep_vectors(array):
+    names = ["v(vdd)", "v(vrail)", "v(hold_select)", "v(hold_a)", "v(hold_b)"]
+    for row, col, _ in cells():
+        names += [f"v({array}.xr{row}c{col}.q)", f"v({array}.xr{row}c{col}.qb)"]
+    return names
+
+
+def continued(command, words, width=110):
+    lines, line = [], command
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]
+
+
+def sweep_control(array):
+    """One dc analysis for both patterns, because a second analysis finds d_cosim spent."""
+    vectors = sweep_vectors(array)
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "", "* BIAS OFF, PULLS ON",
+             "alter vreference dc=0", "alter vhold_enable dc=1", "", "* HOLD SWEEPS",
+             "* At the default itl2 a cell's flip can exceed the point's iteration limit, and the gmin stepping that",
+             "* follows wipes the weakly held states of the other cells, so about half of them flip at that point.",
+             "option itl2=1000"]
+    lines += continued("save", vectors)
+    lines.append(f"dc {SWEEP}")
+    lines += continued("wrdata hold.txt", vectors)
+    lines += ["rusage all", ".endc"]
+    return lines
+
+
 def main():
     (BENCHES / "macro_start.inc").write_text(
         header("The macro's cell (row, col) starts at (row + col) mod 2.")
@@ -68,6 +126,13 @@ def main():
     (BENCHES / "stability_hold.inc").write_text(
         header("The stability bench's array holds (row + col) mod 2 on each cell's q in the operating point.")
         + "\n".join(hold_pulls("xarray")) + "\n")
+    (BENCHES / "retention_hold.inc").write_text(
+        header("With vhold_enable at 1, the retention bench's hold sweeps pull each cell's low node for the checkerboard"
+               " ((row + col) mod 2 on q) at vhold_select = 0 and for its inverse at 1.")
+        + "\n".join(hold_pulls_sweep("x1.xcore.xarray")) + "\n")
+    (BENCHES / "retention_sweep.ctl").write_text(
+        header("Control block of the retention bench's DC hold sweeps, run by drips.post on the bench's own deck.")
+        + "\n".join(sweep_control("x1.xcore.xarray")) + "\n")
 
 
 if __name__ == "__main__":
