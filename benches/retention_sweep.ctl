@@ -9,8 +9,8 @@ alter vreference dc=0
 alter vhold_enable dc=1
 
 * HOLD SWEEPS
-* At the default itl2 a cell's flip can exceed the point's iteration limit, and the gmin stepping that
-* follows wipes the weakly held states of the other cells, so about half of them flip at that point.
+* The first cell to lose its data ends the sweep's use: the solver's gmin stepping at that point
+* resolves every other cell by its mismatch, so the sweep gives each pattern's highest DRV only.
 option itl2=1000
 save v(vdd) v(vrail) v(hold_select) v(hold_a) v(hold_b) v(x1.xcore.xarray.xr0c0.q) v(x1.xcore.xarray.xr0c0.qb)
 + v(x1.xcore.xarray.xr0c1.q) v(x1.xcore.xarray.xr0c1.qb) v(x1.xcore.xarray.xr0c2.q)
@@ -183,7 +183,7 @@ save v(vdd) v(vrail) v(hold_select) v(hold_a) v(hold_b) v(x1.xcore.xarray.xr0c0.
 + v(x1.xcore.xarray.xr15c11.qb) v(x1.xcore.xarray.xr15c12.q) v(x1.xcore.xarray.xr15c12.qb)
 + v(x1.xcore.xarray.xr15c13.q) v(x1.xcore.xarray.xr15c13.qb) v(x1.xcore.xarray.xr15c14.q)
 + v(x1.xcore.xarray.xr15c14.qb) v(x1.xcore.xarray.xr15c15.q) v(x1.xcore.xarray.xr15c15.qb)
-dc vsupply 0.6 0.05 -2.5m vhold_select 0 1 1
+dc vsupply 0.5 0.06 -2.5m vhold_select 0 1 1
 wrdata hold.txt v(vdd) v(vrail) v(hold_select) v(hold_a) v(hold_b) v(x1.xcore.xarray.xr0c0.q)
 + v(x1.xcore.xarray.xr0c0.qb) v(x1.xcore.xarray.xr0c1.q) v(x1.xcore.xarray.xr0c1.qb)
 + v(x1.xcore.xarray.xr0c2.q) v(x1.xcore.xarray.xr0c2.qb) v(x1.xcore.xarray.xr0c3.q)

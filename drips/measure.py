@@ -160,7 +160,7 @@ def array_drv(table, rail_name, pattern):
 # HOLD SWEEPS
 MAX_RAIL_DROP_V = 0.005
 START_SPLIT = 0.9
-DRV_RANGE_V = (0.05, 0.45)
+DRV_RANGE_V = (0.06, 0.40)
 MAX_SWEEP_STEP_V = 0.005
 
 
@@ -205,10 +205,11 @@ def check_resolution(rail, low=DRV_RANGE_V[0], high=DRV_RANGE_V[1], step=MAX_SWE
 
 
 def hold_sweep_drv(table, pattern, gate, supply="v(vdd)", rail="v(vrail)"):
-    """Each cell's DRV from one DC hold sweep, and the sweep's largest supply-to-rail drop.
+    """The highest DRV of one DC hold sweep, as {cell: DRV}, the sweep's largest supply-to-rail drop, and how many
+    cells lost their data at that point.
 
     The sweep fails if the rail leaves the supply by MAX_RAIL_DROP_V anywhere, if any cell of pattern has no columns,
-    or if a cell does not start from its written data at the first unforced point.
+    if a cell does not start from its written data at the first unforced point, or if no cell loses its data.
     """
     drop = rail_drop(table, supply, rail)
     if not drop < MAX_RAIL_DROP_V:
@@ -220,7 +221,32 @@ def hold_sweep_drv(table, pattern, gate, supply="v(vdd)", rail="v(vrail)"):
         raise MeasureError(f"the sweep holds {len(found)} cells, not the pattern's {len(expected)}")
     check_resolution(free[rail])
     check_start(free, pattern, supply)
-    return array_drv(free, rail, pattern), drop
+    cell, lost = first_failure(free, pattern, supply)
+    pair = cell_columns(free)[cell]
+    return {cell: cell_drv(free[rail], free[pair["q"]], free[pair["qb"]])}, drop, lost
+
+
+def first_failure(table, pattern, supply="v(vdd)"):
+    """The first cell to lose its written data in a sweep from the highest supply down, and how many lost it there.
+
+    Where several cells lose their data at one point, the cell closest to its fold, with the smallest split over the
+    supply at the point before, is taken as the first.
+    """
+    order = np.argsort(table[supply])[::-1]
+    level = table[supply][order]
+    splits = {}
+    for (row, col), pair in cell_columns(table).items():
+        split = (table[pair["q"]] - table[pair["qb"]])[order]
+        splits[(row, col)] = split if pattern[row][col] else -split
+    lost_at = {cell: int(np.argmax(split <= 0)) for cell, split in splits.items() if np.any(split <= 0)}
+    if not lost_at:
+        raise MeasureError(f"no cell loses its data down to {level[-1]:.3f} V")
+    first = min(lost_at.values())
+    if first == 0:
+        raise MeasureError("a cell has lost its data at the sweep's first point")
+    lost = [cell for cell, index in lost_at.items() if index == first]
+    worst = min(lost, key=lambda cell: splits[cell][first - 1] / level[first - 1])
+    return worst, len(lost)
 
 
 def worst_cell(*drv_maps):

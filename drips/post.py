@@ -82,30 +82,35 @@ HOLD_COLUMNS = ["v(vdd)", "v(vrail)", "v(hold_select)", "v(hold_a)", "v(hold_b)"
 
 
 def hold_drv(table, rows=16, cols=16):
-    """Each cell's DRV for the checkerboard (vhold_select = 0) and its inverse (1), and each sweep's rail drop."""
+    """The highest DRV for the checkerboard (vhold_select = 0) and its inverse (1), each sweep's rail drop, and how
+    many cells lost their data at each sweep's highest DRV."""
     if not np.all(np.isin(table["v(hold_select)"], (0, 1))):
         raise measure.MeasureError("the hold sweep has points at a pattern select other than 0 and 1")
-    drv, drops = [], []
+    drv, drops, lost = [], [], []
     for select, gate, inverse in ((0, "v(hold_a)", False), (1, "v(hold_b)", True)):
         points = table["v(hold_select)"] == select
         if not points.any():
             raise measure.MeasureError(f"the hold sweep has no points at vhold_select = {select}")
         part = {name: values[points] for name, values in table.items()}
-        cells, drop = measure.hold_sweep_drv(part, measure.cell_pattern(rows, cols, inverse), gate)
+        cells, drop, count = measure.hold_sweep_drv(part, measure.cell_pattern(rows, cols, inverse), gate)
         drv.append(cells)
         drops.append(drop)
-    return drv, drops
+        lost.append(count)
+    return drv, drops, lost
 
 
 def hold_figures(folder):
-    """Worst DRV over both patterns of the hold sweeps, and its figures: the DRV, its cell, the sweeps' largest
-    supply-to-rail drop and their size."""
+    """Worst DRV over both patterns of the hold sweeps, and its figures: the DRV, its cell and pattern, the cells
+    lost at that point, the sweeps' largest supply-to-rail drop and their size."""
     table = measure.read_table(folder / "hold.txt", HOLD_COLUMNS)
-    drv, drops = hold_drv(table)
+    drv, drops, lost = hold_drv(table)
     (row, col), worst = measure.worst_cell(*drv)
+    pattern = 0 if drv[0].get((row, col)) == worst else 1
     return worst, {
         "worst_drv_v": round(worst, 4),
         "worst_cell": row * 16 + col,
+        "worst_pattern": pattern,
+        "cells_lost_at_worst": lost[pattern],
         "rail_drop_mv": round(max(drops) * 1000, 3),
         "hold_points": int(table["scale"].size),
         "hold_iterations": total_iterations((folder / "hold.log").read_text(errors="replace")),

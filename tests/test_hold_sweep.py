@@ -12,7 +12,7 @@ from drips import measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-DC_CONTROL = ".control\nset numdgt=12\ndc vsupply 0.6 0.5 -0.05\nprint i(vdrain_first)[0] i(vdrain_last)[0]\n.endc\n"
+DC_CONTROL = ".control\nset numdgt=12\ndc vsupply 0.5 0.4 -0.05\nprint i(vdrain_first)[0] i(vdrain_last)[0]\n.endc\n"
 PULLS = """vhold_enable hold_enable 0 0
 bhold_a hold_a 0 V=v(hold_enable)*min(1, max(0, (v(vdd)-0.5)/0.05))
 BHQ0_0 xr0c0.q 0 I=0.0001*v(hold_a)*v(xr0c0.q)
@@ -40,11 +40,12 @@ def run_deck(folder, text):
 def test_planted_offset_cell_has_the_highest_drv(tmp_path):
     run_deck(tmp_path, (CASES / "drv_planted.sp").read_text())
     table = measure.read_table(tmp_path / "hold.txt", post.HOLD_COLUMNS)
-    drv, drops = post.hold_drv(table, rows=1, cols=4)
+    drv, drops, lost = post.hold_drv(table, rows=1, cols=4)
     (cell, worst) = measure.worst_cell(*drv)
     assert cell == (0, 2)
-    others = [value for one in drv for key, value in one.items() if key != (0, 2)]
-    assert worst > max(others) + 0.02, (worst, others)
+    assert list(drv[0]) == [(0, 2)]
+    assert worst > max(drv[1].values()) + 0.02, (worst, drv[1])
+    assert lost[0] == 1
     assert max(drops) < measure.MAX_RAIL_DROP_V
 
 

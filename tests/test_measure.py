@@ -218,20 +218,23 @@ def test_bank_missing_from_netlist_fails():
 
 
 # HOLD SWEEPS
-def hold_sweep(drv_of_cell, pattern, drop=0.001, step=0.0025, split=1.0):
-    """A DC hold sweep from 0.6 V down to 0.05 V with the pulls released at 0.5 V; each cell holds its bit down to drv.
-
-    Cells not given a DRV hold down to the bottom. split scales the held cells' levels.
+def hold_sweep(drv_of_cell, pattern, drop=0.001, step=0.0025, split=1.0, weak=None):
+    """A DC hold sweep from 0.5 V down to 0.06 V with the pulls released at 0.45 V; each cell holds its bit down to
+    its DRV and flips below. Cells not given a DRV hold down to 0.10 V. split scales the held cells' levels, and
+    weak maps a cell to the fraction of the rail it is split by just above its DRV.
     """
-    supply = np.round(np.arange(0.6, 0.05 - step / 2, -step), 6)
+    supply = np.round(np.arange(0.5, 0.06 - step / 2, -step), 6)
     rail = supply - drop
     table = {"scale": supply, "v(vdd)": supply, "v(vrail)": rail,
-             "v(hold_a)": np.clip((supply - 0.5) / 0.05, 0, 1)}
+             "v(hold_a)": np.clip((supply - 0.45) / 0.05, 0, 1)}
     for row, bits in enumerate(pattern):
         for col, bit in enumerate(bits):
-            q, qb = held_cell(rail, drv_of_cell.get((row, col), -1.0), bool(bit))
-            table[f"v(x1.xcore.xarray.xr{row}c{col}.q)"] = q * split
-            table[f"v(x1.xcore.xarray.xr{row}c{col}.qb)"] = qb * split
+            drv = drv_of_cell.get((row, col), 0.10)
+            q, qb = held_cell(rail, drv, bool(bit))
+            near = (rail > drv) & (rail < drv + 1.5 * step)
+            shrink = np.where(near, (weak or {}).get((row, col), 1.0), 1.0)
+            table[f"v(x1.xcore.xarray.xr{row}c{col}.q)"] = q * split * np.where(q > qb, shrink, 1.0)
+            table[f"v(x1.xcore.xarray.xr{row}c{col}.qb)"] = qb * split * np.where(qb > q, shrink, 1.0)
     return table
 
 
@@ -242,22 +245,37 @@ def test_cell_pattern_matches_the_start_files():
     assert len(pattern) == 16 and all(len(row) == 16 for row in pattern)
 
 
-def test_hold_sweep_drv_known_answer():
+def test_hold_sweep_gives_the_first_cell_to_lose_its_data():
     pattern = measure.cell_pattern(2, 2)
-    drv, drop = measure.hold_sweep_drv(hold_sweep({(0, 1): 0.1625, (1, 1): 0.3150}, pattern), pattern, "v(hold_a)")
-    assert drv[(0, 1)] == pytest.approx(0.1625, abs=0.003)
-    assert drv[(1, 1)] == pytest.approx(0.3150, abs=0.003)
-    # a cell that never flips gets the bottom of the rail sweep
-    assert drv[(0, 0)] == pytest.approx(0.049, abs=0.001)
+    drv, drop, lost = measure.hold_sweep_drv(hold_sweep({(0, 1): 0.1625, (1, 1): 0.3150}, pattern), pattern,
+                                             "v(hold_a)")
+    assert drv == {(1, 1): pytest.approx(0.3150, abs=0.003)}
+    assert lost == 1
     assert drop == pytest.approx(0.001, abs=1e-6)
 
 
 def test_hold_sweep_worst_in_both_orders():
     pattern = measure.cell_pattern(1, 2)
-    first, _ = measure.hold_sweep_drv(hold_sweep({(0, 0): 0.12, (0, 1): 0.19}, pattern), pattern, "v(hold_a)")
-    second, _ = measure.hold_sweep_drv(hold_sweep({(0, 0): 0.19, (0, 1): 0.12}, pattern), pattern, "v(hold_a)")
+    first, _, _ = measure.hold_sweep_drv(hold_sweep({(0, 0): 0.12, (0, 1): 0.19}, pattern), pattern, "v(hold_a)")
+    second, _, _ = measure.hold_sweep_drv(hold_sweep({(0, 0): 0.19, (0, 1): 0.12}, pattern), pattern, "v(hold_a)")
     assert measure.worst_cell(first) == ((0, 1), pytest.approx(0.19, abs=0.003))
     assert measure.worst_cell(second) == ((0, 0), pytest.approx(0.19, abs=0.003))
+
+
+def test_hold_sweep_cells_lost_together_give_the_one_nearest_its_fold():
+    pattern = measure.cell_pattern(1, 3)
+    together = {(0, 0): 0.15, (0, 1): 0.15, (0, 2): 0.15}
+    for weakest in ((0, 0), (0, 2)):
+        weak = {cell: (0.3 if cell == weakest else 0.6) for cell in together}
+        drv, _, lost = measure.hold_sweep_drv(hold_sweep(together, pattern, weak=weak), pattern, "v(hold_a)")
+        assert list(drv) == [weakest]
+        assert lost == 3
+
+
+def test_hold_sweep_with_no_cell_lost_fails():
+    pattern = measure.cell_pattern(1, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.hold_sweep_drv(hold_sweep({(0, 0): 0.0, (0, 1): 0.0}, pattern), pattern, "v(hold_a)")
 
 
 def test_hold_sweep_rail_drop_fails():
@@ -280,7 +298,7 @@ def test_hold_sweep_start_from_the_written_data():
         measure.hold_sweep_drv(hold_sweep({}, pattern, split=0.85), pattern, "v(hold_a)")
     # a cell that has flipped by the first unforced point
     with pytest.raises(measure.MeasureError):
-        measure.hold_sweep_drv(hold_sweep({(0, 1): 0.55}, pattern), pattern, "v(hold_a)")
+        measure.hold_sweep_drv(hold_sweep({(0, 1): 0.47}, pattern), pattern, "v(hold_a)")
 
 
 def test_hold_sweep_missing_cell_or_gate_fails():

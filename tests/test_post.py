@@ -79,12 +79,12 @@ def retention_folder(tmp_path):
 
 def hold_folder(tmp_path, worst_a=0.15, worst_b=0.12, drop=0.002, iterations=2345):
     """hold.txt with both patterns; in each, cell (2, 3) holds its bit down to the given DRV and the others to 0.08 V."""
-    supply = np.round(np.arange(0.6, 0.05 - 0.00125, -0.0025), 6)
+    supply = np.round(np.arange(0.5, 0.06 - 0.00125, -0.0025), 6)
     rail = supply - drop
     columns = {"v-sweep": np.concatenate([supply, supply]), "v(vdd)": np.concatenate([supply, supply]),
                "v(vrail)": np.concatenate([rail, rail]),
                "v(hold_select)": np.concatenate([np.zeros_like(supply), np.ones_like(supply)])}
-    gate = np.clip((supply - 0.5) / 0.05, 0, 1)
+    gate = np.clip((supply - 0.45) / 0.05, 0, 1)
     columns["v(hold_a)"] = np.concatenate([gate, 0 * gate])
     columns["v(hold_b)"] = np.concatenate([0 * gate, gate])
     for row in range(16):
@@ -113,7 +113,9 @@ def test_retention_figures_known_answer(tmp_path):
     assert figures["margin_mv"] == pytest.approx(210, abs=3)
     assert figures["worst_cell"] == 2 * 16 + 3
     assert figures["rail_drop_mv"] == pytest.approx(2.0, abs=0.01)
-    assert figures["hold_points"] == 2 * 221
+    assert figures["worst_pattern"] == 0
+    assert figures["cells_lost_at_worst"] == 1
+    assert figures["hold_points"] == 2 * 177
     assert figures["hold_iterations"] == 2345
 
 
@@ -122,6 +124,7 @@ def test_retention_worst_drv_from_either_pattern(tmp_path, worst_a, worst_b):
     figures = post.retention_figures(hold_folder(retention_folder(tmp_path), worst_a, worst_b), VDD)
     assert figures["worst_drv_v"] == pytest.approx(0.19, abs=0.003)
     assert figures["margin_mv"] == pytest.approx(170, abs=3)
+    assert figures["worst_pattern"] == (0 if worst_a > worst_b else 1)
 
 
 def test_retention_without_hold_sweep_fails(tmp_path):
@@ -137,7 +140,7 @@ def test_retention_hold_sweep_with_rail_drop_fails(tmp_path):
 def test_retention_hold_sweep_missing_a_pattern_fails(tmp_path):
     folder = hold_folder(retention_folder(tmp_path))
     lines = (folder / "hold.txt").read_text().splitlines()
-    (folder / "hold.txt").write_text("\n".join(lines[:1 + 221]) + "\n")
+    (folder / "hold.txt").write_text("\n".join(lines[:1 + 177]) + "\n")
     with pytest.raises(post.measure.MeasureError):
         post.retention_figures(folder, VDD)
 

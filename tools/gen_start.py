@@ -61,9 +61,10 @@ def hold_pulls(array):
 
 
 # HOLD SWEEPS
-HOLD_RELEASE_V = 0.50  # pulls fully on 50 mV above, exactly zero at and below
+HOLD_RELEASE_V = 0.45  # pulls fully on 50 mV above, exactly zero at and below
 HOLD_CONDUCTANCE = 1e-4  # 10 kOhm against a 0.15 um pull-up
-SWEEP = "vsupply 0.6 0.05 -2.5m vhold_select 0 1 1"  # both patterns in one analysis
+RAIL_TIE_CONDUCTANCE = 1e-3  # 1 kOhm against nanoamps of array leakage
+SWEEP = "vsupply 0.5 0.06 -2.5m vhold_select 0 1 1"  # both patterns in one analysis
 PATTERNS = ("a", "b")  # checkerboard at vhold_select = 0, inverse at 1
 
 
@@ -74,6 +75,9 @@ def hold_pulls_sweep(array):
     ramp = f"min(1, max(0, (v(vdd_src)-{HOLD_RELEASE_V})/0.05))"
     yield f"bhold_a hold_a 0 V=v(hold_enable)*(1-v(hold_select))*{ramp}"
     yield f"bhold_b hold_b 0 V=v(hold_enable)*v(hold_select)*{ramp}"
+    yield "* The rail switch and pass device are in subthreshold across the DRV range, where 2.5 nA of array leakage"
+    yield "* left VRAIL 12 mV under the supply at 0.10 V (tt), so the sweep ties VRAIL to the supply."
+    yield f"bhold_rail vdd vrail I={RAIL_TIE_CONDUCTANCE:g}*v(hold_enable)*(v(vdd)-v(vrail))"
     for row, col, bit in cells():
         cell = f"{array}.xr{row}c{col}"
         q_low, qb_low = PATTERNS[bit], PATTERNS[1 - bit]
@@ -103,8 +107,8 @@ def sweep_control(array):
     vectors = sweep_vectors(array)
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "", "* BIAS OFF, PULLS ON",
              "alter vreference dc=0", "alter vhold_enable dc=1", "", "* HOLD SWEEPS",
-             "* At the default itl2 a cell's flip can exceed the point's iteration limit, and the gmin stepping that",
-             "* follows wipes the weakly held states of the other cells, so about half of them flip at that point.",
+             "* The first cell to lose its data ends the sweep's use: the solver's gmin stepping at that point",
+             "* resolves every other cell by its mismatch, so the sweep gives each pattern's highest DRV only.",
              "option itl2=1000"]
     lines += continued("save", vectors)
     lines.append(f"dc {SWEEP}")
