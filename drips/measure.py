@@ -160,7 +160,7 @@ def array_drv(table, rail_name, pattern):
 # HOLD SWEEPS
 MAX_RAIL_DROP_V = 0.005
 START_SPLIT = 0.9
-DRV_RANGE_V = (0.06, 0.40)
+DRV_RANGE_V = (0.06, 0.40)  # the sweep's end and its first unforced level
 MAX_SWEEP_STEP_V = 0.005
 
 
@@ -195,10 +195,11 @@ def check_start(table, pattern, supply="v(vdd)", fraction=START_SPLIT):
             raise MeasureError(f"cell r{row}c{col} starts the sweep split by {split:.3f} V, not above {level:.3f} V")
 
 
-def check_resolution(rail, low=DRV_RANGE_V[0], high=DRV_RANGE_V[1], step=MAX_SWEEP_STEP_V):
-    """The unforced sweep spans the DRV range with no gap wider than step."""
-    if rail.size < 2 or rail.min() > low or rail.max() < high:
-        raise MeasureError(f"the sweep does not span {low} to {high} V of rail")
+def check_resolution(rail, high=DRV_RANGE_V[1], step=MAX_SWEEP_STEP_V):
+    """The unforced sweep starts at or above high, with no gap wider than step. Its bottom is wherever the first
+    cell is lost, which hold_sweep_drv requires."""
+    if rail.size < 2 or rail.max() < high:
+        raise MeasureError(f"the unforced sweep starts below {high} V of rail")
     gaps = np.abs(np.diff(np.sort(rail)))
     if gaps.max() > step * 1.001:
         raise MeasureError(f"the sweep steps by up to {gaps.max() * 1000:.2f} mV")

@@ -17,9 +17,12 @@ Q_NAMES = [f"v(q{bit})" for bit in range(15, -1, -1)]
 STBY = "v(x1.stby)"
 FAIL = "v(x1.fail)"
 ROOT = Path(__file__).resolve().parent.parent
-SWEEP_CONTROL = ROOT / "benches" / "retention_sweep.ctl"
+SWEEP_CONTROLS = (ROOT / "benches" / "retention_sweep_checkerboard.ctl", ROOT / "benches" / "retention_sweep_inverse.ctl")
 HOLD_ERRORS = re.compile(r"(?im)^\s*error\b|aborted|timestep too small|can ?not be reused|mismatched|unable to open|"
                          r"no such vector|^\s*fatal|transient op")
+# Where the DC sweep stops after the first lost cell, ngspice prints these and nothing else.
+SWEEP_STOP = re.compile(r"(?i)^(error: transient op failed, timestep too small|doAnalyses: DC:\s+Timestep too small;"
+                        r"\s+vsupply = [-+0-9.e]+: cause unrecorded\.|dc simulation\(s\) aborted)$")
 
 
 def run_folder():
@@ -53,22 +56,34 @@ def hold_deck(deck, control):
 
 
 def run_hold_sweeps(folder):
-    """Run the DC hold sweeps on the deck that signoff ran, in its folder, and fail on any ngspice error.
+    """Run the DC hold sweep of each pattern on the deck that signoff ran, in its folder.
 
-    d_cosim cannot serve a dc analysis and then a transient in one ngspice run (the second analysis finds the
-    Icarus simulation spent and runs the FSM with no outputs), so the sweeps are a second run of the same deck.
+    d_cosim cannot serve a dc analysis and then a transient, or two dc analyses, in one ngspice run (the second
+    finds the Icarus simulation spent), so each sweep is another run of the same deck. A sweep may stop only with
+    the DC solver's own stop, which hold_figures accepts below the first lost cell; any other error fails.
     """
     deck = folder / "run.sp"
     if not deck.is_file():
         raise measure.MeasureError(f"no bench deck {deck}")
-    (folder / "hold.sp").write_text(hold_deck(deck.read_text(), SWEEP_CONTROL.read_text()))
-    (folder / "hold.txt").unlink(missing_ok=True)
-    with open(folder / "hold.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "hold.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "hold.log").read_text(errors="replace")
+    stopped = []
+    for pattern, control in enumerate(SWEEP_CONTROLS):
+        (folder / f"hold{pattern}.sp").write_text(hold_deck(deck.read_text(), control.read_text()))
+        (folder / f"hold{pattern}.txt").unlink(missing_ok=True)
+        with open(folder / f"hold{pattern}.log", "w") as log:
+            subprocess.run(["ngspice", "-b", f"hold{pattern}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        stopped.append(sweep_stopped((folder / f"hold{pattern}.log").read_text(errors="replace"), folder, pattern))
+    return stopped
+
+
+def sweep_stopped(text, folder=".", pattern=0):
+    """Whether a hold sweep's log shows the DC solver's stop; any other error raises."""
     errors = [line.strip() for line in text.splitlines() if HOLD_ERRORS.search(line)]
-    if done.returncode != 0 or errors:
-        raise measure.MeasureError(f"the hold sweeps failed ({errors[:2] or done.returncode}); see {folder / 'hold.log'}")
+    others = [line for line in errors if not SWEEP_STOP.match(line)]
+    if others:
+        raise measure.MeasureError(f"the hold sweep failed ({others[:2]}); see {folder}/hold{pattern}.log")
+    if not re.search(r"(?m)^Total iterations = \d+\s*$", text):
+        raise measure.MeasureError(f"the hold sweep did not finish; see {folder}/hold{pattern}.log")
+    return bool(errors)
 
 
 def total_iterations(text):
@@ -81,43 +96,44 @@ def total_iterations(text):
 HOLD_COLUMNS = ["v(vdd)", "v(vrail)", "v(hold_select)", "v(hold_a)", "v(hold_b)"]
 
 
-def hold_drv(table, rows=16, cols=16):
-    """The highest DRV for the checkerboard (vhold_select = 0) and its inverse (1), each sweep's rail drop, and how
-    many cells lost their data at each sweep's highest DRV."""
-    if not np.all(np.isin(table["v(hold_select)"], (0, 1))):
-        raise measure.MeasureError("the hold sweep has points at a pattern select other than 0 and 1")
+def hold_drv(tables, rows=16, cols=16):
+    """The highest DRV of the checkerboard sweep (vhold_select = 0) and of the inverse one (1), each sweep's rail
+    drop, and how many cells lost their data at each sweep's highest DRV."""
     drv, drops, lost = [], [], []
-    for select, gate, inverse in ((0, "v(hold_a)", False), (1, "v(hold_b)", True)):
-        points = table["v(hold_select)"] == select
-        if not points.any():
-            raise measure.MeasureError(f"the hold sweep has no points at vhold_select = {select}")
-        part = {name: values[points] for name, values in table.items()}
-        cells, drop, count = measure.hold_sweep_drv(part, measure.cell_pattern(rows, cols, inverse), gate)
+    for select, (table, gate, inverse) in enumerate(zip(tables, ("v(hold_a)", "v(hold_b)"), (False, True))):
+        if not np.all(table["v(hold_select)"] == select):
+            raise measure.MeasureError(f"the sweep of pattern {select} ran at another pattern select")
+        cells, drop, count = measure.hold_sweep_drv(table, measure.cell_pattern(rows, cols, inverse), gate)
         drv.append(cells)
         drops.append(drop)
         lost.append(count)
     return drv, drops, lost
 
 
-def hold_figures(folder):
+def hold_figures(folder, stopped=(False, False)):
     """Worst DRV over both patterns of the hold sweeps, and its figures: the DRV, its cell and pattern, the cells
-    lost at that point, the sweeps' largest supply-to-rail drop and their size."""
-    table = measure.read_table(folder / "hold.txt", HOLD_COLUMNS)
-    drv, drops, lost = hold_drv(table)
+    lost at that point, the sweeps' largest supply-to-rail drop, their size, and where a stopped sweep stopped."""
+    tables = [measure.read_table(folder / f"hold{pattern}.txt", HOLD_COLUMNS) for pattern in (0, 1)]
+    drv, drops, lost = hold_drv(tables)
     (row, col), worst = measure.worst_cell(*drv)
     pattern = 0 if drv[0].get((row, col)) == worst else 1
-    return worst, {
+    logs = [(folder / f"hold{pattern}.log").read_text(errors="replace") for pattern in (0, 1)]
+    figures = {
         "worst_drv_v": round(worst, 4),
         "worst_cell": row * 16 + col,
         "worst_pattern": pattern,
         "cells_lost_at_worst": lost[pattern],
         "rail_drop_mv": round(max(drops) * 1000, 3),
-        "hold_points": int(table["scale"].size),
-        "hold_iterations": total_iterations((folder / "hold.log").read_text(errors="replace")),
+        "hold_points": sum(int(table["scale"].size) for table in tables),
+        "hold_iterations": sum(total_iterations(text) for text in logs),
     }
+    for index, (table, stop) in enumerate(zip(tables, stopped)):
+        if stop:
+            figures[f"hold_stop_v_{('checkerboard', 'inverse')[index]}"] = round(float(table["v(vdd)"].min()), 4)
+    return worst, figures
 
 
-def retention_figures(folder, vdd):
+def retention_figures(folder, vdd, stopped=(False, False)):
     figures = {}
 
     search = measure.read_table(folder / "search.txt", ["v(clk)", STBY, "v(locked)", "v(vrail)", "v(hold)"])
@@ -130,14 +146,14 @@ def retention_figures(folder, vdd):
     read = measure.read_table(folder / "read.txt", ["v(strobe)", *Q_NAMES])
     figures["errors"] = measure.count_read_errors(read, Q_NAMES, measure.checkerboard(), vdd)
 
-    worst, held = hold_figures(folder)
+    worst, held = hold_figures(folder, stopped)
     figures["margin_mv"] = round((rail - worst) * 1000, 2)
     return figures | held
 
 
 def retention(folder, vdd):
-    run_hold_sweeps(folder)
-    return retention_figures(folder, vdd)
+    stopped = run_hold_sweeps(folder)
+    return retention_figures(folder, vdd, stopped)
 
 
 def ripple_figures(folder, vdd):

@@ -39,8 +39,8 @@ def run_deck(folder, text):
 
 def test_planted_offset_cell_has_the_highest_drv(tmp_path):
     run_deck(tmp_path, (CASES / "drv_planted.sp").read_text())
-    table = measure.read_table(tmp_path / "hold.txt", post.HOLD_COLUMNS)
-    drv, drops, lost = post.hold_drv(table, rows=1, cols=4)
+    tables = [measure.read_table(tmp_path / f"hold{pattern}.txt", post.HOLD_COLUMNS) for pattern in (0, 1)]
+    drv, drops, lost = post.hold_drv(tables, rows=1, cols=4)
     (cell, worst) = measure.worst_cell(*drv)
     assert cell == (0, 2)
     assert list(drv[0]) == [(0, 2)]

@@ -322,6 +322,13 @@ def test_hold_sweep_resolution_and_range():
     measure.hold_sweep_drv(hold_sweep({}, pattern, step=0.005), pattern, "v(hold_a)")
     with pytest.raises(measure.MeasureError):
         measure.hold_sweep_drv(hold_sweep({}, pattern, step=0.01), pattern, "v(hold_a)")
-    table = {name: values[:-20] for name, values in hold_sweep({}, pattern).items()}
+    # the sweep may stop below the first lost cell, not above it
+    table = {name: values[:-10] for name, values in hold_sweep({}, pattern).items()}
+    measure.hold_sweep_drv(table, pattern, "v(hold_a)")
+    table = {name: values[:-50] for name, values in hold_sweep({}, pattern).items()}
+    with pytest.raises(measure.MeasureError):
+        measure.hold_sweep_drv(table, pattern, "v(hold_a)")
+    # and its unforced part must start at 0.40 V or above
+    table = {name: values[45:] for name, values in hold_sweep({}, pattern).items()}
     with pytest.raises(measure.MeasureError):
         measure.hold_sweep_drv(table, pattern, "v(hold_a)")

@@ -78,29 +78,25 @@ def retention_folder(tmp_path):
 
 
 def hold_folder(tmp_path, worst_a=0.15, worst_b=0.12, drop=0.002, iterations=2345):
-    """hold.txt with both patterns; in each, cell (2, 3) holds its bit down to the given DRV and the others to 0.08 V."""
+    """hold0.txt and hold1.txt, one a pattern; in each, cell (2, 3) holds its bit down to the given DRV and the
+    others to 0.08 V."""
     supply = np.round(np.arange(0.5, 0.06 - 0.00125, -0.0025), 6)
     rail = supply - drop
-    columns = {"v-sweep": np.concatenate([supply, supply]), "v(vdd)": np.concatenate([supply, supply]),
-               "v(vrail)": np.concatenate([rail, rail]),
-               "v(hold_select)": np.concatenate([np.zeros_like(supply), np.ones_like(supply)])}
     gate = np.clip((supply - 0.45) / 0.05, 0, 1)
-    columns["v(hold_a)"] = np.concatenate([gate, 0 * gate])
-    columns["v(hold_b)"] = np.concatenate([0 * gate, gate])
-    for row in range(16):
-        for col in range(16):
-            q, qb = [], []
-            for inverse, worst in ((0, worst_a), (1, worst_b)):
+    for inverse, worst in ((0, worst_a), (1, worst_b)):
+        columns = {"v-sweep": supply, "v(vdd)": supply, "v(vrail)": rail,
+                   "v(hold_select)": np.full_like(supply, inverse),
+                   "v(hold_a)": 0 * gate if inverse else gate, "v(hold_b)": gate if inverse else 0 * gate}
+        for row in range(16):
+            for col in range(16):
                 drv = worst if (row, col) == (2, 3) else 0.08
                 one = ((row + col) % 2) ^ inverse
                 held = np.where(rail > drv, rail, 0.0)
                 flipped = np.where(rail > drv, 0.0, rail)
-                q.append(held if one else flipped)
-                qb.append(flipped if one else held)
-            columns[f"v(x1.xcore.xarray.xr{row}c{col}.q)"] = np.concatenate(q)
-            columns[f"v(x1.xcore.xarray.xr{row}c{col}.qb)"] = np.concatenate(qb)
-    write_table(tmp_path / "hold.txt", columns)
-    (tmp_path / "hold.log").write_text(f"Total analysis time = 1.0\nTotal iterations = {iterations}\n")
+                columns[f"v(x1.xcore.xarray.xr{row}c{col}.q)"] = held if one else flipped
+                columns[f"v(x1.xcore.xarray.xr{row}c{col}.qb)"] = flipped if one else held
+        write_table(tmp_path / f"hold{inverse}.txt", columns)
+        (tmp_path / f"hold{inverse}.log").write_text(f"Total analysis time = 1.0\nTotal iterations = {iterations}\n")
     return tmp_path
 
 
@@ -116,7 +112,7 @@ def test_retention_figures_known_answer(tmp_path):
     assert figures["worst_pattern"] == 0
     assert figures["cells_lost_at_worst"] == 1
     assert figures["hold_points"] == 2 * 177
-    assert figures["hold_iterations"] == 2345
+    assert figures["hold_iterations"] == 2 * 2345
 
 
 @pytest.mark.parametrize("worst_a, worst_b", [(0.19, 0.11), (0.11, 0.19)])
@@ -139,15 +135,41 @@ def test_retention_hold_sweep_with_rail_drop_fails(tmp_path):
 
 def test_retention_hold_sweep_missing_a_pattern_fails(tmp_path):
     folder = hold_folder(retention_folder(tmp_path))
-    lines = (folder / "hold.txt").read_text().splitlines()
-    (folder / "hold.txt").write_text("\n".join(lines[:1 + 177]) + "\n")
+    (folder / "hold1.txt").unlink()
     with pytest.raises(post.measure.MeasureError):
         post.retention_figures(folder, VDD)
 
 
+def test_retention_hold_sweep_at_the_wrong_pattern_fails(tmp_path):
+    folder = hold_folder(retention_folder(tmp_path))
+    (folder / "hold1.txt").write_text((folder / "hold0.txt").read_text())
+    with pytest.raises(post.measure.MeasureError):
+        post.retention_figures(folder, VDD)
+
+
+STOP = ("Error: Transient op failed, timestep too small\n"
+        "doAnalyses: DC:  Timestep too small;  vsupply = 0.1125: cause unrecorded.\n"
+        "dc simulation(s) aborted\nTotal iterations = 17\n")
+
+
+def test_sweep_stop_is_told_from_other_errors():
+    assert post.sweep_stopped("Total iterations = 17\n") is False
+    assert post.sweep_stopped(STOP) is True
+    for text in (STOP.replace("DC:", "TRAN:"), "Error: no such vector v(x)\nTotal iterations = 3\n",
+                 "dc simulation(s) aborted\n"):
+        with pytest.raises(post.measure.MeasureError):
+            post.sweep_stopped(text)
+
+
+def test_stopped_sweep_reports_where_it_stopped(tmp_path):
+    figures = post.retention_figures(hold_folder(retention_folder(tmp_path)), VDD, stopped=(False, True))
+    assert figures["hold_stop_v_inverse"] == pytest.approx(0.06)
+    assert "hold_stop_v_checkerboard" not in figures
+
+
 def test_retention_hold_log_without_iterations_fails(tmp_path):
     folder = hold_folder(retention_folder(tmp_path))
-    (folder / "hold.log").write_text("dc simulation(s) aborted\n")
+    (folder / "hold0.log").write_text("dc simulation(s) aborted\n")
     with pytest.raises(post.measure.MeasureError):
         post.retention_figures(folder, VDD)
 

@@ -17,7 +17,11 @@ benches/retention_hold.inc: the retention bench's hold pulls for its DC hold swe
 them on. A DC analysis takes no .ic and .nodeset left the cells metastable, so each cell's low node is pulled to VSS
 while the swept supply is above HOLD_RELEASE_V. The pulls are exactly zero from there down, across the DRV range.
 They are B sources, which draw no mismatch.
-benches/retention_sweep.ctl: the control block of the hold sweeps, which drips.post runs in place of the transient's.
+The canary cells and the column output latches are latches too, and the first of them to lose its state in the
+sweep made the solver fall back to gmin stepping, which reset every core cell at that point. In the sweeps they
+are held by pulls that stay on.
+benches/retention_sweep_checkerboard.ctl, benches/retention_sweep_inverse.ctl: the control blocks of the two hold
+sweeps, which drips.post runs in place of the transient's, one ngspice run each.
 """
 
 from pathlib import Path
@@ -64,8 +68,9 @@ def hold_pulls(array):
 HOLD_RELEASE_V = 0.45  # pulls fully on 50 mV above, exactly zero at and below
 HOLD_CONDUCTANCE = 1e-4  # 10 kOhm against a 0.15 um pull-up
 RAIL_TIE_CONDUCTANCE = 1e-3  # 1 kOhm against nanoamps of array leakage
-SWEEP = "vsupply 0.5 0.06 -2.5m vhold_select 0 1 1"  # both patterns in one analysis
+SWEEP = "vsupply 0.5 0.06 -2.5m"
 PATTERNS = ("a", "b")  # checkerboard at vhold_select = 0, inverse at 1
+SWEEP_FILES = ("retention_sweep_checkerboard.ctl", "retention_sweep_inverse.ctl")
 
 
 def hold_pulls_sweep(array):
@@ -78,11 +83,23 @@ def hold_pulls_sweep(array):
     yield "* The rail switch and pass device are in subthreshold across the DRV range, where 2.5 nA of array leakage"
     yield "* left VRAIL 12 mV under the supply at 0.10 V (tt), so the sweep ties VRAIL to the supply."
     yield f"bhold_rail vdd vrail I={RAIL_TIE_CONDUCTANCE:g}*v(hold_enable)*(v(vdd)-v(vrail))"
+    for node in latch_nodes(array.rsplit(".", 1)[0]):
+        name = node.replace("x1.xcore.", "").replace(".", "_")
+        yield f"bkeep_{name} {node} 0 I={HOLD_CONDUCTANCE:g}*v(hold_enable)*v({node})"
     for row, col, bit in cells():
         cell = f"{array}.xr{row}c{col}"
         q_low, qb_low = PATTERNS[bit], PATTERNS[1 - bit]
         yield f"BHQ{row}_{col} {cell}.q 0 I={HOLD_CONDUCTANCE:g}*v(hold_{q_low})*v({cell}.q)"
         yield f"BHB{row}_{col} {cell}.qb 0 I={HOLD_CONDUCTANCE:g}*v(hold_{qb_low})*v({cell}.qb)"
+
+
+def latch_nodes(core):
+    """The low node of each output latch and canary cell in its start state, held through the sweeps."""
+    for col in range(COLUMNS):
+        yield f"{core}.xarray.xcol{col}.lq"
+    for canary_set in range(4):
+        yield f"{core}.xbank.qbh{canary_set}"
+        yield f"{core}.xbank.ql{canary_set}"
 
 
 def sweep_vectors(array):
@@ -102,17 +119,18 @@ def continued(command, words, width=110):
     return lines + [line]
 
 
-def sweep_control(array):
-    """One dc analysis for both patterns, because a second analysis finds d_cosim spent."""
+def sweep_control(array, pattern):
+    """One dc analysis a run, because a second analysis finds d_cosim spent."""
     vectors = sweep_vectors(array)
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "", "* BIAS OFF, PULLS ON",
-             "alter vreference dc=0", "alter vhold_enable dc=1", "", "* HOLD SWEEPS",
-             "* The first cell to lose its data ends the sweep's use: the solver's gmin stepping at that point",
-             "* resolves every other cell by its mismatch, so the sweep gives each pattern's highest DRV only.",
+             "alter vreference dc=0", "alter vhold_enable dc=1", f"alter vhold_select dc={pattern}", "",
+             "* HOLD SWEEP",
+             "* The first core cell to lose its data ends the sweep's use, and the solver may stop a few points",
+             "* below it, where the lost cells leave the rest without a converging step.",
              "option itl2=1000"]
     lines += continued("save", vectors)
     lines.append(f"dc {SWEEP}")
-    lines += continued("wrdata hold.txt", vectors)
+    lines += continued(f"wrdata hold{pattern}.txt", vectors)
     lines += ["rusage all", ".endc"]
     return lines
 
@@ -134,9 +152,11 @@ def main():
         header("With vhold_enable at 1, the retention bench's hold sweeps pull each cell's low node for the checkerboard"
                " ((row + col) mod 2 on q) at vhold_select = 0 and for its inverse at 1.")
         + "\n".join(hold_pulls_sweep("x1.xcore.xarray")) + "\n")
-    (BENCHES / "retention_sweep.ctl").write_text(
-        header("Control block of the retention bench's DC hold sweeps, run by drips.post on the bench's own deck.")
-        + "\n".join(sweep_control("x1.xcore.xarray")) + "\n")
+    for pattern, name in enumerate(SWEEP_FILES):
+        (BENCHES / name).write_text(
+            header(f"Control block of the retention bench's DC hold sweep of the {('checkerboard', 'inverse')[pattern]},"
+                   " run by drips.post on the bench's own deck.")
+            + "\n".join(sweep_control("x1.xcore.xarray", pattern)) + "\n")
 
 
 if __name__ == "__main__":

@@ -49,8 +49,12 @@ set wr_singlescale
 set wr_vecnames
 alter vhold_enable dc=1
 option itl2=1000
-dc vsupply 0.5 0.06 -2.5m vhold_select 0 1 1
-wrdata hold.txt v(vdd) v(vrail) v(hold_select) v(hold_a) v(hold_b) v(xr0c0.q) v(xr0c0.qb) v(xr0c1.q) v(xr0c1.qb)
+dc vsupply 0.5 0.06 -2.5m
+wrdata hold0.txt v(vdd) v(vrail) v(hold_select) v(hold_a) v(hold_b) v(xr0c0.q) v(xr0c0.qb) v(xr0c1.q) v(xr0c1.qb)
++ v(xr0c2.q) v(xr0c2.qb) v(xr0c3.q) v(xr0c3.qb)
+alter vhold_select dc=1
+dc vsupply 0.5 0.06 -2.5m
+wrdata hold1.txt v(vdd) v(vrail) v(hold_select) v(hold_a) v(hold_b) v(xr0c0.q) v(xr0c0.qb) v(xr0c1.q) v(xr0c1.qb)
 + v(xr0c2.q) v(xr0c2.qb) v(xr0c3.q) v(xr0c3.qb)
 .endc
 .end
