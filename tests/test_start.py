@@ -34,21 +34,32 @@ def test_sweep_pulls_sit_on_each_patterns_low_node():
     nodes = [line.split()[1] for line in pulls]
     assert len(set(nodes)) == 512
     # both pattern gates are zero at and below the release and scale with the enable
-    gates = [line for line in lines if line.startswith("bhold_")]
-    assert all("(v(vdd_src)-0.5)/0.05" in gate and "v(hold_enable)" in gate for gate in gates)
+    gates = [line for line in lines if line.startswith("bhold_a ") or line.startswith("bhold_b ")]
+    assert len(gates) == 2
+    assert all("(v(vdd_src)-0.45)/0.05" in gate and "v(hold_enable)" in gate for gate in gates)
     assert "vhold_enable hold_enable 0 0" in lines
+    # the rail tie and the keepers act only with the enable
+    assert "bhold_rail vdd vrail I=0.001*v(hold_enable)*(v(vdd)-v(vrail))" in lines
+    keepers = [line for line in lines if line.startswith("bkeep_")]
+    assert len(keepers) == 16 + 8
+    assert all("v(hold_enable)" in line for line in keepers)
+    assert "bkeep_xbank_ql3 x1.xcore.xbank.ql3 0 I=0.0001*v(hold_enable)*v(x1.xcore.xbank.ql3)" in keepers
 
 
-def test_sweep_control_runs_one_dc_for_both_patterns():
-    lines = gen_start.sweep_control("x1.xcore.xarray")
-    assert [line for line in lines if line.startswith("dc ")] == ["dc vsupply 0.6 0.05 -2.5m vhold_select 0 1 1"]
-    assert "alter vreference dc=0" in lines and "alter vhold_enable dc=1" in lines
-    text = "\n".join(lines)
-    assert text.count("x1.xcore.xarray.xr15c15.qb") == 2  # saved and written
+def test_sweep_control_runs_one_dc_a_pattern():
+    for pattern in (0, 1):
+        lines = gen_start.sweep_control("x1.xcore.xarray", pattern)
+        assert [line for line in lines if line.startswith("dc ")] == ["dc vsupply 0.5 0.06 -2.5m"]
+        assert "alter vreference dc=0" in lines and "alter vhold_enable dc=1" in lines
+        assert f"alter vhold_select dc={pattern}" in lines
+        text = "\n".join(lines)
+        assert text.count("x1.xcore.xarray.xr15c15.qb") == 2  # saved and written
+        assert f"wrdata hold{pattern}.txt" in text
 
 
 @pytest.mark.parametrize("name", ["macro_start.inc", "macro_start_inverse.inc", "core_start.inc",
-                                  "stability_hold.inc", "retention_hold.inc", "retention_sweep.ctl"])
+                                  "stability_hold.inc", "retention_hold.inc",
+                                  "retention_sweep_checkerboard.ctl", "retention_sweep_inverse.ctl"])
 def test_committed_start_files_match_the_generator(tmp_path, monkeypatch, name):
     monkeypatch.setattr(gen_start, "BENCHES", tmp_path)
     gen_start.main()
