@@ -184,7 +184,7 @@ save v(vdd) v(vrail) v(hold_select) v(hold_a) v(hold_b) v(x1.xcore.xarray.xr0c0.
 + v(x1.xcore.xarray.xr15c11.qb) v(x1.xcore.xarray.xr15c12.q) v(x1.xcore.xarray.xr15c12.qb)
 + v(x1.xcore.xarray.xr15c13.q) v(x1.xcore.xarray.xr15c13.qb) v(x1.xcore.xarray.xr15c14.q)
 + v(x1.xcore.xarray.xr15c14.qb) v(x1.xcore.xarray.xr15c15.q) v(x1.xcore.xarray.xr15c15.qb)
-dc vsupply 0.5 0.06 -2.5m
+dc vsupply 0.4 0.06 -5m
 wrdata hold1.txt v(vdd) v(vrail) v(hold_select) v(hold_a) v(hold_b) v(x1.xcore.xarray.xr0c0.q)
 + v(x1.xcore.xarray.xr0c0.qb) v(x1.xcore.xarray.xr0c1.q) v(x1.xcore.xarray.xr0c1.qb)
 + v(x1.xcore.xarray.xr0c2.q) v(x1.xcore.xarray.xr0c2.qb) v(x1.xcore.xarray.xr0c3.q)

@@ -160,7 +160,7 @@ def array_drv(table, rail_name, pattern):
 # HOLD SWEEPS
 MAX_RAIL_DROP_V = 0.005
 START_SPLIT = 0.9
-DRV_RANGE_V = (0.06, 0.40)  # the sweep's end and its first unforced level
+DRV_RANGE_V = (0.06, 0.35)  # the sweep's end and its first unforced level
 MAX_SWEEP_STEP_V = 0.005
 
 

@@ -20,9 +20,13 @@ ROOT = Path(__file__).resolve().parent.parent
 SWEEP_CONTROLS = (ROOT / "benches" / "retention_sweep_checkerboard.ctl", ROOT / "benches" / "retention_sweep_inverse.ctl")
 HOLD_ERRORS = re.compile(r"(?im)^\s*error\b|aborted|timestep too small|can ?not be reused|mismatched|unable to open|"
                          r"no such vector|^\s*fatal|transient op")
-# Where the DC sweep stops after the first lost cell, ngspice prints these and nothing else.
-SWEEP_STOP = re.compile(r"(?i)^(error: transient op failed, timestep too small|doAnalyses: DC:\s+Timestep too small;"
-                        r"\s+vsupply = [-+0-9.e]+: cause unrecorded\.|dc simulation\(s\) aborted)$")
+# Where the DC sweep stops after the first lost cell, ngspice prints these and nothing else that HOLD_ERRORS finds.
+SWEEP_STOP = re.compile(r"(?i)^(note: transient op started|error: transient op failed, timestep too small|"
+                        r"error: the operating point could not be simulated successfully\.|"
+                        r"doAnalyses: DC:\s+Timestep too small;\s+vsupply = [-+0-9.e]+: cause unrecorded\.|"
+                        r"dc simulation\(s\) aborted|"
+                        r"if_getstat: Internal Error: can't get a name for analysis parameter \d+|"
+                        r"error: incomplete or empty netlist)$")
 
 
 def run_folder():
@@ -79,6 +83,8 @@ def sweep_stopped(text, folder=".", pattern=0):
     """Whether a hold sweep's log shows the DC solver's stop; any other error raises."""
     errors = [line.strip() for line in text.splitlines() if HOLD_ERRORS.search(line)]
     others = [line for line in errors if not SWEEP_STOP.match(line)]
+    if errors and not any(line == "dc simulation(s) aborted" for line in errors):
+        others = errors
     if others:
         raise measure.MeasureError(f"the hold sweep failed ({others[:2]}); see {folder}/hold{pattern}.log")
     if not re.search(r"(?m)^Total iterations = \d+\s*$", text):

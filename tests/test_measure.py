@@ -328,7 +328,7 @@ def test_hold_sweep_resolution_and_range():
     table = {name: values[:-50] for name, values in hold_sweep({}, pattern).items()}
     with pytest.raises(measure.MeasureError):
         measure.hold_sweep_drv(table, pattern, "v(hold_a)")
-    # and its unforced part must start at 0.40 V or above
-    table = {name: values[45:] for name, values in hold_sweep({}, pattern).items()}
+    # and its unforced part must start at 0.35 V or above
+    table = {name: values[65:] for name, values in hold_sweep({}, pattern).items()}
     with pytest.raises(measure.MeasureError):
         measure.hold_sweep_drv(table, pattern, "v(hold_a)")

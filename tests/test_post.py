@@ -147,16 +147,19 @@ def test_retention_hold_sweep_at_the_wrong_pattern_fails(tmp_path):
         post.retention_figures(folder, VDD)
 
 
-STOP = ("Error: Transient op failed, timestep too small\n"
+STOP = ("Note: Transient op started\nError: Transient op failed, timestep too small\n"
+        "Error: The operating point could not be simulated successfully.\n"
         "doAnalyses: DC:  Timestep too small;  vsupply = 0.1125: cause unrecorded.\n"
-        "dc simulation(s) aborted\nTotal iterations = 17\n")
+        "dc simulation(s) aborted\nif_getstat: Internal Error: can't get a name for analysis parameter 53\n"
+        "Total iterations = 17\nError: incomplete or empty netlist\n")
 
 
 def test_sweep_stop_is_told_from_other_errors():
     assert post.sweep_stopped("Total iterations = 17\n") is False
     assert post.sweep_stopped(STOP) is True
     for text in (STOP.replace("DC:", "TRAN:"), "Error: no such vector v(x)\nTotal iterations = 3\n",
-                 "dc simulation(s) aborted\n"):
+                 "dc simulation(s) aborted\n", STOP.replace("dc simulation(s) aborted\n", ""),
+                 STOP + "Error: unknown subckt: x\n"):
         with pytest.raises(post.measure.MeasureError):
             post.sweep_stopped(text)
 

@@ -36,7 +36,7 @@ def test_sweep_pulls_sit_on_each_patterns_low_node():
     # both pattern gates are zero at and below the release and scale with the enable
     gates = [line for line in lines if line.startswith("bhold_a ") or line.startswith("bhold_b ")]
     assert len(gates) == 2
-    assert all("(v(vdd_src)-0.45)/0.05" in gate and "v(hold_enable)" in gate for gate in gates)
+    assert all("(v(vdd_src)-0.35)/0.05" in gate and "v(hold_enable)" in gate for gate in gates)
     assert "vhold_enable hold_enable 0 0" in lines
     # the rail tie and the keepers act only with the enable
     assert "bhold_rail vdd vrail I=0.001*v(hold_enable)*(v(vdd)-v(vrail))" in lines
@@ -49,7 +49,7 @@ def test_sweep_pulls_sit_on_each_patterns_low_node():
 def test_sweep_control_runs_one_dc_a_pattern():
     for pattern in (0, 1):
         lines = gen_start.sweep_control("x1.xcore.xarray", pattern)
-        assert [line for line in lines if line.startswith("dc ")] == ["dc vsupply 0.5 0.06 -2.5m"]
+        assert [line for line in lines if line.startswith("dc ")] == ["dc vsupply 0.4 0.06 -5m"]
         assert "alter vreference dc=0" in lines and "alter vhold_enable dc=1" in lines
         assert f"alter vhold_select dc={pattern}" in lines
         text = "\n".join(lines)

@@ -65,10 +65,10 @@ def hold_pulls(array):
 
 
 # HOLD SWEEPS
-HOLD_RELEASE_V = 0.45  # pulls fully on 50 mV above, exactly zero at and below
+HOLD_RELEASE_V = 0.35  # pulls fully on 50 mV above, exactly zero at and below
 HOLD_CONDUCTANCE = 1e-4  # 10 kOhm against a 0.15 um pull-up
 RAIL_TIE_CONDUCTANCE = 1e-3  # 1 kOhm against nanoamps of array leakage
-SWEEP = "vsupply 0.5 0.06 -2.5m"
+SWEEP = "vsupply 0.4 0.06 -5m"
 PATTERNS = ("a", "b")  # checkerboard at vhold_select = 0, inverse at 1
 SWEEP_FILES = ("retention_sweep_checkerboard.ctl", "retention_sweep_inverse.ctl")
 

@@ -19,7 +19,7 @@ XPU2 QB Q VRAIL VRAIL sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * SUPPLY
 * bit lines sit on the rail in standby
-vsupply vdd_src 0 0.5
+vsupply vdd_src 0 0.4
 rsupply vdd_src vdd 1m
 rrail vdd vrail 1
 vword wl 0 0
@@ -33,8 +33,8 @@ xr0c3 vrail vrail wl vrail 0 drips_bitcell
 * HOLD PULLS
 vhold_enable hold_enable 0 0
 vhold_select hold_select 0 0
-bhold_a hold_a 0 V=v(hold_enable)*(1-v(hold_select))*min(1, max(0, (v(vdd_src)-0.45)/0.05))
-bhold_b hold_b 0 V=v(hold_enable)*v(hold_select)*min(1, max(0, (v(vdd_src)-0.45)/0.05))
+bhold_a hold_a 0 V=v(hold_enable)*(1-v(hold_select))*min(1, max(0, (v(vdd_src)-0.35)/0.05))
+bhold_b hold_b 0 V=v(hold_enable)*v(hold_select)*min(1, max(0, (v(vdd_src)-0.35)/0.05))
 BHQ0_0 xr0c0.q 0 I=0.0001*v(hold_a)*v(xr0c0.q)
 BHB0_0 xr0c0.qb 0 I=0.0001*v(hold_b)*v(xr0c0.qb)
 BHQ0_1 xr0c1.q 0 I=0.0001*v(hold_b)*v(xr0c1.q)
@@ -49,11 +49,11 @@ set wr_singlescale
 set wr_vecnames
 alter vhold_enable dc=1
 option itl2=1000
-dc vsupply 0.5 0.06 -2.5m
+dc vsupply 0.4 0.06 -5m
 wrdata hold0.txt v(vdd) v(vrail) v(hold_select) v(hold_a) v(hold_b) v(xr0c0.q) v(xr0c0.qb) v(xr0c1.q) v(xr0c1.qb)
 + v(xr0c2.q) v(xr0c2.qb) v(xr0c3.q) v(xr0c3.qb)
 alter vhold_select dc=1
-dc vsupply 0.5 0.06 -2.5m
+dc vsupply 0.4 0.06 -5m
 wrdata hold1.txt v(vdd) v(vrail) v(hold_select) v(hold_a) v(hold_b) v(xr0c0.q) v(xr0c0.qb) v(xr0c1.q) v(xr0c1.qb)
 + v(xr0c2.q) v(xr0c2.qb) v(xr0c3.q) v(xr0c3.qb)
 .endc
