@@ -198,7 +198,7 @@ def check_start(table, pattern, supply="v(vdd)", fraction=START_SPLIT):
 def check_resolution(rail, high=DRV_RANGE_V[1], step=MAX_SWEEP_STEP_V):
     """The unforced sweep starts at or above high, with no gap wider than step. Its bottom is wherever the first
     cell is lost, which hold_sweep_drv requires."""
-    if rail.size < 2 or rail.max() < high:
+    if rail.size < 2 or rail.max() < high - 0.001:
         raise MeasureError(f"the unforced sweep starts below {high} V of rail")
     gaps = np.abs(np.diff(np.sort(rail)))
     if gaps.max() > step * 1.001:

@@ -21,7 +21,8 @@ SWEEP_CONTROLS = (ROOT / "benches" / "retention_sweep_checkerboard.ctl", ROOT / 
 HOLD_ERRORS = re.compile(r"(?im)^\s*error\b|aborted|timestep too small|can ?not be reused|mismatched|unable to open|"
                          r"no such vector|^\s*fatal|transient op")
 # Where the DC sweep stops after the first lost cell, ngspice prints these and nothing else that HOLD_ERRORS finds.
-SWEEP_STOP = re.compile(r"(?i)^(note: transient op started|error: transient op failed, timestep too small|"
+# The kit's resistor model prints warnings without a line end, so a message may follow one on its line.
+SWEEP_STOP = re.compile(r"(?i)(note: transient op started|error: transient op failed, timestep too small|"
                         r"error: the operating point could not be simulated successfully\.|"
                         r"doAnalyses: DC:\s+Timestep too small;\s+vsupply = [-+0-9.e]+: cause unrecorded\.|"
                         r"dc simulation\(s\) aborted|"
@@ -82,8 +83,8 @@ def run_hold_sweeps(folder):
 def sweep_stopped(text, folder=".", pattern=0):
     """Whether a hold sweep's log shows the DC solver's stop; any other error raises."""
     errors = [line.strip() for line in text.splitlines() if HOLD_ERRORS.search(line)]
-    others = [line for line in errors if not SWEEP_STOP.match(line)]
-    if errors and not any(line == "dc simulation(s) aborted" for line in errors):
+    others = [line for line in errors if not SWEEP_STOP.search(line)]
+    if errors and not any(line.endswith("dc simulation(s) aborted") for line in errors):
         others = errors
     if others:
         raise measure.MeasureError(f"the hold sweep failed ({others[:2]}); see {folder}/hold{pattern}.log")

@@ -147,7 +147,8 @@ def test_retention_hold_sweep_at_the_wrong_pattern_fails(tmp_path):
         post.retention_figures(folder, VDD)
 
 
-STOP = ("Note: Transient op started\nError: Transient op failed, timestep too small\n"
+STOP = ("Note: Transient op started\nOSDI(debug) n.x1.xrs36.nr1: WARNING: V(i2,c) voltage is greater than "
+        "specified by vmaxError: Transient op failed, timestep too small\n"
         "Error: The operating point could not be simulated successfully.\n"
         "doAnalyses: DC:  Timestep too small;  vsupply = 0.1125: cause unrecorded.\n"
         "dc simulation(s) aborted\nif_getstat: Internal Error: can't get a name for analysis parameter 53\n"
