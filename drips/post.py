@@ -78,7 +78,13 @@ def ripple_figures(folder, vdd):
     }
 
 
-BENCHES = {"function": function_figures, "retention": retention_figures, "ripple": ripple_figures}
+def vref_missing_figures(folder, vdd):
+    table = measure.read_table(folder / "read.txt", ["v(strobe)", *Q_NAMES])
+    return {"errors": measure.count_read_errors(table, Q_NAMES, measure.checkerboard(), vdd)}
+
+
+BENCHES = {"function": function_figures, "retention": retention_figures, "ripple": ripple_figures,
+           "vref_missing": vref_missing_figures}
 
 
 def main(argv):
