@@ -1,3 +1,5 @@
+.include drips_bias_monitor.spice
+
 .subckt drips_regulator VDD VSS VTGT FBDIV VRAIL VSENSE NBIAS STBY ISOLATE
 
 * CONTROL COMPLEMENTS
@@ -47,6 +49,12 @@ XMGP VOUT STBYB VGATE VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * PASS DEVICE
 XMP VRAIL VGATE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  ; small gate for a fast OTA output pole
 XMPD VGATE STBYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; pass fully on in active mode
+
+* MISSING BIAS
+* Without NBIAS the OTA's output floats up and turns the pass device off while the FSM still waits for its first
+* sample, and at ff_hot leakage then drained the rail by 160 mV, so a bias monitor holds the pass device fully on.
+XMON VDD VSS NBIAS NOBIAS drips_bias_monitor
+XMPB VGATE NOBIAS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; overpowers the unbiased OTA output
 
 * ACTIVE-MODE RAIL SWITCH
 * The small pass device and the rail capacitor behind its zero resistor cannot supply the bitline precharge, so
