@@ -66,6 +66,8 @@ XE3N ENB3 EN3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * SET 0
 XW0P DN0 EN0 VCTRL0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XW0N DN0 ENB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XZ0P DC0 EN0 VCTRL0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; '0' disturb source, off in unselected sets so only one set loads its tap
+XZ0N DC0 ENB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XS0P SG0 EN0 NBIAS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XS0N SG0 ENB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XHH0 VVH0 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header, gate low so the tap sets only the disturb
@@ -78,7 +80,7 @@ XVH0 VVH0 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
 XHL0 VVL0 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header
 XKL0 KDL0 VSS VVL0 VVL0 sg13_lv_pmos w=0.3u l=0.5u ng=1
 XLL0 KDL0 SG0 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
-XCL0 VVL0 VRAIL VSS QBL0 QL0 VCTRL0 CRST drips_canary_zero  ; Q and QB named as stored
+XCL0 VVL0 VRAIL VSS QBL0 QL0 DC0 CRST drips_canary_zero  ; Q and QB named as stored
 XFL0 VDD VSS QBL0 QL0 EN0 NBIAS FL0 drips_detector
 XWL0 VVL0 VSS cparasitic c=2f
 XVL0 VVL0 VSS cap_cmim w=1.8u l=1.8u
@@ -86,6 +88,8 @@ XVL0 VVL0 VSS cap_cmim w=1.8u l=1.8u
 * SET 1
 XW1P DN1 EN1 VCTRL1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XW1N DN1 ENB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XZ1P DC1 EN1 VCTRL1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XZ1N DC1 ENB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XS1P SG1 EN1 NBIAS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XS1N SG1 ENB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XHH1 VVH1 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header, gate low so the tap sets only the disturb
@@ -98,7 +102,7 @@ XVH1 VVH1 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
 XHL1 VVL1 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header
 XKL1 KDL1 VSS VVL1 VVL1 sg13_lv_pmos w=0.3u l=0.5u ng=1
 XLL1 KDL1 SG1 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
-XCL1 VVL1 VRAIL VSS QBL1 QL1 VCTRL1 CRST drips_canary_zero  ; Q and QB named as stored
+XCL1 VVL1 VRAIL VSS QBL1 QL1 DC1 CRST drips_canary_zero  ; Q and QB named as stored
 XFL1 VDD VSS QBL1 QL1 EN1 NBIAS FL1 drips_detector
 XWL1 VVL1 VSS cparasitic c=2f
 XVL1 VVL1 VSS cap_cmim w=1.8u l=1.8u
@@ -106,6 +110,8 @@ XVL1 VVL1 VSS cap_cmim w=1.8u l=1.8u
 * SET 2
 XW2P DN2 EN2 VCTRL2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XW2N DN2 ENB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XZ2P DC2 EN2 VCTRL2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XZ2N DC2 ENB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XS2P SG2 EN2 NBIAS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XS2N SG2 ENB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XHH2 VVH2 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header, gate low so the tap sets only the disturb
@@ -118,7 +124,7 @@ XVH2 VVH2 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
 XHL2 VVL2 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header
 XKL2 KDL2 VSS VVL2 VVL2 sg13_lv_pmos w=0.3u l=0.5u ng=1
 XLL2 KDL2 SG2 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
-XCL2 VVL2 VRAIL VSS QBL2 QL2 VCTRL2 CRST drips_canary_zero  ; Q and QB named as stored
+XCL2 VVL2 VRAIL VSS QBL2 QL2 DC2 CRST drips_canary_zero  ; Q and QB named as stored
 XFL2 VDD VSS QBL2 QL2 EN2 NBIAS FL2 drips_detector
 XWL2 VVL2 VSS cparasitic c=2f
 XVL2 VVL2 VSS cap_cmim w=1.8u l=1.8u
@@ -126,6 +132,8 @@ XVL2 VVL2 VSS cap_cmim w=1.8u l=1.8u
 * SET 3
 XW3P DN3 EN3 VCTRL3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XW3N DN3 ENB3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XZ3P DC3 EN3 VCTRL3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XZ3N DC3 ENB3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XS3P SG3 EN3 NBIAS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XS3N SG3 ENB3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XHH3 VVH3 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header, gate low so the tap sets only the disturb
@@ -138,7 +146,7 @@ XVH3 VVH3 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
 XHL3 VVL3 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header
 XKL3 KDL3 VSS VVL3 VVL3 sg13_lv_pmos w=0.3u l=0.5u ng=1
 XLL3 KDL3 SG3 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
-XCL3 VVL3 VRAIL VSS QBL3 QL3 VCTRL3 CRST drips_canary_zero  ; Q and QB named as stored
+XCL3 VVL3 VRAIL VSS QBL3 QL3 DC3 CRST drips_canary_zero  ; Q and QB named as stored
 XFL3 VDD VSS QBL3 QL3 EN3 NBIAS FL3 drips_detector
 XWL3 VVL3 VSS cparasitic c=2f
 XVL3 VVL3 VSS cap_cmim w=1.8u l=1.8u
