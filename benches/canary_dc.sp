@@ -14,133 +14,51 @@ VR VRAIL 0 0.55
 * read against the same taps the macro uses.
 XSTR VDD 0 VREF 0 0 0 0 0 VTGT FBDIV VCTRL3 VCTRL2 VCTRL1 VCTRL0 NBIAS drips_string
 
-* BANKS
-* One bank for each TRIM setting. The sweep starts with every canary written.
-XK0 VDD VRAIL 0 0 0 0 VCTRL3 VCTRL2 VCTRL1 VCTRL0 NBIAS FAIL0 drips_canary_bank
-XK1 VDD VRAIL 0 0 0 VDD VCTRL3 VCTRL2 VCTRL1 VCTRL0 NBIAS FAIL1 drips_canary_bank
-XK2 VDD VRAIL 0 0 VDD 0 VCTRL3 VCTRL2 VCTRL1 VCTRL0 NBIAS FAIL2 drips_canary_bank
-XK3 VDD VRAIL 0 0 VDD VDD VCTRL3 VCTRL2 VCTRL1 VCTRL0 NBIAS FAIL3 drips_canary_bank
-.nodeset
-+ v(xk0.qh0)=0.55 v(xk0.qbh0)=0 v(xk0.qbl0)=0.55 v(xk0.ql0)=0
-+ v(xk1.qh1)=0.55 v(xk1.qbh1)=0 v(xk1.qbl1)=0.55 v(xk1.ql1)=0
-+ v(xk2.qh2)=0.55 v(xk2.qbh2)=0 v(xk2.qbl2)=0.55 v(xk2.ql2)=0
-+ v(xk3.qh3)=0.55 v(xk3.qbh3)=0 v(xk3.qbl3)=0.55 v(xk3.ql3)=0
+* BANK
+* One bank, swept once for each TRIM value, with the same draw in every sweep.
+.param trim1=0 trim0=0
+VT1 TRIM1 0 {trim1*vdd}
+VT0 TRIM0 0 {trim0*vdd}
+XK VDD VRAIL 0 0 TRIM1 TRIM0 VCTRL3 VCTRL2 VCTRL1 VCTRL0 NBIAS FAIL drips_canary_bank
+
+* WRITE PULLS
+* A DC sweep has no .ic, and .nodeset let the first point settle with canaries at their
+* metastable point. These pulls write every canary at the start of the sweep and are exactly
+* zero once the rail is below pullstop, well above any trip.
+.param pullstop=0.45 pullg=10m
+.func pull() {pullg*max(v(vrail) - pullstop, 0)}
+BH0 0 xk.qh0 I = pull()*(v(vrail) - v(xk.qh0))
+BHB0 xk.qbh0 0 I = pull()*v(xk.qbh0)
+BL0 0 xk.qbl0 I = pull()*(v(vrail) - v(xk.qbl0))
+BLB0 xk.ql0 0 I = pull()*v(xk.ql0)
+BH1 0 xk.qh1 I = pull()*(v(vrail) - v(xk.qh1))
+BHB1 xk.qbh1 0 I = pull()*v(xk.qbh1)
+BL1 0 xk.qbl1 I = pull()*(v(vrail) - v(xk.qbl1))
+BLB1 xk.ql1 0 I = pull()*v(xk.ql1)
+BH2 0 xk.qh2 I = pull()*(v(vrail) - v(xk.qh2))
+BHB2 xk.qbh2 0 I = pull()*v(xk.qbh2)
+BL2 0 xk.qbl2 I = pull()*(v(vrail) - v(xk.qbl2))
+BLB2 xk.ql2 0 I = pull()*v(xk.ql2)
+BH3 0 xk.qh3 I = pull()*(v(vrail) - v(xk.qh3))
+BHB3 xk.qbh3 0 I = pull()*v(xk.qbh3)
+BL3 0 xk.qbl3 I = pull()*(v(vrail) - v(xk.qbl3))
+BLB3 xk.ql3 0 I = pull()*v(xk.ql3)
 
 .control
-dc VR 0.55 0.14 -0.002
-let n = length(v(vrail))
-let d1 = v(xk0.qh0) - v(xk0.qbh0)
-let d0 = v(xk0.qbl0) - v(xk0.ql0)
-let t1 = 0
-let t0 = 0
-let i = 0
-while i < n
-  if d1[i] < 0 and t1 = 0
-    let t1 = v(vrail)[i]
-  end
-  if d0[i] < 0 and t0 = 0
-    let t0 = v(vrail)[i]
-  end
-  let i = i + 1
+set wr_singlescale
+set wr_vecnames
+let index = 0
+while index < 4
+  let high = floor(index/2)
+  let low = index - 2*high
+  alterparam trim1 = $&high
+  alterparam trim0 = $&low
+  reset
+  save v(vrail) v(vctrl$&index) v(xk.qh$&index) v(xk.qbh$&index) v(xk.qbl$&index) v(xk.ql$&index)
+  dc VR 0.55 0.14 -0.002
+  wrdata dc_set{$&index}.txt v(vrail) v(vctrl$&index) v(xk.qh$&index) v(xk.qbh$&index) v(xk.qbl$&index) v(xk.ql$&index)
+  rusage all
+  let index = index + 1
 end
-if t1 = 0 or t0 = 0
-  echo "set 0: a canary holds down to the end of the sweep"
-  quit 1
-end
-let trip = t1
-if t0 > t1
-  let trip = t0
-end
-let vc = v(vctrl0)[0]
-echo "vctrl_v_set0 = $&vc"
-echo "dc_trip_one_v_set0 = $&t1"
-echo "dc_trip_zero_v_set0 = $&t0"
-echo "dc_trip_v_set0 = $&trip"
-
-let d1 = v(xk1.qh1) - v(xk1.qbh1)
-let d0 = v(xk1.qbl1) - v(xk1.ql1)
-let t1 = 0
-let t0 = 0
-let i = 0
-while i < n
-  if d1[i] < 0 and t1 = 0
-    let t1 = v(vrail)[i]
-  end
-  if d0[i] < 0 and t0 = 0
-    let t0 = v(vrail)[i]
-  end
-  let i = i + 1
-end
-if t1 = 0 or t0 = 0
-  echo "set 1: a canary holds down to the end of the sweep"
-  quit 1
-end
-let trip = t1
-if t0 > t1
-  let trip = t0
-end
-let vc = v(vctrl1)[0]
-echo "vctrl_v_set1 = $&vc"
-echo "dc_trip_one_v_set1 = $&t1"
-echo "dc_trip_zero_v_set1 = $&t0"
-echo "dc_trip_v_set1 = $&trip"
-
-let d1 = v(xk2.qh2) - v(xk2.qbh2)
-let d0 = v(xk2.qbl2) - v(xk2.ql2)
-let t1 = 0
-let t0 = 0
-let i = 0
-while i < n
-  if d1[i] < 0 and t1 = 0
-    let t1 = v(vrail)[i]
-  end
-  if d0[i] < 0 and t0 = 0
-    let t0 = v(vrail)[i]
-  end
-  let i = i + 1
-end
-if t1 = 0 or t0 = 0
-  echo "set 2: a canary holds down to the end of the sweep"
-  quit 1
-end
-let trip = t1
-if t0 > t1
-  let trip = t0
-end
-let vc = v(vctrl2)[0]
-echo "vctrl_v_set2 = $&vc"
-echo "dc_trip_one_v_set2 = $&t1"
-echo "dc_trip_zero_v_set2 = $&t0"
-echo "dc_trip_v_set2 = $&trip"
-
-let d1 = v(xk3.qh3) - v(xk3.qbh3)
-let d0 = v(xk3.qbl3) - v(xk3.ql3)
-let t1 = 0
-let t0 = 0
-let i = 0
-while i < n
-  if d1[i] < 0 and t1 = 0
-    let t1 = v(vrail)[i]
-  end
-  if d0[i] < 0 and t0 = 0
-    let t0 = v(vrail)[i]
-  end
-  let i = i + 1
-end
-if t1 = 0 or t0 = 0
-  echo "set 3: a canary holds down to the end of the sweep"
-  quit 1
-end
-let trip = t1
-if t0 > t1
-  let trip = t0
-end
-let vc = v(vctrl3)[0]
-echo "vctrl_v_set3 = $&vc"
-echo "dc_trip_one_v_set3 = $&t1"
-echo "dc_trip_zero_v_set3 = $&t0"
-echo "dc_trip_v_set3 = $&trip"
-
-rusage all
 .endc
 .end

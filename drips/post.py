@@ -153,7 +153,106 @@ def ripple_figures(folder, vdd):
     }
 
 
-BENCHES = {"function": function_figures, "retention": retention, "ripple": ripple_figures}
+# CANARY BANK
+CANARY_SETS = range(4)
+FLOOR_V = 0.30
+FLOOR_LOCK_V = 0.34
+LOCK_STEP_V = 0.04  # the lock is two codes above the failing one
+FAIL_SAMPLE_S = 750e-9
+SETTLE_GUARD_S = 5e-9
+
+
+def code_moves(time, crst, vdd):
+    """CODE moves at every falling edge of CRST, the first of which ends the start-up rewrite."""
+    moves = measure.crossings(time, crst, vdd / 2, "fall")
+    if moves.size < 2:
+        raise measure.MeasureError("CRST falls fewer than twice, so no code step can be timed")
+    return moves
+
+
+def stepped_trip(table, vdd, vv_names):
+    """Rail at the first failing sample, FAIL's delay from that step's CODE move, and the virtual supplies'
+    drift over the last passing step, from its sample to just before the next move."""
+    time = table["scale"]
+    moves = code_moves(time, table["v(crst)"], vdd)
+    moves = moves[moves + FAIL_SAMPLE_S <= time[-1]]
+    fail = table["v(fail)"]
+    if measure.value_at(time, fail, moves[0]) > vdd / 2:
+        raise measure.MeasureError("FAIL is high when the search starts")
+    for step, move in enumerate(moves):
+        if measure.value_at(time, fail, move + FAIL_SAMPLE_S) > vdd / 2:
+            break
+    else:
+        raise measure.MeasureError("the canary never fails down to the end of the staircase")
+    if step == 0:
+        raise measure.MeasureError("the canary fails at the first step, above the staircase")
+    if measure.value_at(time, fail, move) > vdd / 2:
+        raise measure.MeasureError("FAIL is still high from the step before when the failing step starts")
+    flip = measure.first_rise(time, fail, vdd / 2, after=move) - move
+    passing, end = moves[step - 1] + FAIL_SAMPLE_S, move - SETTLE_GUARD_S
+    drift = max(abs(measure.value_at(time, table[name], passing) - measure.value_at(time, table[name], end))
+                for name in vv_names)
+    return measure.value_at(time, table["v(vrail)"], move + FAIL_SAMPLE_S), flip, drift
+
+
+def lock_level(trip):
+    """Where the search locks: two codes above a fail above the floor, else the floor lock at CODE 2."""
+    if trip > FLOOR_V + LOCK_STEP_V / 4:
+        return trip + LOCK_STEP_V
+    return FLOOR_LOCK_V
+
+
+def canary_step_figures(folder, vdd):
+    figures = {}
+    for index in CANARY_SETS:
+        vv_names = [f"v(xk.vvh{index})", f"v(xk.vvl{index})"]
+        table = measure.read_table(folder / f"step_set{index}.txt", ["v(vrail)", "v(fail)", "v(crst)", *vv_names])
+        try:
+            trip, flip, drift = stepped_trip(table, vdd, vv_names)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"set {index}: {error}") from None
+        figures[f"stepped_trip_v_set{index}"] = round(trip, 4)
+        figures[f"flip_ns_set{index}"] = round(flip * 1e9, 1)
+        figures[f"vv_settle_mv_set{index}"] = round(drift * 1000, 3)
+        if index == 0:
+            figures["lock_v"] = round(lock_level(trip), 4)
+    return figures
+
+
+def dc_trip(rail, high, low):
+    """Rail at which a canary written high on `high` first reads the other way, interpolated between points."""
+    split = high - low
+    if not np.all(np.diff(rail) < 0):
+        raise measure.MeasureError("the DC sweep does not lower the rail at every point")
+    if split[0] <= rail[0] / 2:
+        raise measure.MeasureError(f"the canary does not start written (split {split[0]:.3f} V at {rail[0]:.3f} V)")
+    flipped = np.nonzero(split < 0)[0]
+    if flipped.size == 0:
+        raise measure.MeasureError("a canary holds down to the end of the DC sweep")
+    i = flipped[0]
+    return float(rail[i - 1] + split[i - 1] * (rail[i] - rail[i - 1]) / (split[i - 1] - split[i]))
+
+
+def canary_dc_figures(folder, vdd):
+    figures = {}
+    for index in CANARY_SETS:
+        nodes = [f"v(xk.qh{index})", f"v(xk.qbh{index})", f"v(xk.qbl{index})", f"v(xk.ql{index})"]
+        table = measure.read_table(folder / f"dc_set{index}.txt", ["v(vrail)", f"v(vctrl{index})", *nodes])
+        rail = table["v(vrail)"]
+        try:
+            one = dc_trip(rail, table[nodes[0]], table[nodes[1]])
+            zero = dc_trip(rail, table[nodes[2]], table[nodes[3]])
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"set {index}: {error}") from None
+        figures[f"vctrl_v_set{index}"] = round(float(table[f"v(vctrl{index})"][0]), 4)
+        figures[f"dc_trip_one_v_set{index}"] = round(one, 4)
+        figures[f"dc_trip_zero_v_set{index}"] = round(zero, 4)
+        figures[f"dc_trip_v_set{index}"] = round(max(one, zero), 4)
+    return figures
+
+
+BENCHES = {"function": function_figures, "retention": retention, "ripple": ripple_figures,
+           "canary_step": canary_step_figures, "canary_dc": canary_dc_figures}
 
 
 def main(argv):
