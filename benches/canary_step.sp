@@ -89,6 +89,15 @@ XK VDD VRAIL 0 CRST TRIM1 TRIM0 VCTRL3 VCTRL2 VCTRL1 VCTRL0 NBIAS FAIL drips_can
 XWF FAIL 0 cparasitic c=10f
 XBF FAILO FAIL VDD 0 sg13g2_buf_1
 
+* START STATE
+* The rail and every canary as CRST holds them at CODE 10. Without these the operating point at
+* ss_cold failed for one TRIM value after gmin and source stepping.
+.nodeset v(vrail)=0.5 v(vtgt)=0.5 v(vts)=0.5
++ v(xk.vvh0)=0.5 v(xk.qh0)=0.5 v(xk.qbh0)=0 v(xk.vvl0)=0.5 v(xk.qbl0)=0.5 v(xk.ql0)=0
++ v(xk.vvh1)=0.5 v(xk.qh1)=0.5 v(xk.qbh1)=0 v(xk.vvl1)=0.5 v(xk.qbl1)=0.5 v(xk.ql1)=0
++ v(xk.vvh2)=0.5 v(xk.qh2)=0.5 v(xk.qbh2)=0 v(xk.vvl2)=0.5 v(xk.qbl2)=0.5 v(xk.ql2)=0
++ v(xk.vvh3)=0.5 v(xk.qh3)=0.5 v(xk.qbh3)=0 v(xk.vvl3)=0.5 v(xk.qbl3)=0.5 v(xk.ql3)=0
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,6 +3,7 @@
 Run from the project's root as `python3 -m drips.post BENCH`; the run folder is $SIGNOFF_DIR.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -159,7 +160,9 @@ FLOOR_V = 0.30
 FLOOR_LOCK_V = 0.34
 LOCK_STEP_V = 0.04  # the lock is two codes above the failing one
 FAIL_SAMPLE_S = 750e-9
-SETTLE_GUARD_S = 5e-9
+SAMPLE_GUARD_S = 3e-9  # CRST rises on the sampling edge and kicks the virtual supplies
+SETTLE_SPACING_S = 250e-9
+MAX_SETTLE_RATIO = 0.9
 
 
 def code_moves(time, crst, vdd):
@@ -170,29 +173,45 @@ def code_moves(time, crst, vdd):
     return moves
 
 
+def settle_error(time, value, sample):
+    """Distance from the settled value at the sample, extrapolated from three points SETTLE_SPACING_S apart as an
+    exponential approach. A drift that does not slow down by a tenth between them counts as ten times its last
+    interval."""
+    v0, v1, v2 = (measure.value_at(time, value, sample - k * SETTLE_SPACING_S) for k in (2, 1, 0))
+    first, last = v1 - v0, v2 - v1
+    if last == 0:
+        return 0.0
+    ratio = last / first if first != 0 else math.inf
+    if ratio <= 0:
+        return abs(last)
+    if ratio >= MAX_SETTLE_RATIO:
+        return abs(last) * MAX_SETTLE_RATIO / (1 - MAX_SETTLE_RATIO) + abs(last)
+    return abs(last) * ratio / (1 - ratio)
+
+
 def stepped_trip(table, vdd, vv_names):
     """Rail at the first failing sample, FAIL's delay from that step's CODE move, and the virtual supplies'
-    drift over the last passing step, from its sample to just before the next move."""
+    distance from settled at the sample of the last passing step."""
     time = table["scale"]
     moves = code_moves(time, table["v(crst)"], vdd)
     moves = moves[moves + FAIL_SAMPLE_S <= time[-1]]
+    samples = moves + FAIL_SAMPLE_S - SAMPLE_GUARD_S
     fail = table["v(fail)"]
     if measure.value_at(time, fail, moves[0]) > vdd / 2:
         raise measure.MeasureError("FAIL is high when the search starts")
-    for step, move in enumerate(moves):
-        if measure.value_at(time, fail, move + FAIL_SAMPLE_S) > vdd / 2:
+    for step, sample in enumerate(samples):
+        if measure.value_at(time, fail, sample) > vdd / 2:
             break
     else:
         raise measure.MeasureError("the canary never fails down to the end of the staircase")
     if step == 0:
         raise measure.MeasureError("the canary fails at the first step, above the staircase")
+    move = moves[step]
     if measure.value_at(time, fail, move) > vdd / 2:
         raise measure.MeasureError("FAIL is still high from the step before when the failing step starts")
     flip = measure.first_rise(time, fail, vdd / 2, after=move) - move
-    passing, end = moves[step - 1] + FAIL_SAMPLE_S, move - SETTLE_GUARD_S
-    drift = max(abs(measure.value_at(time, table[name], passing) - measure.value_at(time, table[name], end))
-                for name in vv_names)
-    return measure.value_at(time, table["v(vrail)"], move + FAIL_SAMPLE_S), flip, drift
+    error = max(settle_error(time, table[name], samples[step - 1]) for name in vv_names)
+    return measure.value_at(time, table["v(vrail)"], sample), flip, error
 
 
 def lock_level(trip):

@@ -20,10 +20,22 @@ def write_table(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
 
 
-def step_columns(fail_below, flip=300e-9, slope_high=4e3, slope_low=2e3, steps=17, index=0):
+def approach(since, step, constant, linear):
+    if linear:
+        return -step * since / constant
+    return step * np.exp(-since / constant)
+
+
+def settled_error(step, constant):
+    return step * np.exp(-(750e-9 - post.SAMPLE_GUARD_S) / constant) * 1000
+
+
+def step_columns(fail_below, flip=300e-9, settle_high=(0.02, 200e-9), settle_low=(0.1, 250e-9), steps=17, index=0,
+                 linear=False):
     """A staircase from 0.48 V in 20 mV steps at FIRST_MOVE + k x STEP, CRST high from the start to the first
     move and for 250 ns before every later one, FAIL rising `flip` after the first move to a rail under
-    `fail_below`, and virtual supplies that fall linearly within each step at the given slopes (V/s)."""
+    `fail_below`, and virtual supplies that settle exponentially within each step from (step, time constant),
+    or fall linearly at step per time constant."""
     time = np.arange(0, FIRST_MOVE + steps * STEP + 1e-9, 1e-9)
     moves = FIRST_MOVE + STEP * np.arange(steps)
     levels = 0.48 - 0.02 * np.arange(steps)
@@ -47,8 +59,8 @@ def step_columns(fail_below, flip=300e-9, slope_high=4e3, slope_low=2e3, steps=1
         "v(fail)": fail,
         "v(crst)": pwl(time, crst),
         f"v(vctrl{index})": np.full_like(time, 0.26),
-        f"v(xk.vvh{index})": rail - 0.01 - slope_high * since,
-        f"v(xk.vvl{index})": rail - 0.01 - slope_low * since,
+        f"v(xk.vvh{index})": rail - 0.01 + approach(since, *settle_high, linear),
+        f"v(xk.vvl{index})": rail - 0.01 + approach(since, *settle_low, linear),
     }
 
 
@@ -60,18 +72,19 @@ def step_folder(tmp_path, sets):
 
 def test_stepped_trip_known_answer(tmp_path):
     figures = post.canary_step_figures(step_folder(tmp_path, [
-        {"fail_below": 0.35, "flip": 300e-9, "slope_high": 4e3, "slope_low": 2e3},
-        {"fail_below": 0.31, "flip": 500e-9, "slope_high": 2e3, "slope_low": 8e3},
+        {"fail_below": 0.35, "flip": 300e-9},
+        {"fail_below": 0.31, "flip": 500e-9, "settle_high": (0.1, 250e-9), "settle_low": (0.02, 200e-9)},
         {"fail_below": 0.27, "flip": 100e-9},
         {"fail_below": 0.45, "flip": 650e-9},
     ]), VDD)
     assert figures["stepped_trip_v_set0"] == pytest.approx(0.34, abs=1e-4)
     assert figures["flip_ns_set0"] == pytest.approx(301, abs=2)
-    assert figures["vv_settle_mv_set0"] == pytest.approx(4e3 * 245e-9 * 1e3, rel=0.02)
+    assert figures["vv_settle_mv_set0"] == pytest.approx(settled_error(0.1, 250e-9), rel=0.02)
+    assert settled_error(0.1, 250e-9) == pytest.approx(5.1, abs=0.1)
     assert figures["lock_v"] == pytest.approx(0.38, abs=1e-4)
     assert figures["stepped_trip_v_set1"] == pytest.approx(0.30, abs=1e-4)
     assert figures["flip_ns_set1"] == pytest.approx(501, abs=2)
-    assert figures["vv_settle_mv_set1"] == pytest.approx(8e3 * 245e-9 * 1e3, rel=0.02)
+    assert figures["vv_settle_mv_set1"] == pytest.approx(settled_error(0.1, 250e-9), rel=0.02)
     assert figures["stepped_trip_v_set2"] == pytest.approx(0.26, abs=1e-4)
     assert figures["stepped_trip_v_set3"] == pytest.approx(0.44, abs=1e-4)
     assert figures["flip_ns_set3"] == pytest.approx(651, abs=2)
@@ -84,6 +97,14 @@ def test_fail_at_the_floor_or_below_locks_at_code_2(tmp_path):
     assert post.lock_level(trip) == post.FLOOR_LOCK_V
     assert post.lock_level(0.24) == post.FLOOR_LOCK_V
     assert post.lock_level(0.32) == pytest.approx(0.36)
+
+
+def test_virtual_supply_that_does_not_slow_down_counts_ten_intervals(tmp_path):
+    figures = post.canary_step_figures(step_folder(tmp_path, [
+        {"fail_below": 0.35, "settle_high": (0.002, 1e-6), "settle_low": (0.01, 1e-6), "linear": True}]
+        + [{"fail_below": 0.35}] * 3), VDD)
+    assert figures["vv_settle_mv_set0"] == pytest.approx(10 * 0.01 * 250e-9 / 1e-6 * 1000, rel=0.01)
+    assert figures["vv_settle_mv_set1"] < 10
 
 
 def test_set_that_never_fails_raises(tmp_path):
