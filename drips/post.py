@@ -190,8 +190,10 @@ def settle_error(time, value, sample):
 
 
 def stepped_trip(table, vdd, vv_names):
-    """Rail at the first failing sample, FAIL's delay from that step's CODE move, and the virtual supplies'
-    distance from settled at the sample of the last passing step."""
+    """Rail at the first failing sample, FAIL's delay from that step's CODE move, the virtual supplies' distance
+    from settled at the sample of the last passing step, and whether the canary failed at all. A canary that
+    holds through the staircase gives the last sampled rail, a whole step as its delay and the last step's
+    settling."""
     time = table["scale"]
     moves = code_moves(time, table["v(crst)"], vdd)
     moves = moves[moves + FAIL_SAMPLE_S <= time[-1]]
@@ -199,11 +201,11 @@ def stepped_trip(table, vdd, vv_names):
     fail = table["v(fail)"]
     if measure.value_at(time, fail, moves[0]) > vdd / 2:
         raise measure.MeasureError("FAIL is high when the search starts")
-    for step, sample in enumerate(samples):
-        if measure.value_at(time, fail, sample) > vdd / 2:
-            break
-    else:
-        raise measure.MeasureError("the canary never fails down to the end of the staircase")
+    failing = [step for step, sample in enumerate(samples) if measure.value_at(time, fail, sample) > vdd / 2]
+    if not failing:
+        error = max(settle_error(time, table[name], samples[-1]) for name in vv_names)
+        return measure.value_at(time, table["v(vrail)"], samples[-1]), float(np.diff(moves).max()), error, False
+    step = failing[0]
     if step == 0:
         raise measure.MeasureError("the canary fails at the first step, above the staircase")
     move = moves[step]
@@ -211,7 +213,7 @@ def stepped_trip(table, vdd, vv_names):
         raise measure.MeasureError("FAIL is still high from the step before when the failing step starts")
     flip = measure.first_rise(time, fail, vdd / 2, after=move) - move
     error = max(settle_error(time, table[name], samples[step - 1]) for name in vv_names)
-    return measure.value_at(time, table["v(vrail)"], sample), flip, error
+    return measure.value_at(time, table["v(vrail)"], samples[step]), flip, error, True
 
 
 def lock_level(trip):
@@ -227,9 +229,10 @@ def canary_step_figures(folder, vdd):
         vv_names = [f"v(xk.vvh{index})", f"v(xk.vvl{index})"]
         table = measure.read_table(folder / f"step_set{index}.txt", ["v(vrail)", "v(fail)", "v(crst)", *vv_names])
         try:
-            trip, flip, drift = stepped_trip(table, vdd, vv_names)
+            trip, flip, drift, failed = stepped_trip(table, vdd, vv_names)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"set {index}: {error}") from None
+        figures[f"fails_set{index}"] = int(failed)
         figures[f"stepped_trip_v_set{index}"] = round(trip, 4)
         figures[f"flip_ns_set{index}"] = round(flip * 1e9, 1)
         figures[f"vv_settle_mv_set{index}"] = round(drift * 1000, 3)

@@ -92,7 +92,8 @@ def test_stepped_trip_known_answer(tmp_path):
 
 def test_fail_at_the_floor_or_below_locks_at_code_2(tmp_path):
     columns = step_columns(fail_below=0.31)
-    trip, flip, drift = post.stepped_trip(columns | {"scale": columns["time"]}, VDD, ["v(xk.vvh0)", "v(xk.vvl0)"])
+    trip, flip, drift, failed = post.stepped_trip(columns | {"scale": columns["time"]}, VDD, ["v(xk.vvh0)", "v(xk.vvl0)"])
+    assert failed
     assert trip == pytest.approx(0.30, abs=1e-4)
     assert post.lock_level(trip) == post.FLOOR_LOCK_V
     assert post.lock_level(0.24) == post.FLOOR_LOCK_V
@@ -107,9 +108,14 @@ def test_virtual_supply_that_does_not_slow_down_counts_ten_intervals(tmp_path):
     assert figures["vv_settle_mv_set1"] < 10
 
 
-def test_set_that_never_fails_raises(tmp_path):
-    with pytest.raises(MeasureError, match="set 1: the canary never fails"):
-        post.canary_step_figures(step_folder(tmp_path, [{"fail_below": 0.35}, {"fail_below": 0.0}]), VDD)
+def test_set_that_never_fails_reads_the_last_step_and_a_whole_step(tmp_path):
+    figures = post.canary_step_figures(step_folder(tmp_path, [{"fail_below": 0.0}] + [{"fail_below": 0.35}] * 3), VDD)
+    assert figures["fails_set0"] == 0
+    assert figures["fails_set1"] == 1
+    assert figures["stepped_trip_v_set0"] == pytest.approx(0.16, abs=1e-4)
+    assert figures["flip_ns_set0"] == pytest.approx(1000, abs=1)
+    assert figures["vv_settle_mv_set0"] == pytest.approx(settled_error(0.1, 250e-9), rel=0.02)
+    assert figures["lock_v"] == post.FLOOR_LOCK_V
 
 
 def test_fail_high_before_the_search_raises(tmp_path):
