@@ -212,8 +212,8 @@ XRK1 K1 VSS VSS rhigh w=0.5u l=3u b=0
 * Move a VCTRL level by changing its tap number alone.
 XRV0 K26 VCTRL0 VSS rhigh w=0.5u l=1u b=0  ; 0.26 V, set 0 trips below the floor at tt
 XRV1 K28 VCTRL1 VSS rhigh w=0.5u l=1u b=0
-XRV2 K30 VCTRL2 VSS rhigh w=0.5u l=1u b=0
-XRV3 K32 VCTRL3 VSS rhigh w=0.5u l=1u b=0
+XRV2 K29 VCTRL2 VSS rhigh w=0.5u l=1u b=0
+XRV3 K30 VCTRL3 VSS rhigh w=0.5u l=1u b=0  ; highest tap whose DC trip stays under 0.327 V at tt and ss_cold
 
 * QUIET SUPPLY FOR THE SELECTION LOGIC
 * The switch drivers and switch wells sit on an RC-filtered copy of VDD. On VDD itself, supply
