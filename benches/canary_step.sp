@@ -1,4 +1,4 @@
-canary bank stepped and DC trip at the calibration timing
+canary bank stepped trip at the calibration timing, one TRIM value at a time
 .include ../cells/drips_string.spice
 .include ../cells/drips_regulator.spice
 .include ../cells/drips_canary_bank.spice
