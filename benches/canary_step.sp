@@ -101,7 +101,7 @@ XBF FAILO FAIL VDD 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vrail) v(vdd) v(fail) v(crst) v(vctrl0) v(vctrl1) v(vctrl2) v(vctrl3) v(xk.vvh0) v(xk.vvl0) v(xk.vvh1) v(xk.vvl1) v(xk.vvh2) v(xk.vvl2) v(xk.vvh3) v(xk.vvl3)
+save v(vrail) v(vdd) v(fail) v(crst) v(code4) v(code3) v(code2) v(code1) v(code0) v(swi) v(vctrl0) v(vctrl1) v(vctrl2) v(vctrl3) v(xk.vvh0) v(xk.vvl0) v(xk.vvh1) v(xk.vvl1) v(xk.vvh2) v(xk.vvl2) v(xk.vvh3) v(xk.vvl3)
 let index = 0
 while index < 4
   let high = floor(index/2)
@@ -110,7 +110,7 @@ while index < 4
   alterparam trim0 = $&low
   reset
   tran 1n 20u 0 5n
-  wrdata step_set{$&index}.txt v(vrail) v(vdd) v(fail) v(crst) v(vctrl$&index) v(xk.vvh$&index) v(xk.vvl$&index)
+  wrdata step_set{$&index}.txt v(vrail) v(vdd) v(fail) v(crst) v(code4) v(code3) v(code2) v(code1) v(code0) v(swi) v(vctrl$&index) v(xk.vvh$&index) v(xk.vvl$&index)
   rusage all
   let index = index + 1
 end

@@ -156,9 +156,6 @@ def ripple_figures(folder, vdd):
 
 # CANARY BANK
 CANARY_SETS = range(4)
-FLOOR_V = 0.30
-FLOOR_LOCK_V = 0.34
-LOCK_STEP_V = 0.04  # the lock is two codes above the failing one
 FAIL_SAMPLE_S = 750e-9
 SAMPLE_GUARD_S = 3e-9  # CRST rises on the sampling edge and kicks the virtual supplies
 SETTLE_SPACING_S = 250e-9
@@ -189,22 +186,27 @@ def settle_error(time, value, sample):
     return abs(last) * ratio / (1 - ratio)
 
 
+def step_times(table, vdd):
+    time = table["scale"]
+    moves = code_moves(time, table["v(crst)"], vdd)
+    moves = moves[moves + FAIL_SAMPLE_S <= time[-1]]
+    return moves, moves + FAIL_SAMPLE_S - SAMPLE_GUARD_S
+
+
 def stepped_trip(table, vdd, vv_names):
     """Rail at the first failing sample, FAIL's delay from that step's CODE move, the virtual supplies' distance
     from settled at the sample of the last passing step, and whether the canary failed at all. A canary that
     holds through the staircase gives the last sampled rail, a whole step as its delay and the last step's
-    settling."""
+    settling. The last item is the failing step's index in the sample times, or None."""
     time = table["scale"]
-    moves = code_moves(time, table["v(crst)"], vdd)
-    moves = moves[moves + FAIL_SAMPLE_S <= time[-1]]
-    samples = moves + FAIL_SAMPLE_S - SAMPLE_GUARD_S
+    moves, samples = step_times(table, vdd)
     fail = table["v(fail)"]
     if measure.value_at(time, fail, moves[0]) > vdd / 2:
         raise measure.MeasureError("FAIL is high when the search starts")
     failing = [step for step, sample in enumerate(samples) if measure.value_at(time, fail, sample) > vdd / 2]
     if not failing:
         error = max(settle_error(time, table[name], samples[-1]) for name in vv_names)
-        return measure.value_at(time, table["v(vrail)"], samples[-1]), float(np.diff(moves).max()), error, False
+        return measure.value_at(time, table["v(vrail)"], samples[-1]), float(np.diff(moves).max()), error, None
     step = failing[0]
     if step == 0:
         raise measure.MeasureError("the canary fails at the first step, above the staircase")
@@ -213,31 +215,56 @@ def stepped_trip(table, vdd, vv_names):
         raise measure.MeasureError("FAIL is still high from the step before when the failing step starts")
     flip = measure.first_rise(time, fail, vdd / 2, after=move) - move
     error = max(settle_error(time, table[name], samples[step - 1]) for name in vv_names)
-    return measure.value_at(time, table["v(vrail)"], samples[step]), flip, error, True
+    return measure.value_at(time, table["v(vrail)"], samples[step]), flip, error, step
 
 
-def lock_level(trip):
-    """Where the search locks: two codes above a fail above the floor, else the floor lock at CODE 2."""
-    if trip > FLOOR_V + LOCK_STEP_V / 4:
-        return trip + LOCK_STEP_V
-    return FLOOR_LOCK_V
+CODE_NAMES = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+BELOW_FLOOR = "v(swi)"  # the bench's own target takes over from the string below CODE 0
+LOCK_STEPS = 2
+FLOOR_LOCK_CODE = 2
+
+
+def code_at(table, vdd, when):
+    """The string's CODE at a time, from its Gray-coded bits, or None where the staircase is below the floor."""
+    time = table["scale"]
+    if measure.value_at(time, table[BELOW_FLOOR], when) > 0.5:
+        return None
+    code = bit = 0
+    for name in CODE_NAMES:
+        bit ^= int(measure.value_at(time, table[name], when) > vdd / 2)
+        code = 2 * code + bit
+    return code
+
+
+def lock_level(table, vdd, samples, failing):
+    """Rail at the code where the search locks: two above the failing one, or CODE 2 when the canary fails at
+    CODE 0, below the floor or not at all. The level is read from the staircase's own earlier sample."""
+    code = code_at(table, vdd, samples[failing]) if failing is not None else None
+    target = FLOOR_LOCK_CODE if code is None or code == 0 else code + LOCK_STEPS
+    for sample in samples:
+        if code_at(table, vdd, sample) == target:
+            return measure.value_at(table["scale"], table["v(vrail)"], sample), code
+    raise measure.MeasureError(f"the staircase never samples CODE {target}, where the search would lock")
 
 
 def canary_step_figures(folder, vdd):
     figures = {}
     for index in CANARY_SETS:
         vv_names = [f"v(xk.vvh{index})", f"v(xk.vvl{index})"]
-        table = measure.read_table(folder / f"step_set{index}.txt", ["v(vrail)", "v(fail)", "v(crst)", *vv_names])
+        table = measure.read_table(folder / f"step_set{index}.txt",
+                                   ["v(vrail)", "v(fail)", "v(crst)", BELOW_FLOOR, *CODE_NAMES, *vv_names])
         try:
-            trip, flip, drift, failed = stepped_trip(table, vdd, vv_names)
+            trip, flip, drift, failing = stepped_trip(table, vdd, vv_names)
+            lock, code = lock_level(table, vdd, step_times(table, vdd)[1], failing)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"set {index}: {error}") from None
-        figures[f"fails_set{index}"] = int(failed)
+        figures[f"fails_set{index}"] = int(failing is not None)
+        figures[f"fail_code_set{index}"] = -1 if code is None else code
         figures[f"stepped_trip_v_set{index}"] = round(trip, 4)
         figures[f"flip_ns_set{index}"] = round(flip * 1e9, 1)
         figures[f"vv_settle_mv_set{index}"] = round(drift * 1000, 3)
         if index == 0:
-            figures["lock_v"] = round(lock_level(trip), 4)
+            figures["lock_v"] = round(lock, 4)
     return figures
 
 

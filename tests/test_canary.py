@@ -20,6 +20,10 @@ def write_table(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
 
 
+def gray_bit(code, place):
+    return VDD * (((code ^ (code >> 1)) >> place) & 1)
+
+
 def approach(since, step, constant, linear):
     if linear:
         return -step * since / constant
@@ -32,7 +36,7 @@ def settled_error(step, constant):
 
 def step_columns(fail_below, flip=300e-9, settle_high=(0.02, 200e-9), settle_low=(0.1, 250e-9), steps=17, index=0,
                  linear=False):
-    """A staircase from 0.48 V in 20 mV steps at FIRST_MOVE + k x STEP, CRST high from the start to the first
+    """A staircase from CODE 9 (0.48 V) in 20 mV steps at FIRST_MOVE + k x STEP, below the floor after CODE 0, CRST high from the start to the first
     move and for 250 ns before every later one, FAIL rising `flip` after the first move to a rail under
     `fail_below`, and virtual supplies that settle exponentially within each step from (step, time constant),
     or fall linearly at step per time constant."""
@@ -49,6 +53,14 @@ def step_columns(fail_below, flip=300e-9, settle_high=(0.02, 200e-9), settle_low
         after = time >= move
         rail[after] = level
         since[after] = time[after] - move
+    codes = [(move, 9 - k) for k, move in enumerate(moves)]
+    bits = {name: [(0, gray_bit(10, place))] for place, name in enumerate(post.CODE_NAMES[::-1])}
+    below = [(0, 0)]
+    for move, code in codes:
+        for place, name in enumerate(post.CODE_NAMES[::-1]):
+            before = bits[name][-1][1]
+            bits[name] += [(move, before), (move + 1e-9, gray_bit(max(code, 0), place))]
+        below += [(move, below[-1][1]), (move + 1e-9, float(code < 0))]
     failing = [move for move, level in zip(moves, levels) if level < fail_below]
     if failing:
         fail = pwl(time, [(0, 0), (failing[0] + flip, 0), (failing[0] + flip + 2e-9, VDD), (time[-1], VDD)])
@@ -58,6 +70,8 @@ def step_columns(fail_below, flip=300e-9, settle_high=(0.02, 200e-9), settle_low
         "v(vdd)": np.full_like(time, VDD),
         "v(fail)": fail,
         "v(crst)": pwl(time, crst),
+        **{name: pwl(time, corners) for name, corners in bits.items()},
+        "v(swi)": pwl(time, below),
         f"v(vctrl{index})": np.full_like(time, 0.26),
         f"v(xk.vvh{index})": rail - 0.01 + approach(since, *settle_high, linear),
         f"v(xk.vvl{index})": rail - 0.01 + approach(since, *settle_low, linear),
@@ -81,6 +95,7 @@ def test_stepped_trip_known_answer(tmp_path):
     assert figures["flip_ns_set0"] == pytest.approx(301, abs=2)
     assert figures["vv_settle_mv_set0"] == pytest.approx(settled_error(0.1, 250e-9), rel=0.02)
     assert settled_error(0.1, 250e-9) == pytest.approx(5.1, abs=0.1)
+    assert figures["fail_code_set0"] == 2
     assert figures["lock_v"] == pytest.approx(0.38, abs=1e-4)
     assert figures["stepped_trip_v_set1"] == pytest.approx(0.30, abs=1e-4)
     assert figures["flip_ns_set1"] == pytest.approx(501, abs=2)
@@ -90,14 +105,26 @@ def test_stepped_trip_known_answer(tmp_path):
     assert figures["flip_ns_set3"] == pytest.approx(651, abs=2)
 
 
-def test_fail_at_the_floor_or_below_locks_at_code_2(tmp_path):
-    columns = step_columns(fail_below=0.31)
-    trip, flip, drift, failed = post.stepped_trip(columns | {"scale": columns["time"]}, VDD, ["v(xk.vvh0)", "v(xk.vvl0)"])
-    assert failed
-    assert trip == pytest.approx(0.30, abs=1e-4)
-    assert post.lock_level(trip) == post.FLOOR_LOCK_V
-    assert post.lock_level(0.24) == post.FLOOR_LOCK_V
-    assert post.lock_level(0.32) == pytest.approx(0.36)
+def test_fail_at_the_floor_or_below_locks_at_code_2():
+    for fail_below, code in ((0.31, 0), (0.27, None)):
+        columns = step_columns(fail_below=fail_below)
+        table = columns | {"scale": columns["time"]}
+        trip, flip, drift, failing = post.stepped_trip(table, VDD, ["v(xk.vvh0)", "v(xk.vvl0)"])
+        lock, found = post.lock_level(table, VDD, post.step_times(table, VDD)[1], failing)
+        assert trip == pytest.approx(fail_below - 0.01, abs=1e-4)
+        assert found == code
+        assert lock == pytest.approx(0.34, abs=1e-4)
+
+
+def test_lock_is_read_from_the_rail_two_codes_up():
+    columns = step_columns(fail_below=0.33)
+    columns["v(vrail)"] = columns["v(vrail)"] + 0.012
+    table = columns | {"scale": columns["time"]}
+    trip, flip, drift, failing = post.stepped_trip(table, VDD, ["v(xk.vvh0)", "v(xk.vvl0)"])
+    lock, code = post.lock_level(table, VDD, post.step_times(table, VDD)[1], failing)
+    assert code == 1
+    assert trip == pytest.approx(0.332, abs=1e-4)
+    assert lock == pytest.approx(0.372, abs=1e-4)
 
 
 def test_virtual_supply_that_does_not_slow_down_counts_ten_intervals(tmp_path):
@@ -115,7 +142,8 @@ def test_set_that_never_fails_reads_the_last_step_and_a_whole_step(tmp_path):
     assert figures["stepped_trip_v_set0"] == pytest.approx(0.16, abs=1e-4)
     assert figures["flip_ns_set0"] == pytest.approx(1000, abs=1)
     assert figures["vv_settle_mv_set0"] == pytest.approx(settled_error(0.1, 250e-9), rel=0.02)
-    assert figures["lock_v"] == post.FLOOR_LOCK_V
+    assert figures["fail_code_set0"] == -1
+    assert figures["lock_v"] == pytest.approx(0.34, abs=1e-4)
 
 
 def test_fail_high_before_the_search_raises(tmp_path):
