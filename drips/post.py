@@ -3,6 +3,7 @@
 Run from the project's root as `python3 -m drips.post BENCH`; the run folder is $SIGNOFF_DIR.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -186,8 +187,154 @@ def vref_missing_figures(folder, vdd):
     return {"errors": measure.count_read_errors(table, Q_NAMES, measure.checkerboard(), vdd)}
 
 
+# CANARY BANK
+CANARY_SETS = range(4)
+FAIL_SAMPLE_S = 750e-9
+SAMPLE_GUARD_S = 3e-9  # CRST rises on the sampling edge and kicks the virtual supplies
+SETTLE_SPACING_S = 250e-9
+MAX_SETTLE_RATIO = 0.9
+
+
+def code_moves(time, crst, vdd):
+    """CODE moves at every falling edge of CRST, the first of which ends the start-up rewrite."""
+    moves = measure.crossings(time, crst, vdd / 2, "fall")
+    if moves.size < 2:
+        raise measure.MeasureError("CRST falls fewer than twice, so no code step can be timed")
+    return moves
+
+
+def settle_error(time, value, sample):
+    """Distance from the settled value at the sample, extrapolated from three points SETTLE_SPACING_S apart as an
+    exponential approach. A drift that does not slow down by a tenth between them counts as ten times its last
+    interval."""
+    v0, v1, v2 = (measure.value_at(time, value, sample - k * SETTLE_SPACING_S) for k in (2, 1, 0))
+    first, last = v1 - v0, v2 - v1
+    if last == 0:
+        return 0.0
+    ratio = last / first if first != 0 else math.inf
+    if ratio <= 0:
+        return abs(last)
+    if ratio >= MAX_SETTLE_RATIO:
+        return abs(last) * MAX_SETTLE_RATIO / (1 - MAX_SETTLE_RATIO) + abs(last)
+    return abs(last) * ratio / (1 - ratio)
+
+
+def step_times(table, vdd):
+    time = table["scale"]
+    moves = code_moves(time, table["v(crst)"], vdd)
+    moves = moves[moves + FAIL_SAMPLE_S <= time[-1]]
+    return moves, moves + FAIL_SAMPLE_S - SAMPLE_GUARD_S
+
+
+def stepped_trip(table, vdd, vv_names):
+    """Rail at the first failing sample, FAIL's delay from that step's CODE move, the virtual supplies' distance
+    from settled at the sample of the last passing step, and whether the canary failed at all. A canary that
+    holds through the staircase gives the last sampled rail, a whole step as its delay and the last step's
+    settling. The last item is the failing step's index in the sample times, or None."""
+    time = table["scale"]
+    moves, samples = step_times(table, vdd)
+    fail = table["v(fail)"]
+    if measure.value_at(time, fail, moves[0]) > vdd / 2:
+        raise measure.MeasureError("FAIL is high when the search starts")
+    failing = [step for step, sample in enumerate(samples) if measure.value_at(time, fail, sample) > vdd / 2]
+    if not failing:
+        error = max(settle_error(time, table[name], samples[-1]) for name in vv_names)
+        return measure.value_at(time, table["v(vrail)"], samples[-1]), float(np.diff(moves).max()), error, None
+    step = failing[0]
+    if step == 0:
+        raise measure.MeasureError("the canary fails at the first step, above the staircase")
+    move = moves[step]
+    if measure.value_at(time, fail, move) > vdd / 2:
+        raise measure.MeasureError("FAIL is still high from the step before when the failing step starts")
+    flip = measure.first_rise(time, fail, vdd / 2, after=move) - move
+    error = max(settle_error(time, table[name], samples[step - 1]) for name in vv_names)
+    return measure.value_at(time, table["v(vrail)"], samples[step]), flip, error, step
+
+
+CODE_NAMES = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+BELOW_FLOOR = "v(swi)"  # the bench's own target takes over from the string below CODE 0
+LOCK_STEPS = 2
+FLOOR_LOCK_CODE = 2
+
+
+def code_at(table, vdd, when):
+    """The string's CODE at a time, from its Gray-coded bits, or None where the staircase is below the floor."""
+    time = table["scale"]
+    if measure.value_at(time, table[BELOW_FLOOR], when) > 0.5:
+        return None
+    code = bit = 0
+    for name in CODE_NAMES:
+        bit ^= int(measure.value_at(time, table[name], when) > vdd / 2)
+        code = 2 * code + bit
+    return code
+
+
+def lock_level(table, vdd, samples, failing):
+    """Rail at the code where the search locks: two above the failing one, or CODE 2 when the canary fails at
+    CODE 0, below the floor or not at all. The level is read from the staircase's own earlier sample."""
+    code = code_at(table, vdd, samples[failing]) if failing is not None else None
+    target = FLOOR_LOCK_CODE if code is None or code == 0 else code + LOCK_STEPS
+    for sample in samples:
+        if code_at(table, vdd, sample) == target:
+            return measure.value_at(table["scale"], table["v(vrail)"], sample), code
+    raise measure.MeasureError(f"the staircase never samples CODE {target}, where the search would lock")
+
+
+def canary_step_figures(folder, vdd):
+    figures = {}
+    for index in CANARY_SETS:
+        vv_names = [f"v(xk.vvh{index})", f"v(xk.vvl{index})"]
+        table = measure.read_table(folder / f"step_set{index}.txt",
+                                   ["v(vrail)", "v(fail)", "v(crst)", BELOW_FLOOR, *CODE_NAMES, *vv_names])
+        try:
+            trip, flip, drift, failing = stepped_trip(table, vdd, vv_names)
+            lock, code = lock_level(table, vdd, step_times(table, vdd)[1], failing)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"set {index}: {error}") from None
+        figures[f"fails_set{index}"] = int(failing is not None)
+        figures[f"fail_code_set{index}"] = -1 if code is None else code
+        figures[f"stepped_trip_v_set{index}"] = round(trip, 4)
+        figures[f"flip_ns_set{index}"] = round(flip * 1e9, 1)
+        figures[f"vv_settle_mv_set{index}"] = round(drift * 1000, 3)
+        if index == 0:
+            figures["lock_v"] = round(lock, 4)
+    return figures
+
+
+def dc_trip(rail, high, low):
+    """Rail at which a canary written high on `high` first reads the other way, interpolated between points."""
+    split = high - low
+    if not np.all(np.diff(rail) < 0):
+        raise measure.MeasureError("the DC sweep does not lower the rail at every point")
+    if split[0] <= rail[0] / 2:
+        raise measure.MeasureError(f"the canary does not start written (split {split[0]:.3f} V at {rail[0]:.3f} V)")
+    flipped = np.nonzero(split < 0)[0]
+    if flipped.size == 0:
+        raise measure.MeasureError("a canary holds down to the end of the DC sweep")
+    i = flipped[0]
+    return float(rail[i - 1] + split[i - 1] * (rail[i] - rail[i - 1]) / (split[i - 1] - split[i]))
+
+
+def canary_dc_figures(folder, vdd):
+    figures = {}
+    for index in CANARY_SETS:
+        nodes = [f"v(xk.qh{index})", f"v(xk.qbh{index})", f"v(xk.qbl{index})", f"v(xk.ql{index})"]
+        table = measure.read_table(folder / f"dc_set{index}.txt", ["v(vrail)", f"v(vctrl{index})", *nodes])
+        rail = table["v(vrail)"]
+        try:
+            one = dc_trip(rail, table[nodes[0]], table[nodes[1]])
+            zero = dc_trip(rail, table[nodes[2]], table[nodes[3]])
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"set {index}: {error}") from None
+        figures[f"vctrl_v_set{index}"] = round(float(table[f"v(vctrl{index})"][0]), 4)
+        figures[f"dc_trip_one_v_set{index}"] = round(one, 4)
+        figures[f"dc_trip_zero_v_set{index}"] = round(zero, 4)
+        figures[f"dc_trip_v_set{index}"] = round(max(one, zero), 4)
+    return figures
+
+
 BENCHES = {"function": function_figures, "retention": retention, "ripple": ripple_figures,
-           "vref_missing": vref_missing_figures}
+           "vref_missing": vref_missing_figures, "canary_step": canary_step_figures, "canary_dc": canary_dc_figures}
 
 
 def main(argv):
