@@ -211,3 +211,68 @@ stability benches at every corner.
   by at least 0.8 of the rail in the operating point and moves as a written cell in both AC runs.
 - **The old stand-in bench lost its operating point at tt CODE 0** once CODE was Gray-coded ("Transient op failed"
   in the sign-off run of a05c0f7); the bench with the real array converges at every corner and code.
+
+## Canary that tracks the core
+
+Found while rebuilding the canary (block runs of one set and `signoff sim` of canary_step and canary_dc), in an
+independent review of the rebuild (doc/design_review.rst, C1 to C7) and in whole-macro runs.
+
+- **Disturb and header on one VCTRL were too slow.** With the disturb gates and the header gate on the same tap the
+  virtual supply sat near VRAIL less 0.2 V and a canary 20 mV below its trip flipped in 0.9 to 1.9 us. The headers'
+  gates now sit on VSS and the tap sets the disturb alone.
+- **A core-size canary was slow against the detector's gate load** (352 ns 20 mV below the trip at fs_hot, 274 ns at
+  twice the core widths). The canary is the core cell at four times its widths (215 ns).
+- **A PMOS disturb with its gate low drove the string.** A flipped '0' node pushed microamps back into its tap and
+  lifted every tap, VTGT included (VCTRL0 read 0.367 V for 0.20 V). The '0' disturb's gate now sits on the node it
+  disturbs, so it conducts only from the tap into the node.
+- **The '0' disturbs loaded the reference string.** Each written '0' canary draws its disturb current from its tap:
+  0.7 to 77 nA for set 0 and up to 608 nA for all four sets at ff_hot, which pulled VTGT at CODE 0 down by 2 to
+  84 mV and shrank the floor lock to 0.27 V at ff_hot (review finding C1). The '0' disturbs are switched by TRIM with
+  the '1' disturbs, and the VCTRL taps have their own rhigh string, so VTGT sees no canary current.
+- **Four banks on one string in the step bench.** The first step bench loaded each tap four times over, so its trips
+  were not the macro's. canary_step and canary_dc now run one bank for each TRIM value in turn.
+- **The step bench's operating point was singular** ("timestep too small" at 0.40 us at tt, after singular-matrix
+  warnings on canary nodes). The bench now holds CRST high from the start, so the operating point has every canary
+  written, and seeds its operating point.
+- **The DC trip bench's `.nodeset` did not hold the written canaries**, so several trips read the sweep's start
+  value. Its canaries now start from bench pulls that are off over the trip range, and the bench fails unless every
+  canary starts with its written sign.
+
+## Bias monitor and missing reference
+
+- **A long pull-up is slow.** The monitor's 400 um PMOS stack charges its own channel, so without NBIAS its output
+  crept to only 0.65 to 0.84 V in 3 us. A two-inverter buffer with a low first threshold follows it.
+- **A fully-on short pull-up draws 57 nA, and a leakage pull-up is neither defined nor fast at ss_cold.** The stack
+  in strong inversion sets 9 to 24 nA over the corners.
+- **The rail sagged at ff_hot with VREF missing.** Once STBY rose, the unbiased OTA's output lifted the pass gate
+  to VDD within about 1 us, and leakage drained the rail to 0.879 VDD before CAL_ERR. The regulator now has its own
+  bias monitor, which holds the pass gate low while NBIAS is absent.
+- **The detectors' own bias check stopped the whole macro's operating point at ss_cold.** An enabled detector
+  without bias was to park its output high through a 400 um stack against an NBIAS mirror, and with it the
+  retention bench's operating point failed at ss_cold (gmin and source stepping both failed), while the same deck
+  with the earlier detector converged. A shorting switch on the stack of the disabled detectors did not help. The
+  detector is back to its biased-only form, and the bank's bias monitor alone forces FAIL through the OR (the
+  detector's park stays open in signoff/pending).
+
+## Hold sweep
+
+Found on hand runs of the retention bench's hold decks at tt, sample 1, built from a `signoff sim` run folder.
+
+- **d_cosim serves one analysis a run.** A `dc` before the transient left every FSM output at 0 V through the
+  transient ("This VVP simulation has already run and can not be reused"), and a second `dc` fails the same way.
+  The hold sweeps are two more ngspice runs of the bench's own deck, one a pattern, which drips.post starts with the
+  deck's control block replaced, so the instances, their order and the seed are the same.
+- **The rail left the supply below 0.135 V.** With VREF at 0 V the rail switch and the pass device are both in
+  subthreshold across the DRV range, and 2.5 nA of array leakage left VRAIL 11.6 mV under the supply at 0.10 V and
+  24.8 mV at 0.05 V. In the sweeps a bench conductance of 1 mS ties VRAIL to the swept supply (drop 4 uV).
+- **Half the array flipped at one point.** At the default `itl2` and with `itl2=1000` alike, 121 of 128 cells of
+  one data lost their state together at 0.139 V, with every cell still split by more than 0.87 of the supply one
+  point before. The canary cells and the column output latches are latches too, and the first of them to fold
+  sends the solver into gmin stepping, which starts from a 10 mS shunt on every node and resets every weakly held
+  core cell. With a 100 mV planted offset in one core cell the mass flip moved to 0.161 V and the planted cell was
+  not among the flipped ones. The sweeps now hold the canaries and the output latches with pulls that stay on, and
+  the same deck then lost three cells together at 0.120 V, each shrinking toward its fold over the points before.
+- **The DC solver stops a few points below the first lost cell** ("Transient op failed", then the DC analysis
+  aborts at 0.1125 V at tt). The sweep is read down to its first lost cell only, drips.post accepts exactly that
+  stop message below it and nothing else, and the sweep therefore gives each data's highest DRV, not every cell's.
+- **Spice3 gmin stepping from 1e-10 S** (`gminsteps=2` or 4) could not find the sweep's first operating point.
