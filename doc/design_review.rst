@@ -34,10 +34,13 @@ deck).
      - blocking
      - Every FSM output is low in its safe state, and STBY = 0 turns the pass device fully on.
      - Logic testbench reset test; the planted-offset DC case of the hold sweep
-     - FSM part met (``logic`` bench: no unknown output, every output low in reset). The hold sweep is open:
-       the whole-macro operating point needs gmin stepping, which drops the checkerboard nodesets, so the cells
-       start metastable, and d_cosim's Icarus run cannot be restarted for the inverse sweep. The planted-offset
-       case was not run.
+     - Met. FSM part: ``logic`` bench, no unknown output, every output low in reset. Hold sweeps: each data is a
+       separate ngspice run of the retention bench's own deck (d_cosim serves one analysis a run), with the cells
+       started by bench pulls that are exactly zero below 0.35 V. The planted-offset case (four core cells at tt
+       with mismatch, 100 mV in series with one pull-down's gate, tests/test_hold_sweep.py) reports the planted
+       cell as the highest DRV, 0.133 V against 0.093 V for the other data's worst. A hand run of the whole
+       macro's checkerboard sweep (tt sample 1) with the same 100 mV planted in one cell lost that cell between
+       0.115 and 0.110 V, below the sample's own worst cell (0.123 V), so there the planted cell was not the highest.
    * - R3
      - A one-stage detector cannot swing rail to rail, so FAIL reads the same for a healthy and a flipped canary.
      - blocking
@@ -83,10 +86,8 @@ deck).
      - With VREF missing nothing forces a fail, so the search locks while the rail bleeds away.
      - serious
      - A bias monitor forces FAIL high without NBIAS.
-     - ``vref_missing`` at tt
-     - Open. A hand run at tt now completes (7.7 CPU-minutes for 8 us): the rail stays at VDD (VRAIL at least
-       0.998 VDD) and LOCKED stays low, but CAL_ERR has not risen 10 cycles after STBY. FAIL was not recorded,
-       so whether the bias monitor forced it is not known yet.
+     - ``vref_missing`` at tt and ff_hot
+     - See R14.
    * - R10
      - Whole-macro runs take 6 to 10 CPU-minutes each.
      - serious
@@ -112,8 +113,8 @@ Review of the first cut and the whole-macro runs
 ------------------------------------------------
 
 The first cut was reviewed after it landed (R11 to R23), and again after the FSM benches completed at typical
-(R24 to R32). The canary's tracking, the bias monitor and the hold sweep (R11, R14, R15, R19 to R21, R29, R30) are
-taken up with the canary's rebuild and stay open here. Figures below come from the schematic, in the clean-clone run
+(R24 to R32). The canary's tracking, the bias monitor and the hold sweep (R11, R14, R15, R19 to R21, R29, R30) were
+taken up together; the rebuilt canary was reviewed once more on its own (C1 to C7, below). Figures below come from the schematic, in the clean-clone run
 of ``.ci/run`` at 0d96bc8, unless another run is named.
 
 .. list-table::
@@ -126,6 +127,16 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - Fix
      - Covered by
      - Status
+   * - R11
+     - The canary does not track the core: its fixed disturb current makes it a PMOS-threshold monitor, and its
+       0.36 V trip at ss_cold puts the lock more than 250 mV above the worst core cell.
+     - blocking
+     - Core-type disturbs with gates on string taps on both canaries, the core's channel length, taps from a table
+       of trip against worst core DRV.
+     - ``canary_step`` and ``canary_dc`` at every corner; ``rail_margin`` on all 15 samples
+     - Open. The rebuilt canary (commit 3d94a9a) meets its block targets at every corner (README, Canary), but its
+       '1' disturb stopped the whole macro's operating point at most corners and samples, so the first-cut canary
+       stays in the macro. {RAIL_MARGIN}
    * - R12
      - FAIL enters several FSM flops unsynchronised, so a split at CODE 12 or 30 gives a wrong lock or an ERROR
        without CAL_ERR.
@@ -142,6 +153,25 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - ``logic`` monitor of CRST against every CODE rise; ``lock_cycles``
      - Met: CRST comes 1.5 cycles after the last rise, never below c + 2. ``lock_cycles`` 59 to 71 over the 15
        retention runs.
+   * - R14
+     - The bias monitor never asserts: its output is held down by its own off-leakage without NBIAS.
+     - serious
+     - A strong-inversion pull-up (a 400 um PMOS stack) that the NBIAS mirror overcomes, buffered; a second monitor
+       in the regulator holds the pass device on. The detectors' own park was dropped (design notes).
+     - ``vref_missing`` at tt and ff_hot, with VREF removed during the transient after a normal start; ``detector``
+       at every corner
+     - {VREF} The monitor reads 0.01 to 3.1 uV with NBIAS and VDD without it at all five corners (``detector``
+       bench of the monitor branch), and draws 9 to 24 nA. The detectors do not park high without bias
+       (signoff/pending, detector_park).
+   * - R15
+     - canary_step does not test the canary as the macro uses it.
+     - serious
+     - VCTRL and the rail from drips_string and drips_regulator at the FSM's code timing, a staircase that
+       continues below CODE 0, FAIL timed from the CODE edge, one bank for each TRIM value.
+     - ``canary_step`` at all five corners
+     - Bench rebuilt and run at all five corners on the rebuilt canary (``signoff sim`` at 3d94a9a), 57,000 to
+       74,000 Newton iterations a run for the four sets. It holds no row while the first-cut canary is in the macro
+       (signoff/pending, canary_step_row).
    * - R16
      - No whole-macro transient completes.
      - blocking
@@ -164,6 +194,28 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - ``make sim``
      - Met: the bench's runs complete (360 to 1,230 CPU-seconds each, by the machine's load) and print errors,
        lock_cycles, rail_v and rush_ma.
+   * - R19
+     - A canary driven by off-leakage alone cannot flip within a step.
+     - blocking
+     - Disturb devices with their gates on string taps.
+     - ``canary_step`` wherever the trip is above the floor
+     - Met on the rebuilt canary: at fs_hot, the only corner where set 0 trips above the floor, FAIL comes 457 ns
+       after the CODE step (sets 1 to 3: 253 to 396 ns). Not in the macro (R11).
+   * - R20
+     - The lock can sit below the canary's own DC trip.
+     - blocking
+     - Wherever a canary cannot flip within a step, its DC trip stays below 0.327 V.
+     - ``canary_dc`` and ``canary_step`` at every corner
+     - Met on the rebuilt canary without mismatch: set 0's DC trip is 0.269 to 0.277 V where it trips below the
+       floor, 64 to 73 mV under the floor lock. With mismatch set 3 reached 0.331 V at tt (signoff/pending). Not in
+       the macro (R11).
+   * - R21
+     - With the disturb on the '1' node only the canary moves against the core across the skews.
+     - serious
+     - The '0' canary's low node is disturbed by a core-type PMOS.
+     - ``canary_dc`` at sf_hot and fs_hot
+     - Met on the rebuilt canary: at sf_hot the '0' canary sets the trip (0.271 V against 0.223 V for the '1'
+       canary), at fs_hot the '1' canary (0.347 V). Not in the macro (R11).
    * - R22
      - A two-flop synchroniser reads FAIL from before the code moved.
      - blocking
@@ -215,15 +267,18 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
    * - R29
      - The DC hold sweep cannot hold VRAIL at the swept supply.
      - blocking
-     - VREF held at 0 V through the sweep.
-     - The hold sweep's own check
-     - Open: the hold sweep is not built.
+     - VREF held at 0 V through the sweeps, and a bench conductance of 1 mS from the swept supply to VRAIL, because
+       the rail switch and pass device are in subthreshold across the DRV range.
+     - The sweep's own check (VDD minus VRAIL under 5 mV) in every retention run
+     - {HOLD_DROP}
    * - R30
      - The DC deck has no shown way to start from the written pattern, and draws depend on instance order.
      - blocking
-     - A start check on every cell's sign, and equal draws shown on a small deck.
-     - A pytest case and the sweep's start check
-     - Open: the hold sweep is not built.
+     - Bench pulls that hold each cell's written data above 0.35 V and are exactly zero below; a start check on
+       every cell; each sweep a second run of the bench's own deck, so the instances, their order and the seed are
+       the same.
+     - The sweep's start check in every retention run; tests/test_hold_sweep.py (draws and planted offset)
+     - {HOLD_START}
    * - R31
      - SLEEP rising during the wake-up raises READY for one cycle.
      - minor
@@ -237,3 +292,83 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - ``ripple`` and ``stability`` at every corner
      - Met: a fifth of the rail capacitor (1 pF cap_cmim) sits directly on VRAIL, same area. Ripple 7.4 to 8.2 mV
        at the five corners (16.1 to 28.8 mV before, in the ``signoff run`` of a05c0f7), phase margin above.
+
+Review of the rebuilt canary
+----------------------------
+
+The rebuilt canary departs from the plan (its headers' gates sit on VSS and its taps bias the disturbs), so one
+reviewer with no part in it checked it by reading and by block runs of one bank on one string (scratch decks,
+``signoff sim`` at five corners, seed 1) before it was relied on. The findings were made on its first form (commits
+aacc9a4 and e4e815c); the status says what the later commits changed. Findings come from runs unless marked as
+reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 22 18 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - The unswitched '0' disturbs load the reference string: 0.7 to 77 nA for set 0 and up to 608 nA for the
+       four sets at ff_hot, which pull VTGT at CODE 0 down by 2.0 (ss_cold) to 84.3 mV (ff_hot) and the floor
+       lock to 0.271 V at ff_hot.
+     - blocking
+     - The string sees gate loads only: switch every disturb with TRIM, and give the taps their own string or a
+       buffer.
+     - VTGT with and without the bank at several codes and corners
+     - Fixed in the rebuild: the '0' disturbs are switched by TRIM and the taps have their own 100-unit string
+       (about 1 uA more standby). The check against an unloaded VTGT was not run again.
+   * - C2
+     - The step and DC benches did not reproduce the macro's loading (four banks on one string), and the DC bench
+       did not fail when its canaries started flipped.
+     - serious
+     - One bank a string; a start check on every canary.
+     - ``canary_step`` and ``canary_dc`` at every corner
+     - Fixed in the rebuild: one bank for each TRIM value in turn, and drips.post fails a canary that does not start
+       with its written sign.
+   * - C3
+     - The canary does not track the core's worst DRV: from tt to ff_hot the worst DRV moves 8 mV and the stepped
+       trip 83 mV, because the trip follows the tap level.
+     - serious
+     - Fix C1, then place the taps from a table of trip against worst DRV.
+     - The trip table; ``rail_margin``
+     - Open (signoff/pending, canary_tracking). After the C1 fix set 0 trips below the floor at four corners,
+       where the search ends on the floor lock.
+   * - C4
+     - The lock's distance above the canary's DC trip under ripple is not shown at ff_hot (a floor lock at 0.271 V
+       against a DC trip of 0.243 to 0.263 V on the loaded string).
+     - serious
+     - Fix C1, then keep the lock 25 mV plus the canary's spread above its DC trip.
+     - ``ripple_trips`` and ``bank_ripple_trips`` on the rebuilt canary
+     - With the taps on their own string the floor lock is 0.343 V against a DC trip of 0.269 V at ff_hot (74 mV).
+       No ripple run was made with the rebuilt canary.
+   * - C5
+     - The bank's standby current is over its budget lines: 396 nA at tt against 0.3 uA, with 124 nA of it from
+       VREF through the taps.
+     - minor
+     - Remove the tap current (C1) and find the rest.
+     - ``standby`` at tt
+     - Open (signoff/pending, canary_tracking).
+   * - C6
+     - CRST lifts the virtual supply 5.1 to 5.3 mV above VRAIL at ss_cold (0.9 to 1.6 mV at tt).
+     - minor
+     - Accept and record it, or add virtual-supply capacitance.
+     - A CRST check in ``canary_step``
+     - Open (signoff/pending, canary_tracking).
+   * - C7
+     - From reading: the selected set's sinks stay on in active mode (up to about 2 uA each), and with VREF ahead of
+       VDD the '0' disturbs feed the virtual supply.
+     - minor
+     - Gate the sinks with STBY, or state the active-mode current; run a power-up with VREF first.
+     - An active-mode bank current run and a power-up run
+     - Open (signoff/pending, canary_tracking).
+
+Checked and found sound by the same review (runs): flipped canaries do not drive the string; the rewrite restores
+both canaries at the lock at all five corners; flips in the macro's loading take 409 to 552 ns; at fs_hot the first
+fail is at CODE 2 with a lock at 0.352 V; the canary bit lines follow the canary paper's worst-case hold vector
+(section III-A, from reading). Not checked: the ss_cold stepped trip, active mode with flipped cells and power-up,
+ripple, mismatch in the macro's loading, sets 1 to 3, detector offset under mismatch, and every whole-macro bench.

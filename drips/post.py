@@ -51,14 +51,16 @@ def function_figures(folder, vdd):
 
 
 def hold_deck(deck, control):
-    """The bench's own deck with its control block replaced by the hold sweeps', so both runs draw the same mismatch."""
+    """The bench's own deck with its control block replaced by the hold sweep's, and the bench elements ahead of that
+    block in the sweep file added before it, so both runs hold the same devices and draw the same mismatch."""
     blocks = re.findall(r"(?ims)^\.control\b.*?^\.endc\b", deck)
     if len(blocks) != 1:
         raise measure.MeasureError(f"the deck has {len(blocks)} control blocks, not one")
     sweep = re.findall(r"(?ims)^\.control\b.*?^\.endc\b", control)
     if len(sweep) != 1:
         raise measure.MeasureError("the hold sweep file holds no control block")
-    return deck.replace(blocks[0], sweep[0])
+    elements = control[:control.index(sweep[0])]
+    return deck.replace(blocks[0], elements + sweep[0])
 
 
 def run_hold_sweeps(folder):

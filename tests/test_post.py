@@ -180,8 +180,9 @@ def test_retention_hold_log_without_iterations_fails(tmp_path):
 
 def test_hold_deck_replaces_the_control_block():
     deck = "title\nv1 a 0 1\n.control\ntran 1n 1u\n.endc\nr1 a 0 1k\n.end\n"
-    control = "* generated\n.control\ndc v1 0 1 0.1\n.endc\n"
-    assert post.hold_deck(deck, control) == "title\nv1 a 0 1\n.control\ndc v1 0 1 0.1\n.endc\nr1 a 0 1k\n.end\n"
+    control = "* generated\nbtie a 0 I=1e-3*v(a)\n.control\ndc v1 0 1 0.1\n.endc\n"
+    assert post.hold_deck(deck, control) == ("title\nv1 a 0 1\n* generated\nbtie a 0 I=1e-3*v(a)\n.control\n"
+                                             "dc v1 0 1 0.1\n.endc\nr1 a 0 1k\n.end\n")
     with pytest.raises(post.measure.MeasureError):
         post.hold_deck(deck.replace("r1 a 0 1k", ".control\nop\n.endc"), control)
     with pytest.raises(post.measure.MeasureError):

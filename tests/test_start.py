@@ -38,12 +38,8 @@ def test_sweep_pulls_sit_on_each_patterns_low_node():
     assert len(gates) == 2
     assert all("(v(vdd_src)-0.35)/0.05" in gate and "v(hold_enable)" in gate for gate in gates)
     assert "vhold_enable hold_enable 0 0" in lines
-    # the rail tie and the keepers act only with the enable
-    assert "bhold_rail vdd vrail I=0.001*v(hold_enable)*(v(vdd)-v(vrail))" in lines
-    keepers = [line for line in lines if line.startswith("bkeep_")]
-    assert len(keepers) == 16 + 8
-    assert all("v(hold_enable)" in line for line in keepers)
-    assert "bkeep_xbank_ql3 x1.xcore.xbank.ql3 0 I=0.0001*v(hold_enable)*v(x1.xcore.xbank.ql3)" in keepers
+    # the rail tie and the keepers sit in the sweeps' runs only, never in the transient deck
+    assert not [line for line in lines if line.startswith("bhold_rail") or line.startswith("bkeep_")]
 
 
 def test_sweep_control_runs_one_dc_a_pattern():
@@ -55,6 +51,12 @@ def test_sweep_control_runs_one_dc_a_pattern():
         text = "\n".join(lines)
         assert text.count("x1.xcore.xarray.xr15c15.qb") == 2  # saved and written
         assert f"wrdata hold{pattern}.txt" in text
+        # the sweep's own elements come ahead of its control block
+        control = lines.index(".control")
+        assert "bhold_rail vdd vrail I=0.001*(v(vdd)-v(vrail))" in lines[:control]
+        keepers = [line for line in lines[:control] if line.startswith("bkeep_")]
+        assert len(keepers) == 16 + 8
+        assert "bkeep_xbank_ql3 x1.xcore.xbank.ql3 0 I=0.0001*v(x1.xcore.xbank.ql3)" in keepers
 
 
 @pytest.mark.parametrize("name", ["macro_start.inc", "macro_start_inverse.inc", "core_start.inc",

@@ -19,7 +19,8 @@ while the swept supply is above HOLD_RELEASE_V. The pulls are exactly zero from 
 They are B sources, which draw no mismatch.
 The canary cells and the column output latches are latches too, and the first of them to lose its state in the
 sweep made the solver fall back to gmin stepping, which reset every core cell at that point. In the sweeps they
-are held by pulls that stay on.
+are held by pulls that stay on, which the sweeps' control files carry ahead of their control block, with the rail
+tie, so that drips.post adds them to the sweeps' runs only.
 benches/retention_sweep_checkerboard.ctl, benches/retention_sweep_inverse.ctl: the control blocks of the two hold
 sweeps, which drips.post runs in place of the transient's, one ngspice run each.
 """
@@ -80,12 +81,6 @@ def hold_pulls_sweep(array):
     ramp = f"min(1, max(0, (v(vdd_src)-{HOLD_RELEASE_V})/0.05))"
     yield f"bhold_a hold_a 0 V=v(hold_enable)*(1-v(hold_select))*{ramp}"
     yield f"bhold_b hold_b 0 V=v(hold_enable)*v(hold_select)*{ramp}"
-    yield "* The rail switch and pass device are in subthreshold across the DRV range, where 2.5 nA of array leakage"
-    yield "* left VRAIL 12 mV under the supply at 0.10 V (tt), so the sweep ties VRAIL to the supply."
-    yield f"bhold_rail vdd vrail I={RAIL_TIE_CONDUCTANCE:g}*v(hold_enable)*(v(vdd)-v(vrail))"
-    for node in latch_nodes(array.rsplit(".", 1)[0]):
-        name = node.replace("x1.xcore.", "").replace(".", "_")
-        yield f"bkeep_{name} {node} 0 I={HOLD_CONDUCTANCE:g}*v(hold_enable)*v({node})"
     for row, col, bit in cells():
         cell = f"{array}.xr{row}c{col}"
         q_low, qb_low = PATTERNS[bit], PATTERNS[1 - bit]
@@ -119,10 +114,22 @@ def continued(command, words, width=110):
     return lines + [line]
 
 
+def sweep_elements(array):
+    """Bench elements that only the hold sweeps' runs carry: a tie from the supply to VRAIL, and keepers on the
+    canary cells and the output latches. In the transient deck the tie, though it carried no current, stopped the
+    run at its first clock edge (all 15 retention runs at 250 ns)."""
+    yield "* The rail switch and pass device are in subthreshold across the DRV range, where 2.5 nA of array leakage"
+    yield "* left VRAIL 12 mV under the supply at 0.10 V (tt), so the sweep ties VRAIL to the supply."
+    yield f"bhold_rail vdd vrail I={RAIL_TIE_CONDUCTANCE:g}*(v(vdd)-v(vrail))"
+    for node in latch_nodes(array.rsplit(".", 1)[0]):
+        name = node.replace("x1.xcore.", "").replace(".", "_")
+        yield f"bkeep_{name} {node} 0 I={HOLD_CONDUCTANCE:g}*v({node})"
+
+
 def sweep_control(array, pattern):
     """One dc analysis a run, because a second analysis finds d_cosim spent."""
     vectors = sweep_vectors(array)
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "", "* BIAS OFF, PULLS ON",
+    lines = list(sweep_elements(array)) + ["", ".control", "set wr_singlescale", "set wr_vecnames", "", "* BIAS OFF, PULLS ON",
              "alter vreference dc=0", "alter vhold_enable dc=1", f"alter vhold_select dc={pattern}", "",
              "* HOLD SWEEP",
              "* The first core cell to lose its data ends the sweep's use, and the solver may stop a few points",

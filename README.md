@@ -22,10 +22,10 @@ In active mode the regulator's pass device is fully on and the array runs at VDD
 | Block | File | Contents |
 |---|---|---|
 | drips_array | cells/drips_array.spice (written by tools/gen_array.py) | 16 x 16 6T cells, precharge to VRAIL, write drivers, latch sense amplifiers, row decoder and word-line drivers on VDD, clock-phase timing |
-| drips_canary_bank | cells/drips_canary_bank.spice | four sets of a '1' and a '0' canary, each the core cell at four times its widths behind a PMOS header with a matched PMOS sink; the '1' canary's high node is disturbed by a core-type NMOS and the '0' canary's low node by a core-type PMOS, both biased from the set's VCTRL tap and switched by TRIM; TRIM decode, bias monitor, eight detectors |
+| drips_canary_bank | cells/drips_canary_bank.spice | four sets of a '1' and a '0' canary behind PMOS headers at VCTRL with matched PMOS sinks, a word-line hold level that sets a defined disturb current, TRIM decode, bias monitor, eight detectors |
 | drips_detector | cells/drips_detector.spice | PMOS-input subthreshold pair with a built-in offset, then an NMOS common-source stage to a rail-to-rail FAIL |
 | drips_bias_monitor | cells/drips_bias_monitor.spice | a 400 um PMOS stack in strong inversion against an NBIAS mirror, buffered, so its output rises when NBIAS is absent; one in the bank forces FAIL, one in the regulator holds the pass device on |
-| drips_string | cells/drips_string.spice | 100-unit rhigh string from VREF with a five-level transmission-gate tree on CODE, a second 100-unit string for the VCTRL taps at 0.26, 0.28, 0.29 and 0.30 V so that no canary current reaches VTGT, NBIAS diode |
+| drips_string | cells/drips_string.spice | 100-unit rhigh string from VREF, five-level transmission-gate tree on CODE, VCTRL taps at 10, 30, 50 and 70 mV, NBIAS diode |
 | drips_regulator | cells/drips_regulator.spice | NMOS-input 5T OTA, 2:1 feedback tap for CODE 16 to 31, PMOS pass device, NBIAS bleed, a 4 pF cap_cmim behind a 5 kOhm zero resistor and 1 pF directly on the rail, and a 40 um switch, driven by ISOLATE, that ties VRAIL to VDD in active mode, and a bias monitor that holds the pass device fully on while NBIAS is absent |
 | drips_core | cells/drips_core.spice | connects the four leaf blocks, with estimated wire loads |
 | drips_cal | rtl/drips_cal.sv, cells/drips_cal.spice | calibration FSM with Gray-coded CODE and the ISOLATE output, run in ngspice through d_cosim and Icarus with kit buffer cells on every input and output |

@@ -215,7 +215,8 @@ stability benches at every corner.
 ## Canary that tracks the core
 
 Found while rebuilding the canary (block runs of one set and `signoff sim` of canary_step and canary_dc), in an
-independent review of the rebuild (doc/design_review.rst, C1 to C7) and in whole-macro runs.
+independent review of the rebuild (doc/design_review.rst, C1 to C7) and in whole-macro runs. The rebuild is in the
+history (commit 3d94a9a and its merge 9e295e2) and not in the macro, for the last reason below.
 
 - **Disturb and header on one VCTRL were too slow.** With the disturb gates and the header gate on the same tap the
   virtual supply sat near VRAIL less 0.2 V and a canary 20 mV below its trip flipped in 0.9 to 1.9 us. The headers'
@@ -237,6 +238,18 @@ independent review of the rebuild (doc/design_review.rst, C1 to C7) and in whole
 - **The DC trip bench's `.nodeset` did not hold the written canaries**, so several trips read the sweep's start
   value. Its canaries now start from bench pulls that are off over the trip range, and the bench fails unless every
   canary starts with its written sign.
+- **Set 3 on a 0.32 V tap was unsafe.** Its DC trip was 0.331 V at tt while it failed only at CODE 0, 9 mV under
+  its own trip, and 0.335 V at ss_cold, where it never failed. Sets 2 and 3 moved to 0.29 and 0.30 V; with mismatch
+  set 3 still reached 0.331 V at tt (canary_dc, sample 1).
+- **The rebuilt canary stopped the whole macro's operating point.** In the sign-off run of 7267bc0 the retention
+  bench's operating point failed after gmin and source stepping at tt sample 1, ss_cold sample 2 and ff_hot sample 1,
+  and the retention run at ss_cold of the earlier rebuild had stopped at 250 ns. Hand runs of the tt sample 1 deck
+  (a 300 ns transient) converged with the first-cut bank in its place, and with the rebuilt bank less its '1'
+  disturb device (the NMOS on the high node with its gate on the tap), and failed with the rebuilt bank less its '0'
+  disturb, with half-width '1' disturbs, with `.ic` on both nodes of each canary, with `.ic` on the low nodes only,
+  with nodesets on the virtual supplies and without `noopiter`. Without any `.ic` on the canaries tt sample 1
+  converged, but ss_cold sample 2, ff_hot sample 1 and fs_hot sample 1 did not. The first-cut canary is back in the
+  macro, and with it and the new bias monitors both ss_cold sample 2 and fs_hot sample 1 converged.
 
 ## Bias monitor and missing reference
 
@@ -249,8 +262,8 @@ independent review of the rebuild (doc/design_review.rst, C1 to C7) and in whole
   bias monitor, which holds the pass gate low while NBIAS is absent.
 - **The detectors' own bias check stopped the whole macro's operating point at ss_cold.** An enabled detector
   without bias was to park its output high through a 400 um stack against an NBIAS mirror, and with it the
-  retention bench's operating point failed at ss_cold (gmin and source stepping both failed), while the same deck
-  with the earlier detector converged. A shorting switch on the stack of the disabled detectors did not help. The
+  retention bench's operating point failed at ss_cold sample 1 (gmin and source stepping both failed, with the
+  rebuilt canary in the bank), while the same deck with the earlier detector converged. A shorting switch on the stack of the disabled detectors did not help. The
   detector is back to its biased-only form, and the bank's bias monitor alone forces FAIL through the OR (the
   detector's park stays open in signoff/pending).
 
