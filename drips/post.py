@@ -143,27 +143,39 @@ def hold_figures(folder, stopped=(False, False)):
     return worst, figures
 
 
-def retention_figures(folder, vdd, stopped=(False, False)):
+def transient_figures(folder, vdd):
+    """The retention transient's own figures: the calibrated rail, the lock and the read errors."""
     figures = {}
-
     search = measure.read_table(folder / "search.txt", ["v(clk)", STBY, "v(locked)", "v(vrail)", "v(hold)"])
     time = search["scale"]
     hold_start = measure.first_rise(time, search["v(hold)"], 0.5)
-    rail = measure.value_at(time, search["v(vrail)"], hold_start)
-    figures["rail_v"] = round(rail, 4)
+    figures["rail_v"] = round(measure.value_at(time, search["v(vrail)"], hold_start), 4)
     figures["lock_cycles"] = measure.lock_cycles(search, vdd, stby=STBY)
 
     read = measure.read_table(folder / "read.txt", ["v(strobe)", *Q_NAMES])
     figures["errors"] = measure.count_read_errors(read, Q_NAMES, measure.checkerboard(), vdd)
+    return figures
 
+
+def retention_figures(folder, vdd, stopped=(False, False)):
+    figures = transient_figures(folder, vdd)
     worst, held = hold_figures(folder, stopped)
-    figures["margin_mv"] = round((rail - worst) * 1000, 2)
+    figures["margin_mv"] = round((figures["rail_v"] - worst) * 1000, 2)
     return figures | held
 
 
 def retention(folder, vdd):
-    stopped = run_hold_sweeps(folder)
-    return retention_figures(folder, vdd, stopped)
+    """The transient's figures, and the margin from the hold sweeps. Where a sweep fails, margin_mv and
+    worst_drv_v are left out, so their rows fail as not measured, and the transient's figures still stand."""
+    figures = transient_figures(folder, vdd)
+    try:
+        stopped = run_hold_sweeps(folder)
+        worst, held = hold_figures(folder, stopped)
+    except measure.MeasureError as error:
+        print(f"post retention: margin_mv not measured: {error}", file=sys.stderr)
+        return figures
+    figures["margin_mv"] = round((figures["rail_v"] - worst) * 1000, 2)
+    return figures | held
 
 
 def ripple_figures(folder, vdd):

@@ -197,3 +197,16 @@ def test_hold_sweeps_without_deck_fail(tmp_path):
 def test_retention_without_search_data_fails(tmp_path):
     with pytest.raises(post.measure.MeasureError):
         post.retention_figures(tmp_path, VDD)
+
+
+def test_failed_hold_sweep_leaves_the_margin_out_and_keeps_the_transient(tmp_path, capsys):
+    figures = post.retention(retention_folder(tmp_path), VDD)
+    assert "margin_mv" not in figures and "worst_drv_v" not in figures
+    assert figures["errors"] == 0 and figures["lock_cycles"] == 66
+    assert "margin_mv not measured" in capsys.readouterr().err
+
+
+def test_retention_without_transient_data_fails_even_before_the_sweeps(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        post.retention(tmp_path, VDD)
+

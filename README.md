@@ -69,18 +69,66 @@ have five segments (tools/gen_clock.py writes them). The stability bench loads t
 cells held in the written checkerboard (benches/stability_hold.inc), and fails unless every cell is split by at
 least 0.8 of the rail.
 
-A lock of 71 cycles at 0.341 to 0.351 V is the floor lock at CODE 2: at ff_hot and sf_hot the first-cut canary
-fails at CODE 0 or not at all. The canary that tracks the core comes with the hold sweep, and until then
-rail_margin has no figure. The FSM alone locks in 47 cycles for a fail at CODE 12, 71 for a fail at CODE 0 or the
-floor lock, and 76 with one extra step up (`logic`). Splitting the rail capacitor took the ripple from 16.1 to
-28.8 mV (the `signoff run` of a05c0f7) to 7.4 to 8.2 mV, with the phase margin from 62.6 to 83.8 degrees on the
-old stand-in load to 59.7 to 78.6 on the array.
+### Hold sweep and margin
+
+After each retention run its post script (drips.post) runs two more ngspice runs of the same deck, one for the
+checkerboard and one for its inverse, with the deck's control block replaced by a DC sweep of the macro's supply
+from 0.40 to 0.06 V in 5 mV steps (benches/retention_sweep_checkerboard.ctl and retention_sweep_inverse.ctl). The
+instances, their order and the seed are those of the transient, so every cell has the same mismatch draw (a pytest
+case on a small deck shows the draws equal, including a device drawn after the last cell). VREF is held at 0 V, so
+the bleed, the OTA tail and the canary sinks are off, and d_cosim holds STBY and ISOLATE low, so the pass device and
+the rail switch are on. Because both are in subthreshold across the DRV range, a bench conductance of 1 mS ties
+VRAIL to the swept supply; each sweep fails unless VDD minus VRAIL stays under 5 mV. Bench pulls hold every cell's
+written data above 0.35 V and are exactly zero below, and each sweep fails unless every cell is split by more than
+0.9 of the supply, with its written sign, at 0.35 V. The canaries and the column output latches are held through
+the sweep, because the first of them to lose its state made the solver's gmin stepping reset every core cell.
+
+A sweep is read down to the first cell that loses its data, whose DRV is that data's highest. There the solver may
+reset the other cells or stop a few points lower, and drips.post accepts only that stop message, below the first
+lost cell. So the sweeps give the highest DRV of each data (worst_drv_v, the higher of the two), not every cell's.
+margin_mv is the calibrated rail (rail_v, read at the end of the hold) less worst_drv_v.
+
+{MARGIN_PARAGRAPH}
 
 Leakage. One bit cell leaks 24 pA at 1.2 V and 6.5 pA at 0.34 V at tt, and 1.01 nA and 0.49 nA at ff_hot (DC runs
 of one cell). The process has little DIBL, so the ratio at the 0.30 V floor is already 0.47 at ff_hot, and the
 leakage bench reads 0.355 (99 nA at the lock against 280 nA at 1.2 V). The stretch row's 0.2 is out of reach by
 rail scaling alone. The whole array at the lock leaks about 1.7 nA at tt and 100 nA at ff_hot, far below the
 3.4 uA that the string, regulator and detectors draw, so at 256 bits the calibration saves less than it costs.
+
+## Canary
+
+The macro still carries the first-cut canary: four sets of a '1' and a '0' cell behind PMOS headers at VCTRL, with a
+disturb current through the hold-vector access devices set by a word-line level mirrored from NBIAS. Its disturb is
+a fixed current, so it fails when its header and pull-up can no longer source that current, which makes it a PMOS
+threshold monitor and not a replica of the core's failure. At ss_cold it trips near 0.36 V (DC), so the search locks
+more than 250 mV above the worst core cell there.
+
+A rebuilt canary fails by the core's own mechanism: each set is the core cell at four times its widths behind a
+header whose gate sits on VSS, the '1' cell's high node is disturbed by a core-type NMOS (0.8/0.13 um) whose gate
+sits on the set's tap, and the '0' cell's low node by a core-type PMOS (3.2/0.13 um) whose source sits on the tap and
+whose gate and drain sit on that node. TRIM switches both disturbs, and the taps (0.26, 0.28, 0.29 and 0.30 V) have
+their own rhigh string so that no canary current reaches VTGT. Its block benches run at every corner, but in the
+whole macro its '1' disturb stopped the retention bench's operating point at most corners and samples (design
+notes), so it is kept in the history (commit 3d94a9a) and not in the macro. Its figures, from `signoff sim` of
+canary_dc and canary_step at 3d94a9a without mismatch, set 0 (the set that TRIM = 0 selects):
+
+| Corner | VCTRL0 (V) | DC trip (V), '1' / '0' cell | Stepped trip (V) | FAIL after the CODE step (ns) | Search ends on | Lock (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.258 | 0.277 / 0.277 | 0.160 (below the floor) | 667 | floor | 0.341 |
+| ss_cold | 0.260 | 0.271 / 0.271 | no fail down to 0.154 | | floor | 0.340 |
+| ff_hot | 0.238 | 0.269 / 0.255 | 0.263 (below the floor) | 270 | floor | 0.343 |
+| sf_hot | 0.245 | 0.223 / 0.271 | 0.242 (below the floor) | 474 | floor | 0.342 |
+| fs_hot | 0.257 | 0.347 / 0.347 | 0.342 (CODE 2) | 457 | canary fail at CODE 2 | 0.381 |
+
+Only at fs_hot does the rebuilt canary trip above the 0.30 V floor, and there it fails at the first code below its
+DC trip within 457 ns, with its virtual supply within 0.01 mV of settled. Elsewhere it trips below the floor and its
+DC trip stays under 0.327 V, so the floor lock at 0.34 V sits 64 to 73 mV above it. Against the worst core DRVs of
+block runs (0.114, 0.126, 0.122, 0.150 and 0.198 V) these locks are 183 to 227 mV above the core. With two mismatch
+samples, set 0 at fs_hot failed at CODE 0 (lock 0.348 V) and at CODE 2 (lock 0.380 V), and set 3 reached a DC trip
+of 0.331 V at tt. An independent review of the rebuild (doc/design_review.rst, C1 to C7) found its '0' disturbs
+loading the reference string, which the separate tap string and the TRIM switches now prevent, and that its trip
+follows the tap more than the core's DRV.
 
 ## Budgets
 
@@ -122,8 +170,10 @@ to four times slower than the slower of the two.
 In the search every clock edge costs about 30 accepted points while the kit buffers that pass it switch in 10 ps
 steps, and every FSM output event about 35 more, so a two-cycle search step takes about 200 points. The host's
 clock stops from 42 us until the wake-up, the read strobe is a B source that sets no breakpoint, and the clock
-edges last 100 ps. The block benches (canary_step, detector, regulator_dc, array_block, vref_missing) hold no row
-and are not run by `signoff run`; their figures in this README come from hand runs of the first cut.
+edges last 100 ps. The block benches canary_step, canary_dc, detector, regulator_dc and array_block hold no row and
+are not run by `signoff run`. canary_step and canary_dc were run with `signoff sim` on the rebuilt canary (Canary,
+above), the detector bench with the bias monitor at every corner, and the other figures come from hand runs of the
+first cut.
 
 ## Use
 
