@@ -136,7 +136,7 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - ``canary_step`` and ``canary_dc`` at every corner; ``rail_margin`` on all 15 samples
      - Open. The rebuilt canary (commit 3d94a9a) meets its block targets at every corner (README, Canary), but its
        '1' disturb stopped the whole macro's operating point at most corners and samples, so the first-cut canary
-       stays in the macro. {RAIL_MARGIN}
+       stays in the macro. ``rail_margin`` in the clean-clone run at c58add2: 178 to 260 mV where the hold sweeps measured it (tt sample 2 over the limit at 260 mV, locked at 0.40 V); not measured at ss_cold and at tt sample 1 (signoff/pending).
    * - R12
      - FAIL enters several FSM flops unsynchronised, so a split at CODE 12 or 30 gives a wrong lock or an ERROR
        without CAL_ERR.
@@ -160,7 +160,7 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
        in the regulator holds the pass device on. The detectors' own park was dropped (design notes).
      - ``vref_missing`` at tt and ff_hot, with VREF removed during the transient after a normal start; ``detector``
        at every corner
-     - {VREF} The monitor reads 0.01 to 3.1 uV with NBIAS and VDD without it at all five corners (``detector``
+     - ``vref_missing`` (``signoff sim`` at 8ce0211, before the regulator's monitor): CAL_ERR 3 cycles after the search start at tt and ff_hot, LOCKED low, 0 read errors; VRAIL at least 0.9944 VDD at tt, but 0.879 VDD at ff_hot, where the unbiased OTA turned the pass device off. A scratch copy with a bias monitor in the regulator held at least 0.994 VDD over the first 8 us at ff_hot; the regulator's monitor as built had not finished its run in the bench when this was written. The monitor reads 0.01 to 3.1 uV with NBIAS and VDD without it at all five corners (``detector``
        bench of the monitor branch), and draws 9 to 24 nA. The detectors do not park high without bias
        (signoff/pending, detector_park).
    * - R15
@@ -270,7 +270,7 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - VREF held at 0 V through the sweeps, and a bench conductance of 1 mS from the swept supply to VRAIL, because
        the rail switch and pass device are in subthreshold across the DRV range.
      - The sweep's own check (VDD minus VRAIL under 5 mV) in every retention run
-     - {HOLD_DROP}
+     - Met where the sweeps ran: VDD minus VRAIL at most 4 uV over every sweep of the clean-clone run at c58add2 (11.6 mV at 0.10 V without the tie, hand run at tt sample 1). The checkerboard sweep found no first operating point at ss_cold samples 2 and 3 (design notes).
    * - R30
      - The DC deck has no shown way to start from the written pattern, and draws depend on instance order.
      - blocking
@@ -278,7 +278,7 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
        every cell; each sweep a second run of the bench's own deck, so the instances, their order and the seed are
        the same.
      - The sweep's start check in every retention run; tests/test_hold_sweep.py (draws and planted offset)
-     - {HOLD_START}
+     - Met where the sweeps ran: every cell split by more than 0.9 of the supply with its written sign at 0.35 V in each sweep of the clean-clone run at c58add2; the draws test passes (probe currents equal to 1e-9 with and without the pulls, and a removed cell shifts the later draw).
    * - R31
      - SLEEP rising during the wake-up raises READY for one cycle.
      - minor

@@ -40,25 +40,33 @@ string's selection tree has its leaves in reflected order, so every search step 
 
 ## Results
 
-Every figure comes from the schematic, in the clean-clone run of `.ci/run` at 0d96bc8 (`make test`, whose
-`signoff run signoff/drips.toml` ended SIGNOFF OPEN with only the rows of signoff/pending open), unless another run
-is named. The specification's rows and their limits are in signoff/drips.limits.toml, and wake_rush_current is the
-project's own row.
+The retention figures below come from the schematic, in the clean-clone run of `.ci/run` at c58add2 (a clone of
+main with a read-only copy of the shared folder beside it, empty HOME, CI=true). That run had not finished when this
+was written: every function and retention run had ended, and ripple, standby, leakage, stability and vref_missing
+were still running, so their figures here are those of the clean-clone run at 0d96bc8 (first-cut canary, before the
+bias monitors) unless marked. An asterisk marks the three samples whose hold sweep failed in that run, where
+drips.post then printed no figure at all; their transient figures were read from that run's own data files with
+drips.post's transient_figures, which the post has used since. "stop" is a run that stopped, "n/m" a figure not
+measured. The specification's rows and their limits are in signoff/drips.limits.toml; wake_rush_current and the
+vref_missing rows are the project's own.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | State |
 |---|---|---|---|---|---|---|---|
 | function_tt, function (read errors at CODE 10) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| retention_errors, samples 1 to 3 | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
-| lock_cycles, samples 1 to 3 | 80 | 69, 69, 63 | 63, 65, 59 | 71, 71, 71 | 71, 71, 71 | 69, 69, 65 | met |
-| calibrated rail (rail_v, V), samples 1 to 3 | | 0.369, 0.359, 0.419 | 0.427, 0.396, 0.458 | 0.351, 0.341, 0.341 | 0.351, 0.341, 0.341 | 0.369, 0.359, 0.400 | printed |
-| wake_rush_current (mA), samples 1 to 3 | 2 | 0.38, 0.40, 0.38 | 0.22, 0.23, 0.22 | 0.60, 0.63, 0.62 | 0.31, 0.33, 0.33 | 0.24, 0.25, 0.25 | met |
-| rail_margin, rail_margin_tight | 60 to 250, 120 mV | | | | | | not measured, no hold sweep yet |
-| ripple_rail (mV) | 25 | 8.0 | 7.5 | 8.2 | 7.4 | 7.8 | met on the schematic bank |
-| ripple_trips | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic bank |
+| retention_errors, samples 1 to 3 | 0 | 0*, 0, 0 | stop, 0*, 0* | 0, 0, n/m | 0, 0, n/m | n/m, n/m, n/m | pending (ss_cold sample 1 stops) |
+| lock_cycles, samples 1 to 3 | 80 | 65*, 65, 69 | stop, 61*, 65* | 71, 71, n/m | 71, 71, n/m | n/m, n/m, n/m | pending (same) |
+| calibrated rail (rail_v, V) |  | 0.4091*, 0.3975, 0.3593 | stop, 0.4354*, 0.3977* | 0.3511, 0.3411, n/m | 0.3508, 0.3405, n/m | n/m, n/m, n/m | printed |
+| wake_rush_current (mA) | 2 | 0.37, 0.39, 0.39 | 0.22, 0.22, 0.23 | 0.60, 0.63, 0.62 | 0.31, 0.33, 0.33 | n/m, n/m, n/m | pending (same) |
+| worst core DRV (worst_drv_v, V) |  | n/m, 0.1377, 0.1277 | stop, n/m, n/m | 0.1276, 0.1326, n/m | 0.1579, 0.1628, n/m | n/m, n/m, n/m | printed |
+| rail_margin (mV) | 60 to 250 | n/m, 260, 232 | stop, n/m, n/m | 223, 208, n/m | 193, 178, n/m | n/m, n/m, n/m | pending |
+| rail_margin_tight (stretch) | 120 mV | | | | | | missed wherever measured, out of reach (below) |
+| ripple_rail (mV), 0d96bc8 | 25 | 8.0 | 7.5 | 8.2 | 7.4 | 7.8 | met on the schematic bank |
+| ripple_trips, 0d96bc8 | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic bank |
 | ripple_extracted_bank | 1 | 0 | 0 | 0 | 0 | 0 | pending, bank not drawn |
-| standby_current (uA) | 6 | 3.36 | | | | | met |
-| leakage_ratio (stretch) | 0.2 | | | 0.355 | | | missed, out of reach (below) |
-| loop_phase_margin (deg), CODE 0 / 31 | 45 | 64.7 / 73.4 | 62.6 / 71.3 | 59.7 / 71.4 | 61.9 / 73.6 | 69.7 / 78.6 | met, array as the load |
+| standby_current (uA), 0d96bc8 | 6 | 3.36 | | | | | met before the monitors (about 50 nA more expected) |
+| leakage_ratio (stretch), 0d96bc8 | 0.2 | | | 0.355 | | | missed, out of reach |
+| loop_phase_margin (deg), CODE 0 / 31, 0d96bc8 | 45 | 64.7 / 73.4 | 62.6 / 71.3 | 59.7 / 71.4 | 61.9 / 73.6 | 69.7 / 78.6 | met, array as the load |
+| vref_missing_cal_err, _rail, _locked, _errors, 8ce0211 | 4 cycles, 0.99, 0.1 V, 0 | 3.0, 0.9944, 0.84 mV, 0 | | 3.0, 0.879, 1.06 mV, 0 | | | rail missed at ff_hot before the regulator's monitor; not run since |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
 
 The function bench writes the checkerboard, holds it for 20 us in standby at CODE 10 and reads it back. The
@@ -88,7 +96,17 @@ reset the other cells or stop a few points lower, and drips.post accepts only th
 lost cell. So the sweeps give the highest DRV of each data (worst_drv_v, the higher of the two), not every cell's.
 margin_mv is the calibrated rail (rail_v, read at the end of the hold) less worst_drv_v.
 
-{MARGIN_PARAGRAPH}
+The locks follow the first-cut canary: a fail at CODE 1 to 5 at tt and ss_cold (0.36 to 0.44 V) and the floor
+lock at ff_hot and sf_hot (0.34 to 0.35 V). The hold sweeps put each sample's worst core DRV at 0.128 to 0.138 V
+at tt, 0.128 to 0.133 V at ff_hot and 0.158 to 0.163 V at sf_hot, so the margin runs from 178 to 260 mV where it
+was measured: tt sample 2 misses the 250 mV limit by 10 mV (locked at 0.40 V), and the floor locks give
+178 to 223 mV. The checkerboard sweep found no operating point at its first point (0.40 V) at ss_cold samples 2
+and 3, and diverged at tt sample 1, so those margins are not measured. With a worst DRV near 0.13 V, as at tt,
+the ss_cold locks at 0.40 and 0.44 V would sit about 270 and 305 mV above the core (an estimate), over the limit:
+the first-cut canary's PMOS-threshold trip (R11). rail_margin stays pending with these figures.
+
+The tight stretch row (at most 120 mV) is out of reach wherever the worst DRV is under 0.22 V, because no lock can
+sit below CODE 2 (0.34 V): the floor lock alone gives 0.34 V less 0.128 to 0.163 V, 177 to 212 mV.
 
 Leakage. One bit cell leaks 24 pA at 1.2 V and 6.5 pA at 0.34 V at tt, and 1.01 nA and 0.49 nA at ff_hot (DC runs
 of one cell). The process has little DIBL, so the ratio at the 0.30 V floor is already 0.47 at ff_hot, and the
@@ -143,9 +161,9 @@ follows the tap more than the core's DRV.
 | VRAIL one-code step | 200 ns | 142 to 316 ns at tt, 209 to 532 ns at ss_cold (hand runs of the first cut) |
 | Canary trip after the step | 350 ns | about 280 ns at tt, 518 ns at ss_cold (`canary_step`, first cut) |
 | Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
-| Newton iterations, one retention run | 50,000 | 59,100 to 64,400 |
-| Newton iterations, one function run | 30,000 | 32,300 to 33,900 |
-| Newton iterations, whole `signoff run` | 1.2 million | 1.37 million |
+| Newton iterations, one retention run | 50,000 | 60,700 to 74,200 for the transient and 15,300 to 55,300 for its hold sweeps (c58add2) |
+| Newton iterations, one function run | 30,000 | 32,600 to 34,500 (c58add2) |
+| Newton iterations, whole `signoff run` | 1.2 million | 1.37 million at 0d96bc8; the run at c58add2 had not finished when this was written |
 
 ## Simulation cost
 
@@ -158,8 +176,8 @@ to four times slower than the slower of the two.
 
 | Bench | Runs | Simulated | Newton iterations a run | Accepted points a run | CPU a run, 0d96bc8 / a05c0f7 |
 |---|---|---|---|---|---|
-| function | 5 corners | 39.5 us | 32,300 to 33,900 | 7,270 to 7,510 | 197 to 215 s in a05c0f7 |
-| retention | 5 corners x 3 samples | 72 us | 59,100 to 64,400 | 14,000 to 15,200 | 1,120 to 1,230 s / 360 to 431 s |
+| function | 5 corners | 39.5 us | 32,600 to 34,500 (c58add2) | 8,500 to 8,910 (c58add2) | 197 to 215 s in a05c0f7 |
+| retention | 5 corners x 3 samples | 72 us, then two DC sweeps | 60,700 to 74,200, and 15,300 to 55,300 for the sweeps (c58add2) | 14,000 to 15,200 (0d96bc8) | 1,120 to 1,230 s / 360 to 431 s for the transient |
 | ripple | 5 corners | 52 us | 36,700 to 40,100 | 9,260 to 9,740 | about 710 s / 204 to 246 s |
 | standby | tt | 52 us | 38,800 | 9,330 | 711 s / 164 s |
 | leakage | ff_hot | 60 us | 45,900 | 11,320 | 823 s / 197 s |

@@ -289,3 +289,18 @@ Found on hand runs of the retention bench's hold decks at tt, sample 1, built fr
   aborts at 0.1125 V at tt). The sweep is read down to its first lost cell only, drips.post accepts exactly that
   stop message below it and nothing else, and the sweep therefore gives each data's highest DRV, not every cell's.
 - **Spice3 gmin stepping from 1e-10 S** (`gminsteps=2` or 4) could not find the sweep's first operating point.
+- **The rail tie stopped every retention transient.** With the tie (a B source from VDD to VRAIL, scaled by an
+  enable source held at 0 V) in the transient deck, all 15 retention runs of the clean-clone run at f06fabd stopped
+  with "timestep too small" at 250 ns, the first clock edge, though the tie carried no current. The same deck
+  without the tie and the keepers ran through (hand run, tt sample 1), so both now sit only in the sweeps' runs:
+  drips.post adds the lines ahead of the control block in each sweep file.
+- **Open: the sweep's first point fails at ss_cold, and a tt sweep diverged.** In the clean-clone run at c58add2 the
+  checkerboard sweep of ss_cold samples 2 and 3 found no operating point at 0.40 V ("no such vector v(vdd)"), and
+  that of tt sample 1 stopped on "0.0001, inf out of range" in a pull's expression. drips.post then leaves
+  margin_mv out for that sample and keeps the transient's own figures.
+
+## Whole-macro runs with the bias monitors
+
+- **Open: ss_cold sample 1 stops in its read pass.** With the two bias monitors added, every later device draws
+  another mismatch sample, and the retention run at ss_cold sample 1 of the clean-clone run at c58add2 stopped with
+  "timestep too small" at 69.75 us, in the read pass (it completed before the change).
