@@ -301,6 +301,6 @@ Found on hand runs of the retention bench's hold decks at tt, sample 1, built fr
 
 ## Whole-macro runs with the bias monitors
 
-- **Open: ss_cold sample 1 stops in its read pass.** With the two bias monitors added, every later device draws
-  another mismatch sample, and the retention run at ss_cold sample 1 of the clean-clone run at c58add2 stopped with
-  "timestep too small" at 69.75 us, in the read pass (it completed before the change).
+- **Open: two retention runs stop in their read pass.** With the two bias monitors added, every later device draws
+  another mismatch sample, and in the clean-clone run at c58add2 ss_cold sample 1 and fs_hot sample 2 stopped with
+  "timestep too small" at 69.75 and 63.60 us, in the read pass (both completed before the change).
