@@ -42,9 +42,9 @@ string's selection tree has its leaves in reflected order, so every search step 
 
 The retention figures below come from the schematic, in the clean-clone run of `.ci/run` at c58add2 (a clone of
 main with a read-only copy of the shared folder beside it, empty HOME, CI=true). That run had not finished when this
-was written: every function run, 14 of the 15 retention transients and the ripple runs at tt and ss_cold had ended, and the
-rest were still running, so their figures here are those of the clean-clone run at 0d96bc8 (first-cut canary, before the
-bias monitors) unless marked. An asterisk marks the three samples whose hold sweep failed in that run, where
+was written: every function, ripple and stability run and 14 of the 15 retention transients had ended, and
+standby, leakage, vref_missing and one retention run were still running, so the figures of those rows are from
+earlier runs, as marked (0d96bc8: first-cut canary, before the bias monitors). An asterisk marks the three samples whose hold sweep failed in that run, where
 drips.post then printed no figure at all; their transient figures were read from that run's own data files with
 drips.post's transient_figures, which the post has used since. "stop" is a run that stopped, "n/m" a figure not
 measured. The specification's rows and their limits are in signoff/drips.limits.toml; wake_rush_current and the
@@ -53,19 +53,19 @@ vref_missing rows are the project's own.
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | State |
 |---|---|---|---|---|---|---|---|
 | function_tt, function (read errors at CODE 10) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| retention_errors, samples 1 to 3 | 0 | 0*, 0, 0 | stop, 0*, 0* | 0, 0, n/m | 0, 0, n/m | n/m, stop, n/m | pending (ss_cold sample 1 and fs_hot sample 2 stop) |
-| lock_cycles, samples 1 to 3 | 80 | 65*, 65, 69 | stop, 61*, 65* | 71, 71, n/m | 71, 71, n/m | n/m, stop, n/m | pending (same) |
-| calibrated rail (rail_v, V) |  | 0.4091*, 0.3975, 0.3593 | stop, 0.4354*, 0.3977* | 0.3511, 0.3411, n/m | 0.3508, 0.3405, n/m | n/m, stop, n/m | printed |
-| wake_rush_current (mA) | 2 | 0.37, 0.39, 0.39 | 0.22, 0.22, 0.23 | 0.60, 0.63, 0.62 | 0.31, 0.33, 0.33 | 0.24, 0.25, n/m | pending (same) |
-| worst core DRV (worst_drv_v, V) |  | n/m, 0.1377, 0.1277 | stop, n/m, n/m | 0.1276, 0.1326, n/m | 0.1579, 0.1628, n/m | n/m, stop, n/m | printed |
-| rail_margin (mV) | 60 to 250 | n/m, 260, 232 | stop, n/m, n/m | 223, 208, n/m | 193, 178, n/m | n/m, stop, n/m | pending |
+| retention_errors, samples 1 to 3 | 0 | 0*, 0, 0 | stop, 0*, 0* | 0, 0, n/m | 0, 0, n/m | 0, stop, 0 | pending (ss_cold sample 1 and fs_hot sample 2 stop) |
+| lock_cycles, samples 1 to 3 | 80 | 65*, 65, 69 | stop, 61*, 65* | 71, 71, n/m | 71, 71, n/m | 67, stop, 69 | pending (same) |
+| calibrated rail (rail_v, V) |  | 0.4091*, 0.3975, 0.3593 | stop, 0.4354*, 0.3977* | 0.3511, 0.3411, n/m | 0.3508, 0.3405, n/m | 0.389, stop, 0.3598 | printed |
+| wake_rush_current (mA) | 2 | 0.37, 0.39, 0.39 | 0.22, 0.22, 0.23 | 0.60, 0.63, 0.62 | 0.31, 0.33, 0.33 | 0.24, 0.25, 0.25 | pending (same) |
+| worst core DRV (worst_drv_v, V) |  | n/m, 0.1377, 0.1277 | stop, n/m, n/m | 0.1276, 0.1326, n/m | 0.1579, 0.1628, n/m | 0.213, stop, 0.1979 | printed |
+| rail_margin (mV) | 60 to 250 | n/m, 260, 232 | stop, n/m, n/m | 223, 208, n/m | 193, 178, n/m | 176, stop, 162 | pending |
 | rail_margin_tight (stretch) | 120 mV | | | | | | missed wherever measured, out of reach (below) |
-| ripple_rail (mV), 0d96bc8 (c58add2 at tt and ss_cold) | 25 | 8.0 (8.04) | 7.5 (7.63) | 8.2 | 7.4 | 7.8 | met on the schematic bank |
-| ripple_trips, 0d96bc8 (c58add2 at tt and ss_cold) | 0 | 0 (0) | 0 (0) | 0 | 0 | 0 | met on the schematic bank |
+| ripple_rail (mV) | 25 | 8.04 | 7.63 | 8.25 | 7.47 | 7.88 | met on the schematic bank |
+| ripple_trips | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic bank |
 | ripple_extracted_bank | 1 | 0 | 0 | 0 | 0 | 0 | pending, bank not drawn |
 | standby_current (uA), 0d96bc8 | 6 | 3.36 | | | | | met before the monitors (about 50 nA more expected) |
 | leakage_ratio (stretch), 0d96bc8 | 0.2 | | | 0.355 | | | missed, out of reach |
-| loop_phase_margin (deg), CODE 0 / 31, 0d96bc8 | 45 | 64.7 / 73.4 | 62.6 / 71.3 | 59.7 / 71.4 | 61.9 / 73.6 | 69.7 / 78.6 | met, array as the load |
+| loop_phase_margin (deg), CODE 0 / 31 | 45 | 64.3 / 73.0 | 62.1 / 70.9 | 59.3 / 71.0 | 61.5 / 73.3 | 69.3 / 78.3 | met, array as the load |
 | vref_missing_cal_err, _rail, _locked, _errors, 8ce0211 | 4 cycles, 0.99, 0.1 V, 0 | 3.0, 0.9944, 0.84 mV, 0 | | 3.0, 0.879, 1.06 mV, 0 | | | rail missed at ff_hot before the regulator's monitor; not run since |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
 
