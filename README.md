@@ -40,7 +40,7 @@ string's selection tree has its leaves in reflected order, so every search step 
 
 ## Results
 
-The retention figures below come from the schematic, in the clean-clone run of `.ci/run` at c58add2 (a clone of
+The figures below come from the schematic, in the clean-clone run of `.ci/run` at c58add2 (a clone of
 main with a read-only copy of the shared folder beside it, empty HOME, CI=true). That run had not finished when this
 was written: every function, ripple and stability run and 14 of the 15 retention transients had ended, and
 standby, leakage, vref_missing and one retention run were still running, so the figures of those rows are from
