@@ -136,7 +136,7 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - ``canary_step`` and ``canary_dc`` at every corner; ``rail_margin`` on all 15 samples
      - Open. The rebuilt canary (commit 3d94a9a) meets its block targets at every corner (README, Canary), but its
        '1' disturb stopped the whole macro's operating point at most corners and samples, so the first-cut canary
-       stays in the macro. ``rail_margin`` in the clean-clone run at c58add2: 178 to 260 mV where the hold sweeps measured it (tt sample 2 over the limit at 260 mV, locked at 0.40 V); not measured at ss_cold and at tt sample 1 (signoff/pending).
+       stays in the macro. ``rail_margin`` in the clean-clone run at c58add2: 162 to 260 mV where the hold sweeps measured it (tt sample 2 over the limit at 260 mV, locked at 0.40 V); not measured at ss_cold, ff_hot sample 3 and tt sample 1 (signoff/pending).
    * - R12
      - FAIL enters several FSM flops unsynchronised, so a split at CODE 12 or 30 gives a wrong lock or an ERROR
        without CAL_ERR.

@@ -42,9 +42,9 @@ string's selection tree has its leaves in reflected order, so every search step 
 
 The figures below come from the schematic, in the clean-clone run of `.ci/run` at c58add2 (a clone of
 main with a read-only copy of the shared folder beside it, empty HOME, CI=true). That run had not finished when this
-was written: every function, ripple and stability run and 14 of the 15 retention transients had ended, and
-standby, leakage, vref_missing and one retention run were still running, so the figures of those rows are from
-earlier runs, as marked (0d96bc8: first-cut canary, before the bias monitors). An asterisk marks the three samples whose hold sweep failed in that run, where
+was written: every other bench had ended, and
+vref_missing was still running, so the figures of those rows are from
+earlier runs, as marked (0d96bc8: first-cut canary, before the bias monitors). An asterisk marks the four samples whose hold sweep failed in that run, where
 drips.post then printed no figure at all; their transient figures were read from that run's own data files with
 drips.post's transient_figures, which the post has used since. "stop" is a run that stopped, "n/m" a figure not
 measured. The specification's rows and their limits are in signoff/drips.limits.toml; wake_rush_current and the
@@ -53,18 +53,18 @@ vref_missing rows are the project's own.
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | State |
 |---|---|---|---|---|---|---|---|
 | function_tt, function (read errors at CODE 10) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| retention_errors, samples 1 to 3 | 0 | 0*, 0, 0 | stop, 0*, 0* | 0, 0, n/m | 0, 0, n/m | 0, stop, 0 | pending (ss_cold sample 1 and fs_hot sample 2 stop) |
-| lock_cycles, samples 1 to 3 | 80 | 65*, 65, 69 | stop, 61*, 65* | 71, 71, n/m | 71, 71, n/m | 67, stop, 69 | pending (same) |
-| calibrated rail (rail_v, V) |  | 0.4091*, 0.3975, 0.3593 | stop, 0.4354*, 0.3977* | 0.3511, 0.3411, n/m | 0.3508, 0.3405, n/m | 0.389, stop, 0.3598 | printed |
+| retention_errors, samples 1 to 3 | 0 | 0*, 0, 0 | stop, 0*, 0* | 0, 0, 0* | 0, 0, 0 | 0, stop, 0 | pending (ss_cold sample 1 and fs_hot sample 2 stop) |
+| lock_cycles, samples 1 to 3 | 80 | 65*, 65, 69 | stop, 61*, 65* | 71, 71, 71* | 71, 71, 71 | 67, stop, 69 | pending (same) |
+| calibrated rail (rail_v, V) |  | 0.4091*, 0.3975, 0.3593 | stop, 0.4354*, 0.3977* | 0.3511, 0.3411, 0.3412* | 0.3508, 0.3405, 0.3408 | 0.389, stop, 0.3598 | printed |
 | wake_rush_current (mA) | 2 | 0.37, 0.39, 0.39 | 0.22, 0.22, 0.23 | 0.60, 0.63, 0.62 | 0.31, 0.33, 0.33 | 0.24, 0.25, 0.25 | pending (same) |
-| worst core DRV (worst_drv_v, V) |  | n/m, 0.1377, 0.1277 | stop, n/m, n/m | 0.1276, 0.1326, n/m | 0.1579, 0.1628, n/m | 0.213, stop, 0.1979 | printed |
-| rail_margin (mV) | 60 to 250 | n/m, 260, 232 | stop, n/m, n/m | 223, 208, n/m | 193, 178, n/m | 176, stop, 162 | pending |
+| worst core DRV (worst_drv_v, V) |  | n/m, 0.1377, 0.1277 | stop, n/m, n/m | 0.1276, 0.1326, n/m | 0.1579, 0.1628, 0.1579 | 0.213, stop, 0.1979 | printed |
+| rail_margin (mV) | 60 to 250 | n/m, 260, 232 | stop, n/m, n/m | 223, 208, n/m | 193, 178, 183 | 176, stop, 162 | pending |
 | rail_margin_tight (stretch) | 120 mV | | | | | | missed wherever measured, out of reach (below) |
 | ripple_rail (mV) | 25 | 8.04 | 7.63 | 8.25 | 7.47 | 7.88 | met on the schematic bank |
 | ripple_trips | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic bank |
 | ripple_extracted_bank | 1 | 0 | 0 | 0 | 0 | 0 | pending, bank not drawn |
-| standby_current (uA), 0d96bc8 | 6 | 3.36 | | | | | met before the monitors (about 50 nA more expected) |
-| leakage_ratio (stretch), 0d96bc8 | 0.2 | | | 0.355 | | | missed, out of reach |
+| standby_current (uA) | 6 | 3.39 | | | | | met |
+| leakage_ratio (stretch) | 0.2 | | | 0.355 | | | missed, out of reach |
 | loop_phase_margin (deg), CODE 0 / 31 | 45 | 64.3 / 73.0 | 62.1 / 70.9 | 59.3 / 71.0 | 61.5 / 73.3 | 69.3 / 78.3 | met, array as the load |
 | vref_missing_cal_err, _rail, _locked, _errors, 8ce0211 | 4 cycles, 0.99, 0.1 V, 0 | 3.0, 0.9944, 0.84 mV, 0 | | 3.0, 0.879, 1.06 mV, 0 | | | rail missed at ff_hot before the regulator's monitor; not run since |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
@@ -98,15 +98,16 @@ margin_mv is the calibrated rail (rail_v, read at the end of the hold) less wors
 
 The locks follow the first-cut canary: a fail at CODE 1 to 5 at tt and ss_cold (0.36 to 0.44 V) and the floor
 lock at ff_hot and sf_hot (0.34 to 0.35 V). The hold sweeps put each sample's worst core DRV at 0.128 to 0.138 V
-at tt, 0.128 to 0.133 V at ff_hot and 0.158 to 0.163 V at sf_hot, so the margin runs from 178 to 260 mV where it
+at tt, 0.128 to 0.133 V at ff_hot, 0.158 to 0.163 V at sf_hot and 0.198 to 0.213 V at fs_hot, so the margin runs
+from 162 to 260 mV where it
 was measured: tt sample 2 misses the 250 mV limit by 10 mV (locked at 0.40 V), and the floor locks give
-178 to 223 mV. The checkerboard sweep found no operating point at its first point (0.40 V) at ss_cold samples 2
+176 to 223 mV. The checkerboard sweep found no operating point at its first point (0.40 V) at ss_cold samples 2
 and 3, and diverged at tt sample 1, so those margins are not measured. With a worst DRV near 0.13 V, as at tt,
 the ss_cold locks at 0.40 and 0.44 V would sit about 270 and 305 mV above the core (an estimate), over the limit:
 the first-cut canary's PMOS-threshold trip (R11). rail_margin stays pending with these figures.
 
 The tight stretch row (at most 120 mV) is out of reach wherever the worst DRV is under 0.22 V, because no lock can
-sit below CODE 2 (0.34 V): the floor lock alone gives 0.34 V less 0.128 to 0.163 V, 177 to 212 mV.
+sit below CODE 2 (0.34 V): the floor lock alone gives 0.34 V less 0.128 to 0.213 V, 127 to 212 mV.
 
 Leakage. One bit cell leaks 24 pA at 1.2 V and 6.5 pA at 0.34 V at tt, and 1.01 nA and 0.49 nA at ff_hot (DC runs
 of one cell). The process has little DIBL, so the ratio at the 0.30 V floor is already 0.47 at ff_hot, and the

@@ -295,7 +295,8 @@ Found on hand runs of the retention bench's hold decks at tt, sample 1, built fr
   without the tie and the keepers ran through (hand run, tt sample 1), so both now sit only in the sweeps' runs:
   drips.post adds the lines ahead of the control block in each sweep file.
 - **Open: the sweep's first point fails at ss_cold, and a tt sweep diverged.** In the clean-clone run at c58add2 the
-  checkerboard sweep of ss_cold samples 2 and 3 found no operating point at 0.40 V ("no such vector v(vdd)"), and
+  checkerboard sweep of ss_cold samples 2 and 3, and the inverse sweep of ff_hot sample 3, found no operating point at
+  0.40 V ("no such vector v(vdd)"), and
   that of tt sample 1 stopped on "0.0001, inf out of range" in a pull's expression. drips.post then leaves
   margin_mv out for that sample and keeps the transient's own figures.
 
