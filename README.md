@@ -102,7 +102,7 @@ at tt, 0.128 to 0.133 V at ff_hot, 0.158 to 0.163 V at sf_hot and 0.198 to 0.213
 from 162 to 260 mV where it
 was measured: tt sample 2 misses the 250 mV limit by 10 mV (locked at 0.40 V), and the floor locks give
 176 to 223 mV. The checkerboard sweep found no operating point at its first point (0.40 V) at ss_cold samples 2
-and 3, and diverged at tt sample 1, so those margins are not measured. With a worst DRV near 0.13 V, as at tt,
+and 3 (the inverse sweep at ff_hot sample 3), and diverged at tt sample 1, so those margins are not measured. With a worst DRV near 0.13 V, as at tt,
 the ss_cold locks at 0.40 and 0.44 V would sit about 270 and 305 mV above the core (an estimate), over the limit:
 the first-cut canary's PMOS-threshold trip (R11). rail_margin stays pending with these figures.
 
