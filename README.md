@@ -162,7 +162,7 @@ follows the tap more than the core's DRV.
 | VRAIL one-code step | 200 ns | 142 to 316 ns at tt, 209 to 532 ns at ss_cold (hand runs of the first cut) |
 | Canary trip after the step | 350 ns | about 280 ns at tt, 518 ns at ss_cold (`canary_step`, first cut) |
 | Detector resolve | 100 ns | 59 ns at tt, 104 ns at ss_cold (`detector`) |
-| Newton iterations, one retention run | 50,000 | 60,700 to 74,200 for the transient and 15,300 to 55,300 for its hold sweeps (c58add2) |
+| Newton iterations, one retention run | 50,000 | 58,200 to 80,300 for the transient and 7,000 to 82,300 for its hold sweeps (c58add2) |
 | Newton iterations, one function run | 30,000 | 32,600 to 34,500 (c58add2) |
 | Newton iterations, whole `signoff run` | 1.2 million | 1.37 million at 0d96bc8; the run at c58add2 had not finished when this was written |
 
@@ -178,7 +178,7 @@ to four times slower than the slower of the two.
 | Bench | Runs | Simulated | Newton iterations a run | Accepted points a run | CPU a run, 0d96bc8 / a05c0f7 |
 |---|---|---|---|---|---|
 | function | 5 corners | 39.5 us | 32,600 to 34,500 (c58add2) | 8,500 to 8,910 (c58add2) | 197 to 215 s in a05c0f7 |
-| retention | 5 corners x 3 samples | 72 us, then two DC sweeps | 60,700 to 74,200, and 15,300 to 55,300 for the sweeps (c58add2) | 14,000 to 15,200 (0d96bc8) | 1,120 to 1,230 s / 360 to 431 s for the transient |
+| retention | 5 corners x 3 samples | 72 us, then two DC sweeps | 58,200 to 80,300, and 7,000 to 82,300 for the sweeps (c58add2) | 14,000 to 15,200 (0d96bc8) | 1,120 to 1,230 s / 360 to 431 s for the transient |
 | ripple | 5 corners | 52 us | 36,700 to 40,100 | 9,260 to 9,740 | about 710 s / 204 to 246 s |
 | standby | tt | 52 us | 38,800 | 9,330 | 711 s / 164 s |
 | leakage | ff_hot | 60 us | 45,900 | 11,320 | 823 s / 197 s |
