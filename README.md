@@ -41,10 +41,8 @@ string's selection tree has its leaves in reflected order, so every search step 
 ## Results
 
 The figures below come from the schematic, in the clean-clone run of `.ci/run` at c58add2 (a clone of
-main with a read-only copy of the shared folder beside it, empty HOME, CI=true). That run had not finished when this
-was written: every other bench had ended, and
-vref_missing was still running, so the figures of those rows are from
-earlier runs, as marked (0d96bc8: first-cut canary, before the bias monitors). An asterisk marks the four samples whose hold sweep failed in that run, where
+main with a read-only copy of the shared folder beside it, empty HOME, CI=true). In that run every bench ended and the run took 95 minutes; its verdict was SIGNOFF FAIL, because the retention rows, which
+were not yet pending there, had no value at six samples. An asterisk marks the four samples whose hold sweep failed in that run, where
 drips.post then printed no figure at all; their transient figures were read from that run's own data files with
 drips.post's transient_figures, which the post has used since. "stop" is a run that stopped, "n/m" a figure not
 measured. The specification's rows and their limits are in signoff/drips.limits.toml; wake_rush_current and the
@@ -66,7 +64,7 @@ vref_missing rows are the project's own.
 | standby_current (uA) | 6 | 3.39 | | | | | met |
 | leakage_ratio (stretch) | 0.2 | | | 0.355 | | | missed, out of reach |
 | loop_phase_margin (deg), CODE 0 / 31 | 45 | 64.3 / 73.0 | 62.1 / 70.9 | 59.3 / 71.0 | 61.5 / 73.3 | 69.3 / 78.3 | met, array as the load |
-| vref_missing_cal_err, _rail, _locked, _errors, 8ce0211 | 4 cycles, 0.99, 0.1 V, 0 | 3.0, 0.9944, 0.84 mV, 0 | | 3.0, 0.879, 1.06 mV, 0 | | | rail missed at ff_hot before the regulator's monitor; not run since |
+| vref_missing_cal_err, _rail, _locked, _errors | 4 cycles, 0.99, 0.1 V, 0 | 3.0, 0.9944, 0.84 mV, 0 | | 3.0, 0.9941, 1.06 mV, 0 | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
 
 The function bench writes the checkerboard, holds it for 20 us in standby at CODE 10 and reads it back. The
