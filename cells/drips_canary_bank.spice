@@ -2,18 +2,34 @@
 .include drips_bias_monitor.spice
 
 .subckt drips_canary_cell VV VSS Q QB BL BLB WL RST
-XPD1 Q QB VSS VSS sg13_lv_nmos w=0.80u l=0.26u ng=1  ; core sizes doubled
-XPD2 QB Q VSS VSS sg13_lv_nmos w=0.80u l=0.26u ng=1
-XPU1 Q QB VV VV sg13_lv_pmos w=0.30u l=0.26u ng=1
-XPU2 QB Q VV VV sg13_lv_pmos w=0.30u l=0.26u ng=1
-XAX1 BL WL Q VSS sg13_lv_nmos w=0.40u l=0.26u ng=1
-XAX2 BLB WL QB VSS sg13_lv_nmos w=0.40u l=0.26u ng=1
+XPD1 Q QB VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1  ; core cell at 4x width, faster flip against the detector load
+XPD2 QB Q VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=1
+XPU1 Q QB VV VV sg13_lv_pmos w=0.60u l=0.13u ng=1
+XPU2 QB Q VV VV sg13_lv_pmos w=0.60u l=0.13u ng=1
+XAX1 BL WL Q VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
+XAX2 BLB WL QB VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
 * Reset ties Q to the virtual supply through an NMOS, which cannot raise Q above it,
 * so the virtual supply is never lifted. A reset that pulled QB alone kicked Q below
 * ground through the cell's gate overlaps, and the weak pull-up could not restore it.
 XRS QB RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XRP VV RST Q VSS sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum, its channel charge kicks Q at release
 .ends drips_canary_cell
+
+* The '1' cell holds Q with its pull-up against an NMOS whose gate sits on the string tap, so the
+* disturb follows the NMOS leakage and the trip lies near the tap plus the PMOS threshold.
+.subckt drips_canary_one VV VVR VSS Q QB DN RST
+XC VV VSS Q QB VSS VVR VSS RST drips_canary_cell  ; hold vector, BL low and BLB on the rail, word line low
+XDN Q DN VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1  ; half the pull-down, trip set by the tap
+.ends drips_canary_one
+
+* The '0' cell holds QB with its pull-down against a PMOS from the tap, the mirror image of the
+* '1' cell. The PMOS has its gate on QB, so it conducts only from the tap into QB. With its gate
+* low, a flipped QB drove microamps back into the string and lifted every tap, VTGT included.
+* Its well sits on the virtual supply with the pull-ups.
+.subckt drips_canary_zero VV VVR VSS Q QB DC RST
+XC VV VSS Q QB VSS VVR VSS RST drips_canary_cell  ; same hold vector as the '1' cell
+XDP QB QB DC VV sg13_lv_pmos w=3.2u l=0.13u ng=1  ; twice the pull-down, balances sf against fs
+.ends drips_canary_zero
 
 .subckt drips_canary_bank VDD VRAIL VSS CRST TRIM1 TRIM0 VCTRL3 VCTRL2 VCTRL1 VCTRL0 NBIAS FAIL
 
@@ -47,95 +63,93 @@ XD3NB EN3 TB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XE3P ENB3 EN3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XE3N ENB3 EN3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* HOLD WORD LINE
-* The hold word line sits at the gate voltage of an access-sized diode carrying a current
-* mirrored from NBIAS, so each hold-vector access device passes a defined disturb current.
-* A leakage-driven canary takes microseconds to flip near its trip.
-XG1 PG NBIAS VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1  ; about 15 nA
-XG2 PG PG VDD VDD sg13_lv_pmos w=0.6u l=2u ng=1  ; 2:1 down
-XG3 WLH PG VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
-XG4 WLH WLH VSS VSS sg13_lv_nmos w=0.40u l=0.26u ng=1  ; matches the access device
-XC1 WLH VSS cap_cmim w=5u l=5u  ; holds WLH against VDD ripple
-
 * SET 0
-XW0P WL0 EN0 WLH VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XW0N WL0 ENB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XW0P DN0 EN0 VCTRL0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XW0N DN0 ENB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XZ0P DC0 EN0 VCTRL0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; '0' disturb source, off in unselected sets so only one set loads its tap
+XZ0N DC0 ENB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XS0P SG0 EN0 NBIAS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XS0N SG0 ENB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XHH0 VVH0 VCTRL0 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.5u ng=1  ; header
-XKH0 KDH0 VSS VVH0 VVH0 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink matched to header
+XHH0 VVH0 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header, gate low so the tap sets only the disturb
+XKH0 KDH0 VSS VVH0 VVH0 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink of the header's type and length
 XLH0 KDH0 SG0 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1  ; switch, limits active-mode sink
-XCH0 VVH0 VSS QH0 QBH0 VSS VRAIL WL0 CRST drips_canary_cell
+XCH0 VVH0 VRAIL VSS QH0 QBH0 DN0 CRST drips_canary_one
 XFH0 VDD VSS QH0 QBH0 EN0 NBIAS FH0 drips_detector
 XWH0 VVH0 VSS cparasitic c=2f
 XVH0 VVH0 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
-XHL0 VVL0 VCTRL0 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.5u ng=1  ; header
-XKL0 KDL0 VSS VVL0 VVL0 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink matched to header
-XLL0 KDL0 SG0 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1  ; switch, limits active-mode sink
-XCL0 VVL0 VSS QBL0 QL0 VSS VRAIL WL0 CRST drips_canary_cell  ; mirrored '0' cell
+XHL0 VVL0 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header
+XKL0 KDL0 VSS VVL0 VVL0 sg13_lv_pmos w=0.3u l=0.5u ng=1
+XLL0 KDL0 SG0 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
+XCL0 VVL0 VRAIL VSS QBL0 QL0 DC0 CRST drips_canary_zero  ; Q and QB named as stored
 XFL0 VDD VSS QBL0 QL0 EN0 NBIAS FL0 drips_detector
 XWL0 VVL0 VSS cparasitic c=2f
-XVL0 VVL0 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
+XVL0 VVL0 VSS cap_cmim w=1.8u l=1.8u
 
 * SET 1
-XW1P WL1 EN1 WLH VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XW1N WL1 ENB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XW1P DN1 EN1 VCTRL1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XW1N DN1 ENB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XZ1P DC1 EN1 VCTRL1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XZ1N DC1 ENB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XS1P SG1 EN1 NBIAS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XS1N SG1 ENB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XHH1 VVH1 VCTRL1 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.5u ng=1  ; header
-XKH1 KDH1 VSS VVH1 VVH1 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink matched to header
+XHH1 VVH1 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header, gate low so the tap sets only the disturb
+XKH1 KDH1 VSS VVH1 VVH1 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink of the header's type and length
 XLH1 KDH1 SG1 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1  ; switch, limits active-mode sink
-XCH1 VVH1 VSS QH1 QBH1 VSS VRAIL WL1 CRST drips_canary_cell
+XCH1 VVH1 VRAIL VSS QH1 QBH1 DN1 CRST drips_canary_one
 XFH1 VDD VSS QH1 QBH1 EN1 NBIAS FH1 drips_detector
 XWH1 VVH1 VSS cparasitic c=2f
 XVH1 VVH1 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
-XHL1 VVL1 VCTRL1 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.5u ng=1  ; header
-XKL1 KDL1 VSS VVL1 VVL1 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink matched to header
-XLL1 KDL1 SG1 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1  ; switch, limits active-mode sink
-XCL1 VVL1 VSS QBL1 QL1 VSS VRAIL WL1 CRST drips_canary_cell  ; mirrored '0' cell
+XHL1 VVL1 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header
+XKL1 KDL1 VSS VVL1 VVL1 sg13_lv_pmos w=0.3u l=0.5u ng=1
+XLL1 KDL1 SG1 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
+XCL1 VVL1 VRAIL VSS QBL1 QL1 DC1 CRST drips_canary_zero  ; Q and QB named as stored
 XFL1 VDD VSS QBL1 QL1 EN1 NBIAS FL1 drips_detector
 XWL1 VVL1 VSS cparasitic c=2f
-XVL1 VVL1 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
+XVL1 VVL1 VSS cap_cmim w=1.8u l=1.8u
 
 * SET 2
-XW2P WL2 EN2 WLH VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XW2N WL2 ENB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XW2P DN2 EN2 VCTRL2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XW2N DN2 ENB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XZ2P DC2 EN2 VCTRL2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XZ2N DC2 ENB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XS2P SG2 EN2 NBIAS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XS2N SG2 ENB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XHH2 VVH2 VCTRL2 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.5u ng=1  ; header
-XKH2 KDH2 VSS VVH2 VVH2 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink matched to header
+XHH2 VVH2 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header, gate low so the tap sets only the disturb
+XKH2 KDH2 VSS VVH2 VVH2 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink of the header's type and length
 XLH2 KDH2 SG2 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1  ; switch, limits active-mode sink
-XCH2 VVH2 VSS QH2 QBH2 VSS VRAIL WL2 CRST drips_canary_cell
+XCH2 VVH2 VRAIL VSS QH2 QBH2 DN2 CRST drips_canary_one
 XFH2 VDD VSS QH2 QBH2 EN2 NBIAS FH2 drips_detector
 XWH2 VVH2 VSS cparasitic c=2f
 XVH2 VVH2 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
-XHL2 VVL2 VCTRL2 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.5u ng=1  ; header
-XKL2 KDL2 VSS VVL2 VVL2 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink matched to header
-XLL2 KDL2 SG2 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1  ; switch, limits active-mode sink
-XCL2 VVL2 VSS QBL2 QL2 VSS VRAIL WL2 CRST drips_canary_cell  ; mirrored '0' cell
+XHL2 VVL2 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header
+XKL2 KDL2 VSS VVL2 VVL2 sg13_lv_pmos w=0.3u l=0.5u ng=1
+XLL2 KDL2 SG2 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
+XCL2 VVL2 VRAIL VSS QBL2 QL2 DC2 CRST drips_canary_zero  ; Q and QB named as stored
 XFL2 VDD VSS QBL2 QL2 EN2 NBIAS FL2 drips_detector
 XWL2 VVL2 VSS cparasitic c=2f
-XVL2 VVL2 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
+XVL2 VVL2 VSS cap_cmim w=1.8u l=1.8u
 
 * SET 3
-XW3P WL3 EN3 WLH VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XW3N WL3 ENB3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XW3P DN3 EN3 VCTRL3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XW3N DN3 ENB3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XZ3P DC3 EN3 VCTRL3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XZ3N DC3 ENB3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XS3P SG3 EN3 NBIAS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XS3N SG3 ENB3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XHH3 VVH3 VCTRL3 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.5u ng=1  ; header
-XKH3 KDH3 VSS VVH3 VVH3 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink matched to header
+XHH3 VVH3 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header, gate low so the tap sets only the disturb
+XKH3 KDH3 VSS VVH3 VVH3 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink of the header's type and length
 XLH3 KDH3 SG3 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1  ; switch, limits active-mode sink
-XCH3 VVH3 VSS QH3 QBH3 VSS VRAIL WL3 CRST drips_canary_cell
+XCH3 VVH3 VRAIL VSS QH3 QBH3 DN3 CRST drips_canary_one
 XFH3 VDD VSS QH3 QBH3 EN3 NBIAS FH3 drips_detector
 XWH3 VVH3 VSS cparasitic c=2f
 XVH3 VVH3 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
-XHL3 VVL3 VCTRL3 VRAIL VRAIL sg13_lv_pmos w=0.3u l=0.5u ng=1  ; header
-XKL3 KDL3 VSS VVL3 VVL3 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink matched to header
-XLL3 KDL3 SG3 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1  ; switch, limits active-mode sink
-XCL3 VVL3 VSS QBL3 QL3 VSS VRAIL WL3 CRST drips_canary_cell  ; mirrored '0' cell
+XHL3 VVL3 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header
+XKL3 KDL3 VSS VVL3 VVL3 sg13_lv_pmos w=0.3u l=0.5u ng=1
+XLL3 KDL3 SG3 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
+XCL3 VVL3 VRAIL VSS QBL3 QL3 DC3 CRST drips_canary_zero  ; Q and QB named as stored
 XFL3 VDD VSS QBL3 QL3 EN3 NBIAS FL3 drips_detector
 XWL3 VVL3 VSS cparasitic c=2f
-XVL3 VVL3 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
+XVL3 VVL3 VSS cap_cmim w=1.8u l=1.8u
 
 * BIAS MONITOR
 XMON VDD VSS NBIAS MON drips_bias_monitor

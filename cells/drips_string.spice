@@ -103,12 +103,117 @@ XRS3 T3 T2 VSS rhigh w=0.5u l=3u b=0
 XRS2 T2 T1 VSS rhigh w=0.5u l=3u b=0
 XRS1 T1 VSS VSS rhigh w=0.5u l=3u b=0
 
-* CANARY HEADER TAPS
-* Move a VCTRL level by changing its tap number alone, the strap carries no current.
-XRV0 T1 VCTRL0 VSS rhigh w=0.5u l=1u b=0  ; 10 mV, trip near 0.31 V at tt
-XRV1 T3 VCTRL1 VSS rhigh w=0.5u l=1u b=0
-XRV2 T5 VCTRL2 VSS rhigh w=0.5u l=1u b=0
-XRV3 T7 VCTRL3 VSS rhigh w=0.5u l=1u b=0
+* CANARY TAP STRING
+* The VCTRL taps have their own string. The selected set's '0' disturb draws up to about 270 nA
+* from its tap at ff_hot, and on the reference string that pulled VTGT, and so every code, down by
+* 16 to 50 mV. Node K<k> sits at k x 10 mV.
+XRK100 VREF K99 VSS rhigh w=0.5u l=3u b=0  ; same unit as the reference string, 1.0 uA
+XRK99 K99 K98 VSS rhigh w=0.5u l=3u b=0
+XRK98 K98 K97 VSS rhigh w=0.5u l=3u b=0
+XRK97 K97 K96 VSS rhigh w=0.5u l=3u b=0
+XRK96 K96 K95 VSS rhigh w=0.5u l=3u b=0
+XRK95 K95 K94 VSS rhigh w=0.5u l=3u b=0
+XRK94 K94 K93 VSS rhigh w=0.5u l=3u b=0
+XRK93 K93 K92 VSS rhigh w=0.5u l=3u b=0
+XRK92 K92 K91 VSS rhigh w=0.5u l=3u b=0
+XRK91 K91 K90 VSS rhigh w=0.5u l=3u b=0
+XRK90 K90 K89 VSS rhigh w=0.5u l=3u b=0
+XRK89 K89 K88 VSS rhigh w=0.5u l=3u b=0
+XRK88 K88 K87 VSS rhigh w=0.5u l=3u b=0
+XRK87 K87 K86 VSS rhigh w=0.5u l=3u b=0
+XRK86 K86 K85 VSS rhigh w=0.5u l=3u b=0
+XRK85 K85 K84 VSS rhigh w=0.5u l=3u b=0
+XRK84 K84 K83 VSS rhigh w=0.5u l=3u b=0
+XRK83 K83 K82 VSS rhigh w=0.5u l=3u b=0
+XRK82 K82 K81 VSS rhigh w=0.5u l=3u b=0
+XRK81 K81 K80 VSS rhigh w=0.5u l=3u b=0
+XRK80 K80 K79 VSS rhigh w=0.5u l=3u b=0
+XRK79 K79 K78 VSS rhigh w=0.5u l=3u b=0
+XRK78 K78 K77 VSS rhigh w=0.5u l=3u b=0
+XRK77 K77 K76 VSS rhigh w=0.5u l=3u b=0
+XRK76 K76 K75 VSS rhigh w=0.5u l=3u b=0
+XRK75 K75 K74 VSS rhigh w=0.5u l=3u b=0
+XRK74 K74 K73 VSS rhigh w=0.5u l=3u b=0
+XRK73 K73 K72 VSS rhigh w=0.5u l=3u b=0
+XRK72 K72 K71 VSS rhigh w=0.5u l=3u b=0
+XRK71 K71 K70 VSS rhigh w=0.5u l=3u b=0
+XRK70 K70 K69 VSS rhigh w=0.5u l=3u b=0
+XRK69 K69 K68 VSS rhigh w=0.5u l=3u b=0
+XRK68 K68 K67 VSS rhigh w=0.5u l=3u b=0
+XRK67 K67 K66 VSS rhigh w=0.5u l=3u b=0
+XRK66 K66 K65 VSS rhigh w=0.5u l=3u b=0
+XRK65 K65 K64 VSS rhigh w=0.5u l=3u b=0
+XRK64 K64 K63 VSS rhigh w=0.5u l=3u b=0
+XRK63 K63 K62 VSS rhigh w=0.5u l=3u b=0
+XRK62 K62 K61 VSS rhigh w=0.5u l=3u b=0
+XRK61 K61 K60 VSS rhigh w=0.5u l=3u b=0
+XRK60 K60 K59 VSS rhigh w=0.5u l=3u b=0
+XRK59 K59 K58 VSS rhigh w=0.5u l=3u b=0
+XRK58 K58 K57 VSS rhigh w=0.5u l=3u b=0
+XRK57 K57 K56 VSS rhigh w=0.5u l=3u b=0
+XRK56 K56 K55 VSS rhigh w=0.5u l=3u b=0
+XRK55 K55 K54 VSS rhigh w=0.5u l=3u b=0
+XRK54 K54 K53 VSS rhigh w=0.5u l=3u b=0
+XRK53 K53 K52 VSS rhigh w=0.5u l=3u b=0
+XRK52 K52 K51 VSS rhigh w=0.5u l=3u b=0
+XRK51 K51 K50 VSS rhigh w=0.5u l=3u b=0
+XRK50 K50 K49 VSS rhigh w=0.5u l=3u b=0
+XRK49 K49 K48 VSS rhigh w=0.5u l=3u b=0
+XRK48 K48 K47 VSS rhigh w=0.5u l=3u b=0
+XRK47 K47 K46 VSS rhigh w=0.5u l=3u b=0
+XRK46 K46 K45 VSS rhigh w=0.5u l=3u b=0
+XRK45 K45 K44 VSS rhigh w=0.5u l=3u b=0
+XRK44 K44 K43 VSS rhigh w=0.5u l=3u b=0
+XRK43 K43 K42 VSS rhigh w=0.5u l=3u b=0
+XRK42 K42 K41 VSS rhigh w=0.5u l=3u b=0
+XRK41 K41 K40 VSS rhigh w=0.5u l=3u b=0
+XRK40 K40 K39 VSS rhigh w=0.5u l=3u b=0
+XRK39 K39 K38 VSS rhigh w=0.5u l=3u b=0
+XRK38 K38 K37 VSS rhigh w=0.5u l=3u b=0
+XRK37 K37 K36 VSS rhigh w=0.5u l=3u b=0
+XRK36 K36 K35 VSS rhigh w=0.5u l=3u b=0
+XRK35 K35 K34 VSS rhigh w=0.5u l=3u b=0
+XRK34 K34 K33 VSS rhigh w=0.5u l=3u b=0
+XRK33 K33 K32 VSS rhigh w=0.5u l=3u b=0
+XRK32 K32 K31 VSS rhigh w=0.5u l=3u b=0
+XRK31 K31 K30 VSS rhigh w=0.5u l=3u b=0
+XRK30 K30 K29 VSS rhigh w=0.5u l=3u b=0
+XRK29 K29 K28 VSS rhigh w=0.5u l=3u b=0
+XRK28 K28 K27 VSS rhigh w=0.5u l=3u b=0
+XRK27 K27 K26 VSS rhigh w=0.5u l=3u b=0
+XRK26 K26 K25 VSS rhigh w=0.5u l=3u b=0
+XRK25 K25 K24 VSS rhigh w=0.5u l=3u b=0
+XRK24 K24 K23 VSS rhigh w=0.5u l=3u b=0
+XRK23 K23 K22 VSS rhigh w=0.5u l=3u b=0
+XRK22 K22 K21 VSS rhigh w=0.5u l=3u b=0
+XRK21 K21 K20 VSS rhigh w=0.5u l=3u b=0
+XRK20 K20 K19 VSS rhigh w=0.5u l=3u b=0
+XRK19 K19 K18 VSS rhigh w=0.5u l=3u b=0
+XRK18 K18 K17 VSS rhigh w=0.5u l=3u b=0
+XRK17 K17 K16 VSS rhigh w=0.5u l=3u b=0
+XRK16 K16 K15 VSS rhigh w=0.5u l=3u b=0
+XRK15 K15 K14 VSS rhigh w=0.5u l=3u b=0
+XRK14 K14 K13 VSS rhigh w=0.5u l=3u b=0
+XRK13 K13 K12 VSS rhigh w=0.5u l=3u b=0
+XRK12 K12 K11 VSS rhigh w=0.5u l=3u b=0
+XRK11 K11 K10 VSS rhigh w=0.5u l=3u b=0
+XRK10 K10 K9 VSS rhigh w=0.5u l=3u b=0
+XRK9 K9 K8 VSS rhigh w=0.5u l=3u b=0
+XRK8 K8 K7 VSS rhigh w=0.5u l=3u b=0
+XRK7 K7 K6 VSS rhigh w=0.5u l=3u b=0
+XRK6 K6 K5 VSS rhigh w=0.5u l=3u b=0
+XRK5 K5 K4 VSS rhigh w=0.5u l=3u b=0
+XRK4 K4 K3 VSS rhigh w=0.5u l=3u b=0
+XRK3 K3 K2 VSS rhigh w=0.5u l=3u b=0
+XRK2 K2 K1 VSS rhigh w=0.5u l=3u b=0
+XRK1 K1 VSS VSS rhigh w=0.5u l=3u b=0
+
+* CANARY DISTURB TAPS
+* Move a VCTRL level by changing its tap number alone.
+XRV0 K26 VCTRL0 VSS rhigh w=0.5u l=1u b=0  ; 0.26 V, set 0 trips below the floor at tt
+XRV1 K28 VCTRL1 VSS rhigh w=0.5u l=1u b=0
+XRV2 K29 VCTRL2 VSS rhigh w=0.5u l=1u b=0
+XRV3 K30 VCTRL3 VSS rhigh w=0.5u l=1u b=0  ; highest tap whose DC trip stays under 0.327 V at tt and ss_cold
 
 * QUIET SUPPLY FOR THE SELECTION LOGIC
 * The switch drivers and switch wells sit on an RC-filtered copy of VDD. On VDD itself, supply

@@ -1,4 +1,4 @@
-"""Write the benches' start-state files: the 256 core cells, the column output latches and the canary cells.
+"""Write the benches' start-state files: the 256 core cells and the column output latches.
 
 Symmetric latches without mismatch sit at their metastable point in the operating point, and resolving all of them
 at once stops the transient, so every bench starts them from a defined state. Only one node of each latch is
@@ -42,7 +42,7 @@ def cells():
 
 
 def initial_conditions(core, inverse):
-    array, bank = f"{core}.xarray", f"{core}.xbank"
+    array = f"{core}.xarray"
     for row, col, bit in cells():
         bit ^= inverse
         cell = f"{array}.xr{row}c{col}"
@@ -52,9 +52,8 @@ def initial_conditions(core, inverse):
     for col in range(COLUMNS):
         yield f".ic v({array}.xcol{col}.lq)=0"
 
-    # canaries in their written state
-    for canary_set in range(4):
-        yield f".ic v({bank}.qh{canary_set})={{vdd}} v({bank}.ql{canary_set})=0"
+    # The canaries take no initial condition. Any .ic on a canary node, high or low, stopped the whole macro's
+    # operating point after gmin and source stepping, and the search rewrites every canary before its first sample.
 
 
 def hold_pulls(array):
