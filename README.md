@@ -94,15 +94,14 @@ reset the other cells or stop a few points lower, and drips.post accepts only th
 lost cell. So the sweeps give the highest DRV of each data (worst_drv_v, the higher of the two), not every cell's.
 margin_mv is the calibrated rail (rail_v, read at the end of the hold) less worst_drv_v.
 
-The locks follow the first-cut canary: a fail at CODE 1 to 5 at tt and ss_cold (0.36 to 0.44 V) and the floor
-lock at ff_hot and sf_hot (0.34 to 0.35 V). The hold sweeps put each sample's worst core DRV at 0.128 to 0.138 V
-at tt, 0.128 to 0.133 V at ff_hot, 0.158 to 0.163 V at sf_hot and 0.198 to 0.213 V at fs_hot, so the margin runs
-from 162 to 260 mV where it
-was measured: tt sample 2 misses the 250 mV limit by 10 mV (locked at 0.40 V), and the floor locks give
-176 to 223 mV. The checkerboard sweep found no operating point at its first point (0.40 V) at ss_cold samples 2
-and 3 (the inverse sweep at ff_hot sample 3), and diverged at tt sample 1, so those margins are not measured. With a worst DRV near 0.13 V, as at tt,
-the ss_cold locks at 0.40 and 0.44 V would sit about 270 and 305 mV above the core (an estimate), over the limit:
-the first-cut canary's PMOS-threshold trip (R11). rail_margin stays pending with these figures.
+In the clean-clone run of `.ci/run` at 33acbff (schematic), with the rebuilt canary in the macro, the search ended
+on the floor lock (0.338 to 0.342 V) at tt, ff_hot, sf_hot and fs_hot sample 1, and on a canary fail at fs_hot
+samples 2 and 3 (0.396 and 0.401 V). The hold sweeps put the worst core DRV at 0.133 to 0.143 V at ff_hot and tt,
+0.158 to 0.163 V at sf_hot and 0.208 to 0.228 V at fs_hot, so the margin is 113 to 210 mV at the 11 samples where it
+was measured, inside the 60 to 250 mV limits. Not measured: ss_cold samples 1 to 3, whose transients stop with
+"timestep too small" at the wake-up (61.25 to 65.25 us), and tt sample 1, whose hold sweep stopped at 0.150 V before
+any cell lost its data. rail_margin stays pending with these figures. That run's first-cut figures (c58add2, before):
+162 to 260 mV.
 
 The tight stretch row (at most 120 mV) is out of reach wherever the worst DRV is under 0.22 V, because no lock can
 sit below CODE 2 (0.34 V): the floor lock alone gives 0.34 V less 0.128 to 0.213 V, 127 to 212 mV.
@@ -115,19 +114,18 @@ rail scaling alone. The whole array at the lock leaks about 1.7 nA at tt and 100
 
 ## Canary
 
-The macro still carries the first-cut canary: four sets of a '1' and a '0' cell behind PMOS headers at VCTRL, with a
-disturb current through the hold-vector access devices set by a word-line level mirrored from NBIAS. Its disturb is
-a fixed current, so it fails when its header and pull-up can no longer source that current, which makes it a PMOS
-threshold monitor and not a replica of the core's failure. At ss_cold it trips near 0.36 V (DC), so the search locks
-more than 250 mV above the worst core cell there.
+The macro carries the canary that fails by the core's own mechanism: each set is the core cell at four times its
+widths behind a header whose gate sits on VSS, the '1' cell's high node is disturbed by a core-type NMOS
+(0.8/0.13 um) whose gate sits on the set's tap, and the '0' cell's low node by a core-type PMOS (3.2/0.13 um) whose
+source sits on the tap and whose gate and drain sit on that node. TRIM switches both disturbs, and the taps (0.26,
+0.28, 0.29 and 0.30 V) have their own rhigh string so that no canary current reaches VTGT.
 
-A rebuilt canary fails by the core's own mechanism: each set is the core cell at four times its widths behind a
-header whose gate sits on VSS, the '1' cell's high node is disturbed by a core-type NMOS (0.8/0.13 um) whose gate
-sits on the set's tap, and the '0' cell's low node by a core-type PMOS (3.2/0.13 um) whose source sits on the tap and
-whose gate and drain sit on that node. TRIM switches both disturbs, and the taps (0.26, 0.28, 0.29 and 0.30 V) have
-their own rhigh string so that no canary current reaches VTGT. Its block benches run at every corner, but in the
-whole macro its '1' disturb stopped the retention bench's operating point at most corners and samples (design
-notes), so it is kept in the history (commit 3d94a9a) and not in the macro. Its figures, from `signoff sim` of
+The first-cut canary, which the macro carried before (kept in the history at 639d8ff), had a fixed disturb current
+through the hold-vector access devices, so it failed when its header and pull-up could no longer source that
+current: a PMOS threshold monitor, not a replica of the core's failure, tripping near 0.36 V (DC) at ss_cold. The
+rebuilt canary was first taken out of the macro because the retention bench's operating point failed with it; that
+deck still carried the hold sweeps' rail tie and keepers, and without them the same samples converge (design notes,
+"Canary that tracks the core"). The block figures, from `signoff sim` of
 canary_dc and canary_step at 3d94a9a without mismatch, set 0 (the set that TRIM = 0 selects):
 
 | Corner | VCTRL0 (V) | DC trip (V), '1' / '0' cell | Stepped trip (V) | FAIL after the CODE step (ns) | Search ends on | Lock (V) |

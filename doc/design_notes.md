@@ -250,6 +250,13 @@ history (commit 3d94a9a and its merge 9e295e2) and not in the macro, for the las
   with nodesets on the virtual supplies and without `noopiter`. Without any `.ic` on the canaries tt sample 1
   converged, but ss_cold sample 2, ff_hot sample 1 and fs_hot sample 1 did not. The first-cut canary is back in the
   macro, and with it and the new bias monitors both ss_cold sample 2 and fs_hot sample 1 converged.
+- **The rebuilt canary's operating point converges without the sweep-only elements.** The decks of those failures
+  (7267bc0) still carried the hold sweeps' rail tie and the keepers on the canaries and output latches, which
+  c58add2 moved into the sweeps' own runs. With the rebuilt canary back on top of that change, hand runs of the
+  retention deck (a 300 ns transient, run folders from `signoff sim`) found the operating point by dynamic gmin
+  stepping at tt sample 1, ss_cold sample 2, ff_hot sample 1 and fs_hot sample 1, the samples that had failed
+  (532 to 906 Newton iterations each), with and without `rshunt`. Which of the removed elements broke the
+  operating point was not isolated. The rebuilt canary is back in the macro.
 
 ## Bias monitor and missing reference
 
