@@ -100,8 +100,8 @@ samples 2 and 3 (0.396 and 0.401 V). The hold sweeps put the worst core DRV at 0
 0.158 to 0.163 V at sf_hot and 0.208 to 0.228 V at fs_hot, so the margin is 113 to 210 mV at the 11 samples where it
 was measured, inside the 60 to 250 mV limits. Not measured: ss_cold samples 1 to 3, whose transients stop with
 "timestep too small" at the wake-up (61.25 to 65.25 us), and tt sample 1, whose hold sweep stopped at 0.150 V before
-any cell lost its data. rail_margin stays pending with these figures. That run's first-cut figures (c58add2, before):
-162 to 260 mV.
+any cell lost its data. rail_margin stays pending with these figures. With the first-cut canary, the clean-clone run at c58add2
+gave 162 to 260 mV.
 
 The tight stretch row (at most 120 mV) is out of reach wherever the worst DRV is under 0.22 V, because no lock can
 sit below CODE 2 (0.34 V): the floor lock alone gives 0.34 V less 0.128 to 0.213 V, 127 to 212 mV.
