@@ -134,9 +134,10 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - Core-type disturbs with gates on string taps on both canaries, the core's channel length, taps from a table
        of trip against worst core DRV.
      - ``canary_step`` and ``canary_dc`` at every corner; ``rail_margin`` on all 15 samples
-     - Open. The rebuilt canary (commit 3d94a9a) meets its block targets at every corner (README, Canary), but its
-       '1' disturb stopped the whole macro's operating point at most corners and samples, so the first-cut canary
-       stays in the macro. ``rail_margin`` in the clean-clone run at c58add2: 162 to 260 mV where the hold sweeps measured it (tt sample 2 over the limit at 260 mV, locked at 0.40 V); not measured at ss_cold, ff_hot sample 3 and tt sample 1 (signoff/pending).
+     - Open. The rebuilt canary is in the macro since 33acbff. In the clean-clone run of ``.ci/run`` at 33acbff
+       ``rail_margin`` was 113 to 210 mV at the 11 samples measured, inside the limits; it is not measured at
+       ss_cold samples 1 to 3 (transients stop at the wake-up) and tt sample 1 (hold sweep stopped), so it stays in
+       signoff/pending. With the first-cut canary (c58add2) it was 162 to 260 mV.
    * - R12
      - FAIL enters several FSM flops unsynchronised, so a split at CODE 12 or 30 gives a wrong lock or an ERROR
        without CAL_ERR.
@@ -200,7 +201,7 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - Disturb devices with their gates on string taps.
      - ``canary_step`` wherever the trip is above the floor
      - Met on the rebuilt canary: at fs_hot, the only corner where set 0 trips above the floor, FAIL comes 457 ns
-       after the CODE step (sets 1 to 3: 253 to 396 ns). Not in the macro (R11).
+       after the CODE step (sets 1 to 3: 253 to 396 ns). In the macro since 33acbff, where canary_step at fs_hot stopped at 12.76 us (signoff/pending).
    * - R20
      - The lock can sit below the canary's own DC trip.
      - blocking
@@ -208,14 +209,14 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - ``canary_dc`` and ``canary_step`` at every corner
      - Met on the rebuilt canary without mismatch: set 0's DC trip is 0.269 to 0.277 V where it trips below the
        floor, 64 to 73 mV under the floor lock. With mismatch set 3 reached 0.331 V at tt (signoff/pending). Not in
-       the macro (R11).
+       the macro since 33acbff; canary_dc_trip there 0.269 to 0.277 V.
    * - R21
      - With the disturb on the '1' node only the canary moves against the core across the skews.
      - serious
      - The '0' canary's low node is disturbed by a core-type PMOS.
      - ``canary_dc`` at sf_hot and fs_hot
      - Met on the rebuilt canary: at sf_hot the '0' canary sets the trip (0.271 V against 0.223 V for the '1'
-       canary), at fs_hot the '1' canary (0.347 V). Not in the macro (R11).
+       canary), at fs_hot the '1' canary (0.347 V). In the macro since 33acbff.
    * - R22
      - A two-flop synchroniser reads FAIL from before the code moved.
      - blocking
