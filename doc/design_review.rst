@@ -208,7 +208,7 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - Wherever a canary cannot flip within a step, its DC trip stays below 0.327 V.
      - ``canary_dc`` and ``canary_step`` at every corner
      - Met on the rebuilt canary without mismatch: set 0's DC trip is 0.269 to 0.277 V where it trips below the
-       floor, 64 to 73 mV under the floor lock. With mismatch set 3 reached 0.331 V at tt (signoff/pending). Not in
+       floor, 64 to 73 mV under the floor lock. With mismatch set 3 reached 0.331 V at tt (signoff/pending). In
        the macro since 33acbff; canary_dc_trip there 0.269 to 0.277 V.
    * - R21
      - With the disturb on the '1' node only the canary moves against the core across the skews.
