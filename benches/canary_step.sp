@@ -1,4 +1,4 @@
-canary bank stepped trip at the calibration timing, one TRIM value at a time
+canary bank stepped trip at the calibration timing, TRIM 00
 .include ../cells/drips_string.spice
 .include ../cells/drips_regulator.spice
 .include ../cells/drips_canary_bank.spice
@@ -76,8 +76,7 @@ XWV1 VCTRL1 0 cparasitic c=10f
 XWV0 VCTRL0 0 cparasitic c=10f
 
 * BANK
-* One bank on the string and rail, as in the macro. The control block steps it once for each
-* TRIM value, and the run keeps its mismatch draw across the reset.
+* One bank on the string and rail, as in the macro, with set 0 selected, the set that the rows read.
 .param trim1=0 trim0=0
 VT1 TI1 0 {trim1*vdd}
 VT0 TI0 0 {trim0*vdd}
@@ -101,18 +100,9 @@ XBF FAILO FAIL VDD 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vrail) v(vdd) v(fail) v(crst) v(code4) v(code3) v(code2) v(code1) v(code0) v(swi) v(vctrl0) v(vctrl1) v(vctrl2) v(vctrl3) v(xk.vvh0) v(xk.vvl0) v(xk.vvh1) v(xk.vvl1) v(xk.vvh2) v(xk.vvl2) v(xk.vvh3) v(xk.vvl3)
-let index = 0
-while index < 4
-  let high = floor(index/2)
-  let low = index - 2*high
-  alterparam trim1 = $&high
-  alterparam trim0 = $&low
-  reset
-  tran 1n 20u 0 5n
-  wrdata step_set{$&index}.txt v(vrail) v(vdd) v(fail) v(crst) v(code4) v(code3) v(code2) v(code1) v(code0) v(swi) v(vctrl$&index) v(xk.vvh$&index) v(xk.vvl$&index)
-  rusage all
-  let index = index + 1
-end
+save v(vrail) v(vdd) v(fail) v(crst) v(code4) v(code3) v(code2) v(code1) v(code0) v(swi) v(vctrl0) v(xk.vvh0) v(xk.vvl0)
+tran 1n 20u 0 5n
+wrdata step_set0.txt v(vrail) v(vdd) v(fail) v(crst) v(code4) v(code3) v(code2) v(code1) v(code0) v(swi) v(vctrl0) v(xk.vvh0) v(xk.vvl0)
+rusage all
 .endc
 .end

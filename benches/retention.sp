@@ -50,6 +50,13 @@ save v(clk) v(x1.stby) v(x1.fail) v(locked) v(cal_err) v(vrail) v(hold) v(strobe
 + v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 tran 20n 72u
 rusage all
+
+* MISMATCH DRAWS
+* The hold sweeps' runs print the same two draws, which drips.post compares with these.
+let draw_early = @n.x1.xcore.xregulator.xmp.nsg13_lv_pmos[delvto]
+echo "draw_early = $&draw_early"
+let draw_last = @n.x1.xcore.xarray.xr15c15.xpu2.nsg13_lv_pmos[delvto]
+echo "draw_last = $&draw_last"
 wrdata search.txt v(clk) v(x1.stby) v(x1.fail) v(locked) v(cal_err) v(vrail) v(hold)
 wrdata read.txt v(strobe) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 

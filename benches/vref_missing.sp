@@ -18,13 +18,12 @@ vbench vddb 0 {vdd}  ; host buffers and loads, off the macro's supply node
 vlow lo 0 0
 
 * HOST
-* The retention bench's host: SLEEP from 1.6 us to 60.1 us, the clock paused from 42 to 60 us, and rows 0 to 15
-* read from 63.6 us once READY has risen.
-.include clock_retention.inc
+* SLEEP from 1.6 us to 6.1 us, a few cycles past CAL_ERR, and rows 0 to 15 read from 9.6 us once READY has risen
+.include clock_vref_missing.inc
 vreset rst_src 0 pwl(0 0 0.6u 0 0.601u {vdd})
-vsleep sleep_src 0 pwl(0 0 1.6u 0 1.601u {vdd} 60.1u {vdd} 60.101u 0)
-vchip_select cs_src 0 pwl(0 0 63.6u 0 63.601u {vdd} 71.6u {vdd} 71.601u 0)
-.include host_retention.inc
+vsleep sleep_src 0 pwl(0 0 1.6u 0 1.601u {vdd} 6.1u {vdd} 6.101u 0)
+vchip_select cs_src 0 pwl(0 0 9.6u 0 9.601u {vdd} 17.6u {vdd} 17.601u 0)
+.include host_vref_missing.inc
 xhost vddb 0 clk_src rst_src sleep_src cs_src lo a3_src a2_src a1_src a0_src lo lo lo lo locked
 + clk rst_n sleep cs we a3 a2 a1 a0 trim1 trim0
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drips_host
@@ -43,7 +42,7 @@ set wr_vecnames
 * SEARCH, ERROR, WAKE AND READ
 save v(x1.stby) v(cal_err) v(locked) v(ready) v(vrail) v(vdd) v(strobe)
 + v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-tran 20n 72u
+tran 20n 18u
 wrdata read.txt v(strobe) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 
 * FIGURES
@@ -52,14 +51,14 @@ wrdata read.txt v(strobe) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) 
 let half = 0.5*v(vdd)[0]
 meas tran search_start when v(x1.stby)=$&half rise=1
 meas tran error_time when v(cal_err)=$&half rise=1
-meas tran ready_time when v(ready)=$&half rise=1 td=60.1u
+meas tran ready_time when v(ready)=$&half rise=1 td=6.1u
 let error_cycles = (error_time - search_start)/500n
 let ready_us = 1e6*ready_time
 echo "error_cycles = $&error_cycles"
 echo "ready_us = $&ready_us"
 let rail_ratio = v(vrail)/v(vdd)
-meas tran rail_ratio_min min rail_ratio from=$&search_start to=60.1u
-meas tran locked_max max v(locked) from=0 to=72u
+meas tran rail_ratio_min min rail_ratio from=$&search_start to=6.1u
+meas tran locked_max max v(locked) from=0 to=18u
 rusage all
 .endc
 .end

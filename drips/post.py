@@ -19,9 +19,12 @@ STBY = "v(x1.stby)"
 FAIL = "v(x1.fail)"
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP_CONTROLS = (ROOT / "benches" / "retention_sweep_checkerboard.ctl", ROOT / "benches" / "retention_sweep_inverse.ctl")
-HOLD_ERRORS = re.compile(r"(?im)^\s*error\b|aborted|timestep too small|can ?not be reused|mismatched|unable to open|"
-                         r"no such vector|^\s*fatal|transient op")
-# Where the DC sweep stops after the first lost cell, ngspice prints these and nothing else that HOLD_ERRORS finds.
+HOLD_ERRORS = re.compile(r"(?im)^\s*error\b|aborted|interrupted|too many iterations|timestep too small|"
+                         r"can ?not be reused|mismatched|unable to open|no such vector|^\s*fatal|transient op")
+# A sweep ends at its first point with a core cell past its fold, where ngspice prints these three lines.
+SPLIT_STOP = re.compile(r"(?m)^\d+: condition met: stop\s+when v\(hold_split\) < 0\s*\n"
+                        r"doAnalyses: Too many iterations without convergence\s*\n+dc simulation interrupted\s*$")
+# Where the DC solver stops at the fold itself, ngspice prints these and nothing else that HOLD_ERRORS finds.
 # The kit's resistor model prints warnings without a line end, so a message may follow one on its line.
 SWEEP_STOP = re.compile(r"(?i)(note: transient op started|error: transient op failed, timestep too small|"
                         r"error: the operating point could not be simulated successfully\.|"
@@ -63,6 +66,102 @@ def hold_deck(deck, control):
     return deck.replace(blocks[0], elements + sweep[0])
 
 
+# The hold sweeps need the transient's instances and draws up to the last core cell and nothing after it: the
+# array's cells are the last devices of drips_array, so each level keeps its instances up to the one named here.
+HOLD_CUTS = (("drips_core", "xarray"), ("drips_macro", "xcore"))
+HOLD_SUFFIX = "_hold"
+TIE_OHMS = "1g"  # holds a net that only removed instances drove, at no load on a driven one
+DRAW = re.compile(r"(?m)^(draw_\w+) = (\S+)\s*$")
+
+
+def logical_lines(text):
+    """SPICE lines with their continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance_nodes(line):
+    """The nodes of a subcircuit instance line: every word between its name and its subcircuit, less parameters."""
+    words = [word for word in line.split() if "=" not in word]
+    if len(words) < 3:
+        raise measure.MeasureError(f"cannot read the instance line '{line[:60]}'")
+    return words[1:-1]
+
+
+def renamed(line, renames):
+    words = line.split()
+    model = max(index for index, word in enumerate(words) if "=" not in word)
+    words[model] = renames.get(words[model], words[model])
+    return " ".join(words)
+
+
+def cut_subckt(deck, name, last, renames):
+    """Subcircuit name as name_hold, with its instances after last removed. A net that a removed instance shared
+    with what is kept gets a tie to VSS, so the gates it fed sit low (STBY, ISOLATE and CODE low leave the pass device
+    and the rail switch on) and no node floats. Kept instances of a renamed subcircuit take the renamed one."""
+    found = re.findall(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", deck)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the deck defines {name} {len(found)} times, not once")
+    lines = logical_lines(found[0])
+    ports = lines[0].split()[2:]
+    if "VSS" not in [port.upper() for port in ports]:
+        raise measure.MeasureError(f"{name} has no VSS port")
+    kept, removed, seen = [], [], False
+    for line in lines[1:-1]:
+        line = line.split(";")[0].rstrip()
+        word = line.split()[0].lower() if line.split() else ""
+        if not word or word.startswith("*"):
+            continue
+        if word[0] != "x":
+            raise measure.MeasureError(f"{name} holds an element that is not an instance: '{line[:60]}'")
+        (removed if seen else kept).append(line)
+        seen = seen or word == last
+    if not seen:
+        raise measure.MeasureError(f"{name} has no instance {last}")
+    kept = [renamed(line, renames) for line in kept]
+    shared = {node.lower() for line in kept for node in instance_nodes(line)} | {port.lower() for port in ports}
+    ties = sorted({node.lower() for line in removed for node in instance_nodes(line)} & shared)
+    body = [f".subckt {name}{HOLD_SUFFIX} {' '.join(ports)}", *kept]
+    body += [f"rtie_{node} {node} VSS {TIE_OHMS}" for node in ties if node != "vss"]
+    return "\n".join(body + [f".ends {name}{HOLD_SUFFIX}"])
+
+
+def hold_netlist(deck):
+    """The transient deck with its macro cut after the array, for the hold sweeps."""
+    renames, definitions = {}, []
+    for name, last in HOLD_CUTS:
+        definitions.append(cut_subckt(deck, name, last, renames))
+        renames[name] = name + HOLD_SUFFIX
+    top = r"(?im)^(x1\s.*\s)drips_macro\s*$"
+    if len(re.findall(top, deck)) != 1:
+        raise measure.MeasureError("the deck has no single x1 instance of drips_macro")
+    deck = re.sub(top, rf"\1drips_macro{HOLD_SUFFIX}", deck)
+    control = deck.index(re.findall(r"(?ims)^\.control\b", deck)[0])
+    return deck[:control] + "\n".join(definitions) + "\n\n" + deck[control:]
+
+
+def draws(text, where):
+    found = dict(DRAW.findall(text))
+    if not {"draw_early", "draw_last"} <= set(found):
+        raise measure.MeasureError(f"{where} prints no mismatch draws")
+    return found
+
+
+def check_draws(transient, sweeps):
+    """Each sweep run drew the transient's mismatch: the same values on an early device and on the last core cell's
+    last device."""
+    expected = draws(transient, "the transient's log")
+    for pattern, text in enumerate(sweeps):
+        found = draws(text, f"hold sweep {pattern}")
+        if any(found[name] != expected[name] for name in ("draw_early", "draw_last")):
+            raise measure.MeasureError(f"hold sweep {pattern} drew other mismatch than the transient ({found})")
+
+
 def run_hold_sweeps(folder):
     """Run the DC hold sweep of each pattern on the deck that signoff ran, in its folder.
 
@@ -75,16 +174,20 @@ def run_hold_sweeps(folder):
         raise measure.MeasureError(f"no bench deck {deck}")
     stopped = []
     for pattern, control in enumerate(SWEEP_CONTROLS):
-        (folder / f"hold{pattern}.sp").write_text(hold_deck(deck.read_text(), control.read_text()))
+        (folder / f"hold{pattern}.sp").write_text(hold_deck(hold_netlist(deck.read_text()), control.read_text()))
         (folder / f"hold{pattern}.txt").unlink(missing_ok=True)
         with open(folder / f"hold{pattern}.log", "w") as log:
             subprocess.run(["ngspice", "-b", f"hold{pattern}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         stopped.append(sweep_stopped((folder / f"hold{pattern}.log").read_text(errors="replace"), folder, pattern))
+    check_draws((folder / "run.log").read_text(errors="replace"),
+                [(folder / f"hold{pattern}.log").read_text(errors="replace") for pattern in (0, 1)])
     return stopped
 
 
 def sweep_stopped(text, folder=".", pattern=0):
-    """Whether a hold sweep's log shows the DC solver's stop; any other error raises."""
+    """Whether a hold sweep's log shows the DC solver's stop; the sweep's own stop at its first lost cell is its
+    normal end, and any other error raises."""
+    text = SPLIT_STOP.sub("", text, count=1)
     errors = [line.strip() for line in text.splitlines() if HOLD_ERRORS.search(line)]
     others = [line for line in errors if not SWEEP_STOP.search(line)]
     if errors and not any(line.endswith("dc simulation(s) aborted") for line in errors):
@@ -203,6 +306,7 @@ def vref_missing_figures(folder, vdd):
 
 # CANARY BANK
 CANARY_SETS = range(4)
+STEP_SETS = (0,)  # the step bench runs the set that TRIM 00 selects, the one its rows read
 FAIL_SAMPLE_S = 750e-9
 SAMPLE_GUARD_S = 3e-9  # CRST rises on the sampling edge and kicks the virtual supplies
 SETTLE_SPACING_S = 250e-9
@@ -294,9 +398,9 @@ def lock_level(table, vdd, samples, failing):
     raise measure.MeasureError(f"the staircase never samples CODE {target}, where the search would lock")
 
 
-def canary_step_figures(folder, vdd):
+def canary_step_figures(folder, vdd, sets=STEP_SETS):
     figures = {}
-    for index in CANARY_SETS:
+    for index in sets:
         vv_names = [f"v(xk.vvh{index})", f"v(xk.vvl{index})"]
         table = measure.read_table(folder / f"step_set{index}.txt",
                                    ["v(vrail)", "v(fail)", "v(crst)", BELOW_FLOOR, *CODE_NAMES, *vv_names])

@@ -90,7 +90,7 @@ def test_stepped_trip_known_answer(tmp_path):
         {"fail_below": 0.31, "flip": 500e-9, "settle_high": (0.1, 250e-9), "settle_low": (0.02, 200e-9)},
         {"fail_below": 0.27, "flip": 100e-9},
         {"fail_below": 0.45, "flip": 650e-9},
-    ]), VDD)
+    ]), VDD, sets=post.CANARY_SETS)
     assert figures["stepped_trip_v_set0"] == pytest.approx(0.34, abs=1e-4)
     assert figures["flip_ns_set0"] == pytest.approx(301, abs=2)
     assert figures["vv_settle_mv_set0"] == pytest.approx(settled_error(0.1, 250e-9), rel=0.02)
@@ -130,13 +130,14 @@ def test_lock_is_read_from_the_rail_two_codes_up():
 def test_virtual_supply_that_does_not_slow_down_counts_ten_intervals(tmp_path):
     figures = post.canary_step_figures(step_folder(tmp_path, [
         {"fail_below": 0.35, "settle_high": (0.002, 1e-6), "settle_low": (0.01, 1e-6), "linear": True}]
-        + [{"fail_below": 0.35}] * 3), VDD)
+        + [{"fail_below": 0.35}] * 3), VDD, sets=post.CANARY_SETS)
     assert figures["vv_settle_mv_set0"] == pytest.approx(10 * 0.01 * 250e-9 / 1e-6 * 1000, rel=0.01)
     assert figures["vv_settle_mv_set1"] < 10
 
 
 def test_set_that_never_fails_reads_the_last_step_and_a_whole_step(tmp_path):
-    figures = post.canary_step_figures(step_folder(tmp_path, [{"fail_below": 0.0}] + [{"fail_below": 0.35}] * 3), VDD)
+    figures = post.canary_step_figures(step_folder(tmp_path, [{"fail_below": 0.0}] + [{"fail_below": 0.35}] * 3), VDD,
+                                       sets=post.CANARY_SETS)
     assert figures["fails_set0"] == 0
     assert figures["fails_set1"] == 1
     assert figures["stepped_trip_v_set0"] == pytest.approx(0.16, abs=1e-4)
@@ -157,7 +158,9 @@ def test_fail_high_before_the_search_raises(tmp_path):
 def test_missing_step_file_raises(tmp_path):
     step_folder(tmp_path, [{"fail_below": 0.35}] * 3)
     with pytest.raises(MeasureError, match="no data file"):
-        post.canary_step_figures(tmp_path, VDD)
+        post.canary_step_figures(tmp_path, VDD, sets=post.CANARY_SETS)
+    with pytest.raises(MeasureError, match="no data file"):
+        post.canary_step_figures(tmp_path / "empty", VDD)
 
 
 def test_garbled_step_file_raises(tmp_path):

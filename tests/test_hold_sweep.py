@@ -69,3 +69,22 @@ def test_hold_deck_draws_as_the_transient_deck(tmp_path):
     # one cell fewer shifts every later draw, so the probe after the cells sees another device
     assert fewer["vdrain_first"] == pytest.approx(transient["vdrain_first"], rel=1e-9)
     assert fewer["vdrain_last"] != pytest.approx(transient["vdrain_last"], rel=1e-3)
+
+
+CUT_CONTROL = (".control\nop\nlet draw_early = @n.x1.xcore.xregulator.xpu.nsg13_lv_pmos[delvto]\n"
+               "echo \"draw_early = $&draw_early\"\nlet draw_last = @n.x1.xcore.xarray.xpu.nsg13_lv_pmos[delvto]\n"
+               "echo \"draw_last = $&draw_last\"\n.endc\n")
+
+
+def test_hold_netlist_cut_after_the_array_draws_as_the_transient(tmp_path):
+    deck = (CASES / "draws_cut.sp").read_text()
+    transient = run_deck(tmp_path / "tran", deck)
+    cut = post.hold_netlist(deck.replace("@PDK@", str(Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2")))
+    assert "xbank" not in cut.split(".subckt drips_core_hold")[1].split(".ends")[0]
+    hold = run_deck(tmp_path / "hold", post.hold_deck(cut, CUT_CONTROL))
+    post.check_draws(transient, [hold, hold])
+    # a deck that loses a device ahead of the last cell draws otherwise, and the check says so
+    fewer = run_deck(tmp_path / "fewer", deck.replace("xregulator VRAIL STBY VDD cell\n", ""
+                                                      ).replace("xregulator.xpu.nsg13_lv_pmos", "xarray.xpd.nsg13_lv_nmos"))
+    with pytest.raises(measure.MeasureError, match="other mismatch"):
+        post.check_draws(transient, [hold, fewer])

@@ -165,6 +165,20 @@ def test_sweep_stop_is_told_from_other_errors():
             post.sweep_stopped(text)
 
 
+SPLIT_END = ("Warning: singular matrix:  check node vrail\n519: condition met: stop  when v(hold_split) < 0\n"
+             "doAnalyses: Too many iterations without convergence\n\ndc simulation interrupted\n"
+             "draw_early = 0.000399516\nTotal iterations = 2172\n")
+
+
+def test_sweep_that_ends_at_its_first_lost_cell_is_not_a_stop():
+    assert post.sweep_stopped(SPLIT_END) is False
+    for text in (SPLIT_END.replace("hold_split", "hold_split0"), SPLIT_END.replace("519: condition met", "condition"),
+                 SPLIT_END.replace("dc simulation interrupted", "tran simulation interrupted"),
+                 SPLIT_END + "dc simulation interrupted\n", SPLIT_END + "Error: no such vector v(x)\n"):
+        with pytest.raises(post.measure.MeasureError):
+            post.sweep_stopped(text)
+
+
 def test_stopped_sweep_reports_where_it_stopped(tmp_path):
     figures = post.retention_figures(hold_folder(retention_folder(tmp_path)), VDD, stopped=(False, True))
     assert figures["hold_stop_v_inverse"] == pytest.approx(0.06)
@@ -210,3 +224,56 @@ def test_retention_without_transient_data_fails_even_before_the_sweeps(tmp_path)
     with pytest.raises(post.measure.MeasureError):
         post.retention(tmp_path, VDD)
 
+
+
+CUT_DECK = """title
+.subckt drips_core VDD VSS STBY FAIL VRAIL
+xregulator VRAIL STBY VDD cell
+xarray VRAIL VSS Q cell ; the last cells
+xbank VDD VSS STBY FAIL
++ bank
+xw_fail FAIL VSS cparasitic c=10f
+.ends drips_core
+.subckt drips_macro VDD VSS VRAIL LOCKED
+xcore VDD VSS STBY FAIL VRAIL drips_core
+xcal VDD VSS FAIL LOCKED bank
+.ends drips_macro
+x1 vdd 0 vrail locked drips_macro
+.control
+tran 1n 1u
+.endc
+.end
+"""
+
+
+def test_hold_netlist_keeps_the_instances_up_to_the_array_and_ties_what_they_lose():
+    cut = post.hold_netlist(CUT_DECK)
+    core = cut.split(".subckt drips_core_hold VDD VSS STBY FAIL VRAIL\n")[1].split(".ends")[0].splitlines()
+    assert core[:2] == ["xregulator VRAIL STBY VDD cell", "xarray VRAIL VSS Q cell"]
+    assert sorted(core[2:]) == ["rtie_fail fail VSS 1g", "rtie_stby stby VSS 1g", "rtie_vdd vdd VSS 1g"]
+    macro = cut.split(".subckt drips_macro_hold VDD VSS VRAIL LOCKED\n")[1].split(".ends")[0].splitlines()
+    assert macro[0] == "xcore VDD VSS STBY FAIL VRAIL drips_core_hold"
+    assert "rtie_locked locked VSS 1g" in macro and not [line for line in macro if line.startswith("xcal")]
+    assert "x1 vdd 0 vrail locked drips_macro_hold\n" in cut
+    assert cut.index(".subckt drips_macro_hold") < cut.index(".control")
+    # the transient's own subcircuits stay as they were
+    assert ".subckt drips_core VDD VSS STBY FAIL VRAIL\nxregulator" in cut
+
+
+@pytest.mark.parametrize("change", [("xarray VRAIL VSS Q cell ; the last cells\n", ""),
+                                    ("x1 vdd 0 vrail locked drips_macro", "x1 vdd 0 vrail locked other"),
+                                    ("xw_fail FAIL VSS cparasitic c=10f", "cw_fail FAIL VSS 10f"),
+                                    (".subckt drips_core VDD VSS", ".subckt drips_core VDD GND")])
+def test_hold_netlist_that_cannot_cut_fails(change):
+    with pytest.raises(post.measure.MeasureError):
+        post.hold_netlist(CUT_DECK.replace(*change))
+
+
+def test_draw_check_needs_both_draws_in_every_log():
+    transient = "draw_early = 0.0004\ndraw_last = -0.0021\n"
+    post.check_draws(transient, [transient, "x\n" + transient])
+    for sweeps in (["draw_early = 0.0004\n", transient], [transient, transient.replace("-0.0021", "-0.0022")]):
+        with pytest.raises(post.measure.MeasureError):
+            post.check_draws(transient, sweeps)
+    with pytest.raises(post.measure.MeasureError):
+        post.check_draws("no draws\n", [transient, transient])

@@ -36,7 +36,7 @@ def test_sweep_pulls_sit_on_each_patterns_low_node():
     # both pattern gates are zero at and below the release and scale with the enable
     gates = [line for line in lines if line.startswith("bhold_a ") or line.startswith("bhold_b ")]
     assert len(gates) == 2
-    assert all("(v(vdd_src)-0.35)/0.05" in gate and "v(hold_enable)" in gate for gate in gates)
+    assert all("(v(vdd_src)-0.3525)/0.05" in gate and "v(hold_enable)" in gate for gate in gates)
     assert "vhold_enable hold_enable 0 0" in lines
     # the rail tie and the keepers sit in the sweeps' runs only, never in the transient deck
     assert not [line for line in lines if line.startswith("bhold_rail") or line.startswith("bkeep_")]
@@ -45,18 +45,28 @@ def test_sweep_pulls_sit_on_each_patterns_low_node():
 def test_sweep_control_runs_one_dc_a_pattern():
     for pattern in (0, 1):
         lines = gen_start.sweep_control("x1.xcore.xarray", pattern)
-        assert [line for line in lines if line.startswith("dc ")] == ["dc vsupply 0.4 0.06 -5m"]
+        assert [line for line in lines if line.startswith("dc ")] == ["dc vsupply 1.1 0.06 -5m"]
         assert "alter vreference dc=0" in lines and "alter vhold_enable dc=1" in lines
         assert f"alter vhold_select dc={pattern}" in lines
         text = "\n".join(lines)
-        assert text.count("x1.xcore.xarray.xr15c15.qb") == 2  # saved and written
+        assert text.count("v(x1.xcore.xarray.xr15c15.qb)") == 3  # saved, written and in the smallest split
         assert f"wrdata hold{pattern}.txt" in text
+        assert "xbank" not in text
         # the sweep's own elements come ahead of its control block
         control = lines.index(".control")
         assert "bhold_rail vdd vrail I=0.001*(v(vdd)-v(vrail))" in lines[:control]
         keepers = [line for line in lines[:control] if line.startswith("bkeep_")]
-        assert len(keepers) == 16 + 8
-        assert "bkeep_xbank_ql3 x1.xcore.xbank.ql3 0 I=0.0001*v(x1.xcore.xbank.ql3)" in keepers
+        assert len(keepers) == 16
+        assert "bkeep_xarray_xcol15_lq x1.xcore.xarray.xcol15.lq 0 I=0.0001*v(x1.xcore.xarray.xcol15.lq)" in keepers
+        # the smallest split is taken toward each cell's written data, and ends the sweep once it is negative
+        rows = [line for line in lines[:control] if line.startswith("bsplit")]
+        assert len(rows) == 17 and rows[-1].startswith("bsplit hold_split 0 V=min(")
+        toward = ("qb", "q") if pattern == 0 else ("q", "qb")
+        cell = "x1.xcore.xarray.xr0c0"
+        assert f"v({cell}.{toward[0]})-v({cell}.{toward[1]})" in rows[0]
+        assert f"v({cell}.{toward[1]})-v({cell}.{toward[0]})" not in rows[0]
+        assert lines.index("stop when v(hold_split) < 0") == lines.index("dc vsupply 1.1 0.06 -5m") - 1
+        assert "v(hold_split)" in text.split("stop when")[0]
 
 
 @pytest.mark.parametrize("name", ["macro_start.inc", "macro_start_inverse.inc", "core_start.inc",

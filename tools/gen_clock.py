@@ -14,8 +14,10 @@ benches/clock_function.inc: two bursts of 16 cycles, writes from 1.25 us and rea
 benches/clock_macro.inc: a clock from 250 ns that stops at 42 us (standby, ripple, missing reference).
 benches/clock_leakage.inc: the same clock, paused from 42 to 46 us.
 benches/clock_retention.inc: the same clock, paused from 42 to 60 us.
+benches/clock_vref_missing.inc: a clock from 250 ns to the end of a read pass at 9.6 us (missing reference).
 benches/host_function.inc: the function bench's addresses and data for both passes, and its read strobe.
 benches/host_retention.inc: the retention bench's read addresses and its read strobe.
+benches/host_vref_missing.inc: the same read pass, from 9.6 us.
 benches/ripple_supply.inc: the ripple bench's 100 mV peak-to-peak, 1 MHz square wave with 1 ns edges, added to VDD.
 """
 
@@ -38,6 +40,11 @@ FUNCTION_WRITE = 1.1e-6
 FUNCTION_READ = 31.1e-6
 RETENTION_READ = 63.6e-6
 RETENTION_ACCESS = [(RETENTION_READ, RETENTION_READ + 16 * PERIOD + 250e-9)]
+# With VREF missing the search ends in CAL_ERR within a few cycles, so the host lowers SLEEP at 6.1 us and reads
+# once READY has risen, 3.15 us later as in the retention bench.
+VREF_MISSING_READ = 9.6e-6
+VREF_MISSING_ACCESS = [(VREF_MISSING_READ, VREF_MISSING_READ + 16 * PERIOD + 250e-9)]
+VREF_MISSING_END = 18e-6
 
 # The FSM locks within 76 cycles of STBY rising at 2.75 us, so by 40.75 us. After 42 us the host's own clock
 # stops until the macro is woken, because every edge of the source is a breakpoint even while the host gates the
@@ -153,6 +160,12 @@ def main():
             header(f"Host clock of the macro benches: 500 ns cycles from 250 ns, 100 ps edges, {what}.")
             + source(burst(250e-9, cycles, dense=dense, pauses=[pause])))
 
+    cycles = int((VREF_MISSING_END - 250e-9) / PERIOD)
+    (BENCHES / "clock_vref_missing.inc").write_text(
+        header("Host clock of the missing-reference bench: 500 ns cycles from 250 ns, 100 ps edges, five segments an"
+               " edge through the read.")
+        + source(burst(250e-9, cycles, dense=VREF_MISSING_ACCESS)))
+
     write, read = FUNCTION_WRITE, FUNCTION_READ
     addresses = [(f"va{bit}", f"a{bit}_src", address_bit(bit, [write, read]), 0) for bit in range(4)]
     (BENCHES / "host_function.inc").write_text(host_file(
@@ -171,6 +184,11 @@ def main():
     read = RETENTION_READ
     (BENCHES / "host_retention.inc").write_text(host_file(
         f"Retention bench host: rows 0 to 15 read from {read * 1e6:.1f} us.",
+        [(f"va{bit}", f"a{bit}_src", address_bit(bit, [read]), 0) for bit in range(4)],
+        strobe(read)))
+    read = VREF_MISSING_READ
+    (BENCHES / "host_vref_missing.inc").write_text(host_file(
+        f"Missing-reference bench host: rows 0 to 15 read from {read * 1e6:.1f} us.",
         [(f"va{bit}", f"a{bit}_src", address_bit(bit, [read]), 0) for bit in range(4)],
         strobe(read)))
 

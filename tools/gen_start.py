@@ -65,10 +65,12 @@ def hold_pulls(array):
 
 
 # HOLD SWEEPS
-HOLD_RELEASE_V = 0.35  # pulls fully on 50 mV above, exactly zero at and below
+# The pulls are fully on 50 mV above the release and exactly zero at and below it. It sits halfway between two
+# sweep points, because the swept value at 0.35 V carries rounding from the sweep's start.
+HOLD_RELEASE_V = 0.3525
 HOLD_CONDUCTANCE = 1e-4  # 10 kOhm against a 0.15 um pull-up
 RAIL_TIE_CONDUCTANCE = 1e-3  # 1 kOhm against nanoamps of array leakage
-SWEEP = "vsupply 0.4 0.06 -5m"
+SWEEP = "vsupply 1.1 0.06 -5m"
 PATTERNS = ("a", "b")  # checkerboard at vhold_select = 0, inverse at 1
 SWEEP_FILES = ("retention_sweep_checkerboard.ctl", "retention_sweep_inverse.ctl")
 
@@ -88,12 +90,9 @@ def hold_pulls_sweep(array):
 
 
 def latch_nodes(core):
-    """The low node of each output latch and canary cell in its start state, held through the sweeps."""
+    """The low node of each output latch in its start state, held through the sweeps."""
     for col in range(COLUMNS):
         yield f"{core}.xarray.xcol{col}.lq"
-    for canary_set in range(4):
-        yield f"{core}.xbank.qbh{canary_set}"
-        yield f"{core}.xbank.ql{canary_set}"
 
 
 def sweep_vectors(array):
@@ -113,31 +112,61 @@ def continued(command, words, width=110):
     return lines + [line]
 
 
-def sweep_elements(array):
-    """Bench elements that only the hold sweeps' runs carry: a tie from the supply to VRAIL, and keepers on the
-    canary cells and the output latches. In the transient deck the tie, though it carried no current, stopped the
-    run at its first clock edge (all 15 retention runs at 250 ns)."""
+def split_sources(array, pattern):
+    """The smallest split of any core cell toward its written data: one source a row, then their minimum. It loads
+    no node, so it leaves the solution as it is, and the sweep stops at the first point where it is negative."""
+    for row in range(ROWS):
+        terms = []
+        for col in range(COLUMNS):
+            cell = f"{array}.xr{row}c{col}"
+            high, low = ("q", "qb") if (row + col + pattern) % 2 else ("qb", "q")
+            terms.append(f"v({cell}.{high})-v({cell}.{low})")
+        expression = terms[0]
+        for term in terms[1:]:
+            expression = f"min({expression}, {term})"
+        yield f"bsplit{row} hold_split{row} 0 V={expression}"
+    expression = "v(hold_split0)"
+    for row in range(1, ROWS):
+        expression = f"min({expression}, v(hold_split{row}))"
+    yield f"bsplit hold_split 0 V={expression}"
+
+
+# The first device of the regulator's pass transistor and the last device of the last core cell
+DRAW_PROBES = (("draw_early", "@n.x1.xcore.xregulator.xmp.nsg13_lv_pmos[delvto]"),
+               ("draw_last", "@n.x1.xcore.xarray.xr15c15.xpu2.nsg13_lv_pmos[delvto]"))
+
+
+def draw_echoes():
+    for name, probe in DRAW_PROBES:
+        yield f"let {name} = {probe}"
+        yield f'echo "{name} = $&{name}"'
+
+
+def sweep_elements(array, pattern):
+    """Bench elements that only the hold sweeps' runs carry: a tie from the supply to VRAIL, keepers on the output
+    latches, and the smallest split. In the transient deck the tie, though it carried no current, stopped the run at
+    its first clock edge (all 15 retention runs at 250 ns)."""
     yield "* The rail switch and pass device are in subthreshold across the DRV range, where 2.5 nA of array leakage"
     yield "* left VRAIL 12 mV under the supply at 0.10 V (tt), so the sweep ties VRAIL to the supply."
     yield f"bhold_rail vdd vrail I={RAIL_TIE_CONDUCTANCE:g}*(v(vdd)-v(vrail))"
     for node in latch_nodes(array.rsplit(".", 1)[0]):
         name = node.replace("x1.xcore.", "").replace(".", "_")
         yield f"bkeep_{name} {node} 0 I={HOLD_CONDUCTANCE:g}*v({node})"
+    yield from split_sources(array, pattern)
 
 
 def sweep_control(array, pattern):
     """One dc analysis a run, because a second analysis finds d_cosim spent."""
     vectors = sweep_vectors(array)
-    lines = list(sweep_elements(array)) + ["", ".control", "set wr_singlescale", "set wr_vecnames", "", "* BIAS OFF, PULLS ON",
+    lines = list(sweep_elements(array, pattern)) + ["", ".control", "set wr_singlescale", "set wr_vecnames", "", "* BIAS OFF, PULLS ON",
              "alter vreference dc=0", "alter vhold_enable dc=1", f"alter vhold_select dc={pattern}", "",
              "* HOLD SWEEP",
-             "* The first core cell to lose its data ends the sweep's use, and the solver may stop a few points",
-             "* below it, where the lost cells leave the rest without a converging step.",
+             "* The first core cell to lose its data ends the sweep's use, so the sweep stops there.",
              "option itl2=1000"]
-    lines += continued("save", vectors)
-    lines.append(f"dc {SWEEP}")
+    lines += continued("save", vectors + ["v(hold_split)"])
+    lines += ["stop when v(hold_split) < 0", f"dc {SWEEP}"]
     lines += continued(f"wrdata hold{pattern}.txt", vectors)
-    lines += ["rusage all", ".endc"]
+    lines += [*draw_echoes(), "rusage all", ".endc"]
     return lines
 
 
