@@ -48,6 +48,7 @@ set wr_vecnames
 * SEARCH, HOLD, READ
 save v(clk) v(x1.stby) v(x1.fail) v(locked) v(cal_err) v(vrail) v(hold) v(strobe) i(vsupply)
 + v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+.include retention_climb_save.ctl
 tran 20n 72u
 rusage all
 
@@ -65,5 +66,7 @@ wrdata read.txt v(strobe) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) 
 meas tran supply_min_a min i(vsupply) from=60.6u to=62.6u
 let rush = -1e3*supply_min_a
 echo "rush_ma = $&rush"
+
+.include retention_climb.ctl
 .endc
 .end

@@ -126,8 +126,30 @@ def test_ripple_is_a_square_of_100_mv_peak_to_peak():
 
 
 @pytest.mark.parametrize("name", ["clock_function.inc", "clock_macro.inc", "clock_retention.inc", "clock_leakage.inc",
-                                  "host_function.inc", "host_retention.inc", "ripple_supply.inc"])
+                                  "clock_vref_missing.inc", "host_function.inc", "host_retention.inc",
+                                  "host_vref_missing.inc", "ripple_supply.inc"])
 def test_committed_clocks_match_the_generator(tmp_path, monkeypatch, name):
     monkeypatch.setattr(gen_clock, "BENCHES", tmp_path)
     gen_clock.main()
     assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text()
+
+
+def test_wake_steps_put_a_corner_every_nanosecond_through_each_window():
+    points = corners(gen_clock.breakpoints([(1e-6, 1.01e-6), (2e-6, 2.005e-6)]))
+    inside = points[1:]
+    assert inside[:, 0] == pytest.approx(np.concatenate([1e-6 + 1e-9 * np.arange(11), 2e-6 + 1e-9 * np.arange(6)]),
+                                         abs=1e-15)
+    gaps = np.diff(inside[:, 0])
+    assert gaps.max() < 1.0001e-6 and np.sort(gaps)[-2] == pytest.approx(1e-9, rel=1e-6)
+
+
+def test_vref_missing_clock_runs_to_its_read_with_dense_edges_there():
+    text = (ROOT / "benches" / "clock_vref_missing.inc").read_text()
+    points = corners(text)
+    rises = mid_crossings(points, rising=True)
+    assert rises[0] == pytest.approx(250e-9 + 100e-12, abs=1e-12)
+    assert rises[-1] < gen_clock.VREF_MISSING_END
+    # five segments an edge from the read on, plain edges before it
+    read = (points[:, 0] >= gen_clock.VREF_MISSING_READ) & (points[:, 0] < gen_clock.VREF_MISSING_READ + 1e-6)
+    early = (points[:, 0] >= 1e-6) & (points[:, 0] < 2e-6)
+    assert read.sum() == 4 * (gen_clock.SEGMENTS + 1) and early.sum() == 4 * 2

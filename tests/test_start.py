@@ -71,8 +71,26 @@ def test_sweep_control_runs_one_dc_a_pattern():
 
 @pytest.mark.parametrize("name", ["macro_start.inc", "macro_start_inverse.inc", "core_start.inc",
                                   "stability_hold.inc", "retention_hold.inc",
-                                  "retention_sweep_checkerboard.ctl", "retention_sweep_inverse.ctl"])
+                                  "retention_sweep_checkerboard.ctl", "retention_sweep_inverse.ctl",
+                                  "retention_climb_save.ctl", "retention_climb.ctl"])
 def test_committed_start_files_match_the_generator(tmp_path, monkeypatch, name):
     monkeypatch.setattr(gen_start, "BENCHES", tmp_path)
     gen_start.main()
     assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text()
+
+
+def test_climb_split_is_taken_toward_each_cells_written_data():
+    lines = gen_start.climb_measure("x1.xcore.xarray")
+    splits = [line for line in lines if line.startswith("let split = ")]
+    assert len(splits) == 256
+    # the checkerboard holds (row + col) mod 2 on q: r0c0 holds 0, so its qb is the high node, and r0c1 holds 1
+    assert splits[0] == ("let split = minimum(v(x1.xcore.xarray.xr0c0.qb)[climb_first,climb_last]"
+                         " - v(x1.xcore.xarray.xr0c0.q)[climb_first,climb_last])")
+    assert splits[1].startswith("let split = minimum(v(x1.xcore.xarray.xr0c1.q)[")
+    assert splits[16].startswith("let split = minimum(v(x1.xcore.xarray.xr1c0.q)[")
+    assert "  let climb_cell = 255" in lines
+    assert [line for line in lines if line.startswith("echo")] == [
+        'echo "climb_split_v = $&climb_split_v"', 'echo "climb_cell = $&climb_cell"',
+        'echo "climb_v_per_ns = $&climb_v_per_ns"']
+    saved = " ".join(gen_start.climb_save("x1.xcore.xarray"))
+    assert saved.count("v(x1.xcore.xarray.xr") == 512

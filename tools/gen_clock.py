@@ -13,7 +13,8 @@ supply ripple have 1 ns edges.
 benches/clock_function.inc: two bursts of 16 cycles, writes from 1.25 us and reads from 31.25 us.
 benches/clock_macro.inc: a clock from 250 ns that stops at 42 us (standby, ripple, missing reference).
 benches/clock_leakage.inc: the same clock, paused from 42 to 46 us.
-benches/clock_retention.inc: the same clock, paused from 42 to 60 us.
+benches/clock_retention.inc: the same clock, paused from 42 to 60 us, and a source with a corner every nanosecond
+through the wake-up's rail climb.
 benches/clock_vref_missing.inc: a clock from 250 ns to the end of a read pass at 9.6 us (missing reference).
 benches/host_function.inc: the function bench's addresses and data for both passes, and its read strobe.
 benches/host_retention.inc: the retention bench's read addresses and its read strobe.
@@ -49,6 +50,11 @@ VREF_MISSING_END = 18e-6
 # The FSM locks within 76 cycles of STBY rising at 2.75 us, so by 40.75 us. After 42 us the host's own clock
 # stops until the macro is woken, because every edge of the source is a breakpoint even while the host gates the
 # clock off, and each costs about ten time points.
+# The rail climbs from the lock to VDD once STBY falls at 61.25 us, and in a step of 0.8 ns across that climb
+# Newton diverged at ss_cold with every cell node moving together. A source whose corners are breakpoints keeps the
+# steps under a nanosecond there and where ISOLATE falls a cycle later.
+WAKE_STEPS = [(61.25e-6, 61.45e-6), (61.75e-6, 61.80e-6)]
+WAKE_STEP = 1e-9
 CLOCK_STOP = 42e-6
 LEAKAGE_WAKE = 46e-6
 RETENTION_WAKE = 60e-6
@@ -139,6 +145,15 @@ def square(start, periods, amplitude, period=1e-6):
     return points
 
 
+def breakpoints(windows, step=WAKE_STEP):
+    """Corners every step through each window, on a node that nothing else touches."""
+    points = []
+    for begin, end in windows:
+        count = int(round((end - begin) / step))
+        points += [(begin + index * step, index % 2) for index in range(count + 1)]
+    return source(points, "vwake_steps", "wake_steps")
+
+
 def host_file(what, sources, strobe_points):
     return (header(what) + "".join(source(points, name, node, start) for name, node, points, start in sources)
             + marker(strobe_points, "bstrobe", "strobe"))
@@ -155,10 +170,11 @@ def main():
             ("clock_leakage.inc", "paused from 42 to 46 us", (CLOCK_STOP, LEAKAGE_WAKE)),
             ("clock_retention.inc", "paused from 42 to 60 us, five segments an edge through the read",
              (CLOCK_STOP, RETENTION_WAKE))):
-        dense = RETENTION_ACCESS if name == "clock_retention.inc" else []
+        retention = name == "clock_retention.inc"
         (BENCHES / name).write_text(
             header(f"Host clock of the macro benches: 500 ns cycles from 250 ns, 100 ps edges, {what}.")
-            + source(burst(250e-9, cycles, dense=dense, pauses=[pause])))
+            + source(burst(250e-9, cycles, dense=RETENTION_ACCESS if retention else [], pauses=[pause]))
+            + (breakpoints(WAKE_STEPS) if retention else ""))
 
     cycles = int((VREF_MISSING_END - 250e-9) / PERIOD)
     (BENCHES / "clock_vref_missing.inc").write_text(

@@ -23,6 +23,9 @@ are held by pulls that stay on, which the sweeps' control files carry ahead of t
 tie, so that drips.post adds them to the sweeps' runs only.
 benches/retention_sweep_checkerboard.ctl, benches/retention_sweep_inverse.ctl: the control blocks of the two hold
 sweeps, which drips.post runs in place of the transient's, one ngspice run each.
+benches/retention_climb_save.ctl, benches/retention_climb.ctl: control lines of the retention transient that save
+every core cell's nodes and, after the run, print the smallest split of any cell toward its written data while the
+rail climbs back to VDD at the wake-up, and the climb's fastest rate.
 """
 
 from pathlib import Path
@@ -170,6 +173,34 @@ def sweep_control(array, pattern):
     return lines
 
 
+# WAKE-UP CLIMB
+CLIMB_WINDOW = ("61.2u", "62.2u")  # STBY falls at 61.25 us and ISOLATE a cycle later
+
+
+def climb_save(array):
+    return continued("save", [f"v({array}.xr{row}c{col}.{node})" for row, col, _ in cells() for node in ("q", "qb")])
+
+
+def climb_measure(array):
+    """Control lines that slice every cell's split over the climb window and keep the smallest, with its cell."""
+    begin, end = CLIMB_WINDOW
+    lines = ["* WAKE-UP CLIMB", "let climb_first = 0", f"while time[climb_first] < {begin}",
+             "  let climb_first = climb_first + 1", "end", "let climb_last = climb_first",
+             f"while time[climb_last] < {end}", "  let climb_last = climb_last + 1", "end",
+             "let climb_rate = deriv(v(vrail))",
+             "let climb_v_per_ns = 1e-9*maximum(climb_rate[climb_first,climb_last])",
+             "let climb_split_v = 10", "let climb_cell = -1"]
+    for row, col, bit in cells():
+        cell = f"{array}.xr{row}c{col}"
+        high, low = ("q", "qb") if bit else ("qb", "q")
+        lines += [f"let split = minimum(v({cell}.{high})[climb_first,climb_last] - v({cell}.{low})[climb_first,climb_last])",
+                  "if split < climb_split_v", "  let climb_split_v = split", f"  let climb_cell = {row * COLUMNS + col}",
+                  "end"]
+    lines += ['echo "climb_split_v = $&climb_split_v"', 'echo "climb_cell = $&climb_cell"',
+              'echo "climb_v_per_ns = $&climb_v_per_ns"']
+    return lines
+
+
 def main():
     (BENCHES / "macro_start.inc").write_text(
         header("The macro's cell (row, col) starts at (row + col) mod 2.")
@@ -187,6 +218,13 @@ def main():
         header("With vhold_enable at 1, the retention bench's hold sweeps pull each cell's low node for the checkerboard"
                " ((row + col) mod 2 on q) at vhold_select = 0 and for its inverse at 1.")
         + "\n".join(hold_pulls_sweep("x1.xcore.xarray")) + "\n")
+    (BENCHES / "retention_climb_save.ctl").write_text(
+        header("Retention transient: every core cell's nodes, for the split over the wake-up climb.")
+        + "\n".join(climb_save("x1.xcore.xarray")) + "\n")
+    (BENCHES / "retention_climb.ctl").write_text(
+        header("Retention transient: the smallest split of any core cell toward its written checkerboard while the rail"
+               " climbs at the wake-up, and the climb's fastest rate.")
+        + "\n".join(climb_measure("x1.xcore.xarray")) + "\n")
     for pattern, name in enumerate(SWEEP_FILES):
         (BENCHES / name).write_text(
             header(f"Control block of the retention bench's DC hold sweep of the {('checkerboard', 'inverse')[pattern]},"

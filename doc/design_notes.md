@@ -312,3 +312,25 @@ Found on hand runs of the retention bench's hold decks at tt, sample 1, built fr
 - **Open: two retention runs stop in their read pass.** With the two bias monitors added, every later device draws
   another mismatch sample, and in the clean-clone run at c58add2 ss_cold sample 1 and fs_hot sample 2 stopped with
   "timestep too small" at 69.75 and 63.60 us, in the read pass (both completed before the change).
+
+## Wake-up from the floor lock
+
+Found with a short deck of drips_core with its FSM outputs from bench sources (a copy is tests/cases/wake_floor_lock.sp),
+at ss_cold with the mismatch header of the retention bench's sample 2, and with `signoff sim` of the retention
+bench at ss_cold, three samples.
+
+- **Every ss_cold retention run stopped 2 to 3 ns after STBY fell.** The short deck, started with the rail regulated
+  at CODE 2 (0.33 V) and STBY falling at 9 us, stopped the same way at 9.0027 us with mismatch (2,201 Newton
+  iterations) and ran through without it. Removing the detectors, the sinks, or sets 1 to 3 from the bank moved the
+  stop by nothing, and a weaker pass-gate pull-down, wider headers, Sparse in place of KLU, `itl4=100`, `rshunt`
+  and a parked OTA output did not cure it. Saving every cell's nodes showed no cell near its fold: at the stop every
+  core cell was still split by more than 0.79 of the rail. A Verilog-A probe on each of the 1,660 circuit nodes
+  (compiled with openvaf) showed the cause. After a converged point at 9.00273 us the next attempt took a 0.77 ns
+  step while the rail climbed at 0.16 V/ns, and from the predictor the first core cell's nodes left the rails in
+  the seventh iteration (r12c5), then dozens of cells and the bank's canaries, until the attempt gave up. Every
+  retry started from that iterate and failed, as the known-issues note on poisoned retries describes. The rebuilt
+  bank matters only because its canary lets the ss_cold search end on the floor lock at 0.34 V, where the climb
+  from the lock is longest; the first-cut canary locked at 0.39 to 0.44 V there.
+- **Fix.** The retention bench's clock file carries a source whose corners fall every nanosecond from 61.25 to
+  61.45 us and from 61.75 to 61.80 us, so no step across the climb is longer than a nanosecond. The short deck with
+  corners every 1 ns ran through (3,423 iterations), as did one with corners every 0.5 ns (4,320).
