@@ -72,14 +72,14 @@ XS0P SG0 EN0 NBIAS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XS0N SG0 ENB0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XHH0 VVH0 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header, gate low so the tap sets only the disturb
 XKH0 KDH0 VSS VVH0 VVH0 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink of the header's type and length
-XLH0 KDH0 SG0 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1  ; switch, limits active-mode sink
+XLH0 KDH0 SG0 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1  ; long and weak, at most 0.15 of a reference unit at any code (R36)
 XCH0 VVH0 VRAIL VSS QH0 QBH0 DN0 CRST drips_canary_one
 XFH0 VDD VSS QH0 QBH0 EN0 NBIAS FH0 drips_detector
 XWH0 VVH0 VSS cparasitic c=2f
 XVH0 VVH0 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
 XHL0 VVL0 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header
 XKL0 KDL0 VSS VVL0 VVL0 sg13_lv_pmos w=0.3u l=0.5u ng=1
-XLL0 KDL0 SG0 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
+XLL0 KDL0 SG0 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1  ; same sink as the '1' cell
 XCL0 VVL0 VRAIL VSS QBL0 QL0 DC0 CRST drips_canary_zero  ; Q and QB named as stored
 XFL0 VDD VSS QBL0 QL0 EN0 NBIAS FL0 drips_detector
 XWL0 VVL0 VSS cparasitic c=2f
@@ -94,14 +94,14 @@ XS1P SG1 EN1 NBIAS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XS1N SG1 ENB1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XHH1 VVH1 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header, gate low so the tap sets only the disturb
 XKH1 KDH1 VSS VVH1 VVH1 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink of the header's type and length
-XLH1 KDH1 SG1 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1  ; switch, limits active-mode sink
+XLH1 KDH1 SG1 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1  ; long and weak, at most 0.15 of a reference unit at any code (R36)
 XCH1 VVH1 VRAIL VSS QH1 QBH1 DN1 CRST drips_canary_one
 XFH1 VDD VSS QH1 QBH1 EN1 NBIAS FH1 drips_detector
 XWH1 VVH1 VSS cparasitic c=2f
 XVH1 VVH1 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
 XHL1 VVL1 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header
 XKL1 KDL1 VSS VVL1 VVL1 sg13_lv_pmos w=0.3u l=0.5u ng=1
-XLL1 KDL1 SG1 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
+XLL1 KDL1 SG1 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1  ; same sink as the '1' cell
 XCL1 VVL1 VRAIL VSS QBL1 QL1 DC1 CRST drips_canary_zero  ; Q and QB named as stored
 XFL1 VDD VSS QBL1 QL1 EN1 NBIAS FL1 drips_detector
 XWL1 VVL1 VSS cparasitic c=2f
@@ -116,14 +116,14 @@ XS2P SG2 EN2 NBIAS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XS2N SG2 ENB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XHH2 VVH2 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header, gate low so the tap sets only the disturb
 XKH2 KDH2 VSS VVH2 VVH2 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink of the header's type and length
-XLH2 KDH2 SG2 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1  ; switch, limits active-mode sink
+XLH2 KDH2 SG2 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1  ; long and weak, at most 0.15 of a reference unit at any code (R36)
 XCH2 VVH2 VRAIL VSS QH2 QBH2 DN2 CRST drips_canary_one
 XFH2 VDD VSS QH2 QBH2 EN2 NBIAS FH2 drips_detector
 XWH2 VVH2 VSS cparasitic c=2f
 XVH2 VVH2 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
 XHL2 VVL2 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header
 XKL2 KDL2 VSS VVL2 VVL2 sg13_lv_pmos w=0.3u l=0.5u ng=1
-XLL2 KDL2 SG2 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
+XLL2 KDL2 SG2 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1  ; same sink as the '1' cell
 XCL2 VVL2 VRAIL VSS QBL2 QL2 DC2 CRST drips_canary_zero  ; Q and QB named as stored
 XFL2 VDD VSS QBL2 QL2 EN2 NBIAS FL2 drips_detector
 XWL2 VVL2 VSS cparasitic c=2f
@@ -138,14 +138,14 @@ XS3P SG3 EN3 NBIAS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XS3N SG3 ENB3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XHH3 VVH3 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header, gate low so the tap sets only the disturb
 XKH3 KDH3 VSS VVH3 VVH3 sg13_lv_pmos w=0.3u l=0.5u ng=1  ; sink of the header's type and length
-XLH3 KDH3 SG3 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1  ; switch, limits active-mode sink
+XLH3 KDH3 SG3 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1  ; long and weak, at most 0.15 of a reference unit at any code (R36)
 XCH3 VVH3 VRAIL VSS QH3 QBH3 DN3 CRST drips_canary_one
 XFH3 VDD VSS QH3 QBH3 EN3 NBIAS FH3 drips_detector
 XWH3 VVH3 VSS cparasitic c=2f
 XVH3 VVH3 VSS cap_cmim w=1.8u l=1.8u  ; absorbs part of a rewrite's charge
 XHL3 VVL3 VSS VRAIL VRAIL sg13_lv_pmos w=1.2u l=0.5u ng=1  ; header
 XKL3 KDL3 VSS VVL3 VVL3 sg13_lv_pmos w=0.3u l=0.5u ng=1
-XLL3 KDL3 SG3 VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1
+XLL3 KDL3 SG3 VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1  ; same sink as the '1' cell
 XCL3 VVL3 VRAIL VSS QBL3 QL3 DC3 CRST drips_canary_zero  ; Q and QB named as stored
 XFL3 VDD VSS QBL3 QL3 EN3 NBIAS FL3 drips_detector
 XWL3 VVL3 VSS cparasitic c=2f
