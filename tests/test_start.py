@@ -22,6 +22,24 @@ def test_hold_pulls_sit_on_each_cells_low_node():
     assert len(set(nodes)) == 256
 
 
+def test_canary_keepers_sit_on_each_written_low_node():
+    lines = list(gen_start.canary_keepers("xbank"))
+    assert len(lines) == 8
+    # the '1' cell stores 1 on qh, the '0' cell stores 0 on ql
+    assert "BKH0 xbank.qbh0 0 I=1e-5*v(xbank.qbh0)" in lines
+    assert "BKL3 xbank.ql3 0 I=1e-5*v(xbank.ql3)" in lines
+    assert not [line for line in lines if ".qh" in line.split()[1] or ".qbl" in line.split()[1]]
+
+
+def test_stability_saves_hold_every_node_the_split_check_reads():
+    text = "\n".join(gen_start.stability_saves("xarray", "xbank"))
+    assert text.startswith(".save vrail i(vprobe) ")
+    words = text.replace("\n+", " ").split()[1:]
+    assert len(words) == 2 + 512 + 16
+    assert len(set(words)) == len(words)
+    assert "xarray.xr15c15.qb" in words and "xbank.qbl3" in words
+
+
 def test_sweep_pulls_sit_on_each_patterns_low_node():
     lines = list(gen_start.hold_pulls_sweep("x1.xcore.xarray"))
     pulls = [line for line in lines if line.startswith("BH")]

@@ -10,9 +10,10 @@ benches/macro_start_inverse.inc: the same in the inverse checkerboard, so the re
 every cell.
 benches/core_start.inc: initial conditions that start drips_core's cells in the inverse checkerboard, so the
 function bench's write must flip every cell.
-benches/stability_hold.inc: the stability bench's hold on the checkerboard. No .ic reaches an AC operating point, and
-there gmin stepping drops nodesets, so each cell's low node has a pull to VSS that acts only while the cell is split
-by less than half the rail. At the written levels it carries no current and adds no admittance.
+benches/stability_hold.inc: the stability bench's hold on the checkerboard and on the written canaries, and the nodes
+that its split check reads. No .ic reaches an AC operating point, and there gmin stepping drops nodesets, so each
+cell's low node has a pull to VSS that acts only while the cell is split by less than half the rail. At the written
+levels it carries no current and adds no admittance.
 benches/retention_hold.inc: the retention bench's hold pulls for its DC hold sweeps, off unless vhold_enable turns
 them on. A DC analysis takes no .ic and .nodeset left the cells metastable, so each cell's low node is pulled to VSS
 while the swept supply is above HOLD_RELEASE_V. The pulls are exactly zero from there down, across the DRV range.
@@ -62,6 +63,31 @@ def hold_pulls(array):
         low, high = ("qb", "q") if bit else ("q", "qb")
         yield (f"BW{row}_{col} {cell}.{low} 0 "
                f"I=1e-5*max(0, v({cell}.{low})-v({cell}.{high})+0.5*v(vrail))")
+
+
+def canary_cells(bank):
+    """Each canary's high and low node when written: the '1' cell holds qh high, the '0' cell holds ql low."""
+    for canary_set in range(4):
+        yield f"H{canary_set}", f"{bank}.qh{canary_set}", f"{bank}.qbh{canary_set}"
+        yield f"L{canary_set}", f"{bank}.qbl{canary_set}", f"{bank}.ql{canary_set}"
+
+
+def canary_keepers(bank):
+    """A canary's disturb can hold it near a fold, where the core cells' pulls, which switch off at half the rail,
+    left the operating point to a failing transient op. A linear keeper on the low node converges, and it carries
+    nothing at the written levels."""
+    for name, _, low in canary_cells(bank):
+        yield f"BK{name} {low} 0 I=1e-5*v({low})"
+
+
+def stability_saves(array, bank):
+    """The AC operating point keeps only saved nodes, and the split check reads every cell from it."""
+    nodes = ["vrail", "i(vprobe)"]
+    for row, col, _ in cells():
+        nodes += [f"{array}.xr{row}c{col}.q", f"{array}.xr{row}c{col}.qb"]
+    for _, high, low in canary_cells(bank):
+        nodes += [high, low]
+    return continued(".save", nodes)
 
 
 # HOLD SWEEPS
@@ -152,8 +178,10 @@ def main():
         header("drips_core's cell (row, col) starts at the inverse of (row + col) mod 2.")
         + "\n".join(initial_conditions("x1", 1)) + "\n")
     (BENCHES / "stability_hold.inc").write_text(
-        header("The stability bench's array holds (row + col) mod 2 on each cell's q in the operating point.")
-        + "\n".join(hold_pulls("xarray")) + "\n")
+        header("The stability bench's array holds (row + col) mod 2 on each cell's q in the operating point, and every"
+               " canary is kept at its written data.")
+        + "\n".join(list(hold_pulls("xarray")) + list(canary_keepers("xbank"))
+                     + stability_saves("xarray", "xbank")) + "\n")
     (BENCHES / "retention_hold.inc").write_text(
         header("With vhold_enable at 1, the retention bench's hold sweeps pull each cell's low node for the checkerboard"
                " ((row + col) mod 2 on q) at vhold_select = 0 and for its inverse at 1.")
