@@ -366,7 +366,10 @@ reading.
      - minor
      - Gate the sinks with STBY, or state the active-mode current; run a power-up with VREF first.
      - An active-mode bank current run and a power-up run
-     - Open (signoff/pending, canary_tracking).
+     - Partly met. The sinks' NMOS is now 0.15/4 um (R36), so each selected sink draws under 0.15 of a reference
+       unit at any rail, and the canary_current bench states the bank's active-mode current: 0.16 uA from VDD and
+       0.12 to 0.17 uA from VRAIL at tt, 0.31 and 0.65 to 1.07 uA at ff_hot. Cutting the sinks in active mode needs
+       STBY in the bank. The power-up run is open (signoff/pending, canary_review).
 
 Checked and found sound by the same review (runs): flipped canaries do not drive the string; the rewrite restores
 both canaries at the lock at all five corners; flips in the macro's loading take 409 to 552 ns; at fs_hot the first

@@ -63,7 +63,8 @@ vref_missing rows are the project's own.
 | ripple_extracted_bank | 1 | 0 | 0 | 0 | 0 | 0 | pending, bank not drawn |
 | standby_current (uA) | 6 | 3.39 | | | | | met |
 | leakage_ratio (stretch) | 0.2 | | | 0.355 | | | missed, out of reach |
-| loop_phase_margin (deg), CODE 0 / 31 | 45 | 64.3 / 73.0 | 62.1 / 70.9 | 59.3 / 71.0 | 61.5 / 73.3 | 69.3 / 78.3 | met, array as the load |
+| loop_phase_margin (deg), CODE 0 / 31 | 45 | 64.3 / 71.9 | 62.1 / 70.0 | 59.0 / 69.5 | 60.9 / 72.5 | 69.4 / 77.2 | met, array and canary bank as the load |
+| loop_phase_margin_budget (deg), worst of CODE 0, 15, 16, 20, 31 | 55 | 64.3 | 61.2 | 59.0 | 60.9 | 68.8 | met |
 | vref_missing_cal_err, _rail, _locked, _errors | 4 cycles, 0.99, 0.1 V, 0 | 3.0, 0.9944, 0.84 mV, 0 | | 3.0, 0.9941, 1.06 mV, 0 | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
 
@@ -72,8 +73,12 @@ retention bench starts from that written checkerboard, searches from the top cod
 stopped, wakes the macro and reads every row once READY has risen. Every host input moves 100 ns after a falling
 clock edge, every repeating source is a PWL, and where the array is read or written the clock and address edges
 have five segments (tools/gen_clock.py writes them). The stability bench loads the regulator with the array, its
-cells held in the written checkerboard (benches/stability_hold.inc), and fails unless every cell is split by at
-least 0.8 of the rail.
+cells held in the written checkerboard (benches/stability_hold.inc), and with the canary bank on the rail, the string's
+taps and NBIAS, and gives no figure unless every core cell is split by at least 0.8 of the rail. Each run sets the
+four TRIM values in turn and prints the worst phase margin over them. The stability rows above come from
+`signoff sim` of that bench at each corner, with the canary sinks resized (design notes, "Canary sinks on the
+regulator's loop"); over every corner, code and TRIM value the margin is 59.0 to 77.3 degrees and the crossover
+2.7 to 12.0 MHz.
 
 ### Hold sweep and margin
 
@@ -153,7 +158,7 @@ follows the tap more than the core's DRV.
 | Wake-up current from VDD | 2 mA | 0.22 to 0.63 mA (`retention`, all 15 runs) |
 | Lock cycles | 71, or 76 with one step up | 71 and 76 in the FSM testbench; 59 to 71 on transistors |
 | Rail ripple | 12 mV | 7.4 to 8.2 mV (`ripple`) |
-| Loop phase margin | 55 degrees | 59.7 to 78.6 degrees (`stability`) |
+| Loop phase margin | 55 degrees | 59.0 to 77.3 degrees with the canary bank, every TRIM value (`stability`) |
 | VTGT step settling | 100 ns | 63 to 84 ns at tt, 99 to 195 ns at ss_cold (hand runs of the first cut) |
 | VRAIL one-code step | 200 ns | 142 to 316 ns at tt, 209 to 532 ns at ss_cold (hand runs of the first cut) |
 | Canary trip after the step | 350 ns | about 280 ns at tt, 518 ns at ss_cold (`canary_step`, first cut) |
@@ -178,7 +183,7 @@ to four times slower than the slower of the two.
 | ripple | 5 corners | 52 us | 36,700 to 40,100 | 9,260 to 9,740 | about 710 s / 204 to 246 s |
 | standby | tt | 52 us | 38,800 | 9,330 | 711 s / 164 s |
 | leakage | ff_hot | 60 us | 45,900 | 11,320 | 823 s / 197 s |
-| stability | 5 corners x 2 codes | operating point and AC | 740 to 2,330 (operating points) | | 15 to 24 s |
+| stability | 5 corners x 5 codes | 4 TRIM values x 2 AC runs, each with its operating point | 2,710 to 9,520 (107,254 in all, budget 30,000) | | 22 to 149 s on one machine |
 | logic | 1 | Icarus | | | under 1 s |
 | whole `.ci/run` | | | 1.37 million | | 429 CPU-minutes and 63.5 minutes on 8 cores / 110 and 20 |
 

@@ -312,3 +312,79 @@ Found on hand runs of the retention bench's hold decks at tt, sample 1, built fr
 - **Open: two retention runs stop in their read pass.** With the two bias monitors added, every later device draws
   another mismatch sample, and in the clean-clone run at c58add2 ss_cold sample 1 and fs_hot sample 2 stopped with
   "timestep too small" at 69.75 and 63.60 us, in the read pass (both completed before the change).
+
+## Canary sinks on the regulator's loop
+
+Found by `signoff sim` of the stability bench with the bank on the rail, at every corner, and by hand runs of one
+sink beside the string's NBIAS branch (DC sweep of the rail, no mismatch).
+
+- **The sinks loaded the loop at high codes (R36).** Each sink is a PMOS of the header's type with its gate on VSS in
+  series with an NMOS mirrored from NBIAS. At the lock the PMOS sets the current, but at CODE 31 it is fully on and
+  the 1/0.26 um NMOS carried 189 nA at tt and 718 nA at ff_hot (0.37 and 0.89 of the corner's reference unit), two
+  sinks a set, on top of the 0.5 uA bleed. The pass device then ran at a higher current, and the phase margin at
+  CODE 31 fell to 45.5 degrees at ff_hot with a 44 MHz crossover. The NMOS is now 0.15/4 um. At CODE 31 it carries
+  16 to 104 nA over the corners (107 nA at 1.32 V, ff_hot), under 0.15 of a reference unit. At the floor lock
+  (0.34 V) the PMOS still sets the current at tt, ss_cold and fs_hot (33, 3 and 39 nA, as before), while at ff_hot and
+  sf_hot the sink now gives 96 and 35 nA where it gave 225 and 116 nA. The header, with its gate on VSS, still drains
+  the virtual supply into the rail after a down step.
+- **The sinks cannot be cut in active mode from inside the bank.** The bank has no STBY input, and TRIM selects a set
+  in both modes, so the selected set's sinks draw from VDD through the rail switch in active mode. Resized, they
+  account for at most about 0.2 uA of the bank's active-mode rail current (table below).
+- **The stability bench's operating point failed with the bank.** The canaries carried the core cells' pulls, which
+  switch off once a cell is split by half the rail. At CODE 0 the selected canary sits at or below its own trip,
+  and gmin and source stepping both failed (tt, CODE 0, TRIM 1), leaving a transient op that also failed. A linear
+  keeper on each canary's low node (10 uA/V, nothing at the written levels) converges at every corner. Where a canary
+  cannot hold its data (CODE 0 at tt and ss_cold for the upper sets), the keeper holds a partial split that draws the
+  most disturb current, the pessimistic load. The bench prints that split as canary_split.
+- **The four TRIM values cost four times the Newton iterations.** Every ac analysis solves its operating point from
+  the start, with dynamic gmin stepping, about 390 to 1,190 iterations each with the bank on the rail. The bench
+  therefore runs two ac analyses a TRIM value and reads the cells' split from the operating point that keepopinfo
+  keeps, not from an op of its own. It alters the TRIM sources instead of using reset, which would clear the count.
+  Hand runs of one run's deck (tt, CODE 31, without the bank) with `rshunt=1e12`, `noopiter`, `itl1=500`,
+  `gminfactor` of 100 and 10,000, `gminsteps` of 3 and 6, source stepping alone, and nodesets on every cell node and
+  the rail did not cut the 492 iterations of one operating point, and `noopac` is ignored for a nonlinear circuit.
+- **A weak keeper left the canaries flipped at VDD.** In the bank's current bench a 100 kohm keeper on each low node
+  let every canary settle flipped at 1.2 V, and each keeper then drew about 12 uA from the rail (137 uA in all). The
+  current bench uses 1 kohm keepers.
+
+### Phase margin with the bank
+
+From `signoff sim` of the stability bench at each corner, no mismatch, with the resized sinks. Each entry is the
+worst phase margin over the four TRIM values in degrees, with its crossover in MHz. The TRIM values differ by at most
+0.4 degrees, and the crossover rises by up to 0.7 MHz from TRIM 0 to TRIM 3 at ff_hot.
+
+| Corner | CODE 0 | CODE 15 | CODE 16 | CODE 20 | CODE 31 |
+|---|---|---|---|---|---|
+| tt | 64.3 (6.3) | 65.0 (5.8) | 65.4 (7.1) | 68.0 (7.3) | 71.9 (7.3) |
+| ss_cold | 62.1 (4.7) | 61.2 (2.7) | 64.1 (5.0) | 67.7 (5.1) | 70.0 (4.2) |
+| ff_hot | 59.0 (10.4) | 64.3 (10.5) | 63.7 (10.9) | 66.1 (11.3) | 69.5 (12.0) |
+| sf_hot | 60.9 (5.7) | 66.5 (4.9) | 67.6 (6.0) | 69.8 (6.1) | 72.5 (5.6) |
+| fs_hot | 69.4 (6.5) | 68.8 (5.5) | 70.9 (7.6) | 73.4 (7.6) | 77.2 (7.1) |
+
+With the old sinks and TRIM 0 the margin at CODE 31 was 45.5 degrees at ff_hot with a 44 MHz crossover. The 25 runs
+took 107,254 Newton iterations in all (2,708 to 9,520 a run), against the bench's budget of 30,000, because each of
+the eight ac analyses of a run solves its own operating point.
+
+The canary block benches were run before and after the resize. canary_dc read the same DC trips within 2 mV at tt,
+ff_hot, sf_hot and fs_hot, except the '0' cell of set 1 at fs_hot, which in the new run flipped at the same sweep
+point as the '1' cell (0.367 V against 0.253 V before), with VCTRL1 lifted 9.5 mV; that set's trip, set by its '1'
+cell, is unchanged. canary_step at tt read the same figures (set 0 flips 667 ns after the step), and at fs_hot it
+still stops with "timestep too small" at 12.76 us, as before the resize.
+
+### Bank current
+
+From `signoff sim` of the canary_current bench at each corner, no mismatch: one operating point with the rail at
+VDD (active mode, STBY low) and one at the floor lock (0.34 V), CRST low, FAIL loaded by a kit buffer. The figures
+are the range over the four TRIM values, in uA.
+
+| Corner | Active, from VDD | Active, from VRAIL | Lock, from VDD | Lock, from VRAIL |
+|---|---|---|---|---|
+| tt | 0.158 | 0.121 to 0.168 | 0.228 | 0.061 to 0.069 |
+| ss_cold | 0.079 | 0.034 to 0.036 | 0.113 | 0.006 |
+| ff_hot | 0.306 to 0.307 | 0.650 to 1.074 | 0.426 to 0.427 | 0.289 to 0.319 |
+| sf_hot | 0.128 to 0.129 | 0.111 to 0.146 | 0.184 to 0.185 | 0.080 to 0.084 |
+| fs_hot | 0.207 to 0.208 | 0.316 to 0.556 | 0.240 to 0.301 | 0.109 to 0.124 |
+
+In active mode the rail current is mostly the selected set's '1' disturb at full rail, and the rest its sinks. At
+fs_hot every set's DC trip (0.347 to 0.385 V) lies above 0.34 V, so the lock figures there hold the canaries at a
+partial split; the search locks at fs_hot above the trip (0.381 V with set 0).
