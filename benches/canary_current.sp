@@ -33,8 +33,8 @@ XWF FAIL 0 cparasitic c=10f
 XBF FAILO FAIL VDD 0 sg13g2_buf_1
 
 * WRITTEN CANARIES
-* A 1 kohm keeper on each canary's low node carries no current at the written levels. Weaker keepers (100 kohm)
-* left every canary flipped at 1.2 V, each keeper then drawing about 12 uA from the rail.
+* A 1 kohm keeper on each canary's low node carries no current at the written levels. With 100 kohm keepers
+* the canaries settled flipped at 1.2 V, and the keepers drew 137 uA from the rail.
 BKH0 xk.qbh0 0 I=1e-3*v(xk.qbh0)
 BKL0 xk.ql0 0 I=1e-3*v(xk.ql0)
 BKH1 xk.qbh1 0 I=1e-3*v(xk.qbh1)

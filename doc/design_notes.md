@@ -343,9 +343,9 @@ sink beside the string's NBIAS branch (DC sweep of the rail, no mismatch).
   Hand runs of one run's deck (tt, CODE 31, without the bank) with `rshunt=1e12`, `noopiter`, `itl1=500`,
   `gminfactor` of 100 and 10,000, `gminsteps` of 3 and 6, source stepping alone, and nodesets on every cell node and
   the rail did not cut the 492 iterations of one operating point, and `noopac` is ignored for a nonlinear circuit.
-- **A weak keeper left the canaries flipped at VDD.** In the bank's current bench a 100 kohm keeper on each low node
-  let every canary settle flipped at 1.2 V, and each keeper then drew about 12 uA from the rail (137 uA in all). The
-  current bench uses 1 kohm keepers.
+- **A weak keeper left the canaries flipped at VDD.** In the bank's current bench, with a 100 kohm keeper on each low
+  node, the canaries settled flipped at 1.2 V and the keepers drew 137 uA from the rail (tt). The current bench uses
+  1 kohm keepers and prints each set's split.
 
 ### Phase margin with the bank
 
