@@ -62,7 +62,8 @@ module drips_cal (
   logic crst_fall;
   logic [4:0] target, target_next;
   logic [4:0] code_next;
-  logic [4:0] top_distance;
+  logic [4:0] walk;  // CODE one bit closer to the top code
+  logic [4:0] below_match;  // every bit below this one is at its top value
   logic [1:0] wake_count, wake_count_next;
   logic stby_next, locked_next, ready_next, cal_err_next;
 
@@ -205,25 +206,28 @@ module drips_cal (
   end
 
   // CODE MOVES
-  // With STBY low the bus walks back to the top code one bit a cycle, lowest differing bit first.
-  assign top_distance = code ^ TOP_CODE;
+  // With STBY low the bus walks back to the top code one bit a falling edge, lowest differing bit first. Each bit
+  // takes its top value once every bit below it has, so an unknown bus after power-up is resolved in five edges.
+  // CODE has no asynchronous reset: a reset in standby must not move several select lines of the string at once.
+  always_comb begin
+    below_match[0] = 1'b1;
+    for (int i = 1; i < 5; i++) below_match[i] = below_match[i-1] && code[i-1] == TOP_CODE[i-1];
+    for (int i = 0; i < 5; i++) walk[i] = below_match[i] ? TOP_CODE[i] : code[i];
+  end
 
   always_comb begin
     code_next = code;
-    if (!stby) code_next = code ^ (top_distance & (~top_distance + 5'd1));
+    if (!stby) code_next = walk;
     else if (state == SEARCH && sampled && pass_q && level != 5'd0) code_next = to_gray(level - 5'd1);
     else if (state == BACKOFF && level < target) code_next = to_gray(level + 5'd1);
   end
 
   // FALLING-EDGE REGISTERS
+  always_ff @(negedge clk) code <= code_next;
+
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      code <= TOP_CODE;
-      crst_fall <= 1'b0;
-    end else begin
-      code <= code_next;
-      crst_fall <= crst_rise || step_q;
-    end
+    if (!rst_n) crst_fall <= 1'b0;
+    else crst_fall <= crst_rise || step_q;
   end
 
   // CANARY REWRITE

@@ -11,6 +11,7 @@ module tb_drips_cal;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
+  bit clock_on = 1'b1;
   logic sleep = 1'b0;
   logic fail = 1'b0;
   logic [4:0] code;
@@ -64,7 +65,7 @@ module tb_drips_cal;
       fail = 1'b1;
       #0;
     end
-    clk = 1'b1;
+    if (clock_on) clk = 1'b1;
     if (edge_countdown == 1 && !edge_early) fail <= 1'b1;
     if (edge_countdown > 0) edge_countdown--;
     #(PERIOD / 2);
@@ -127,10 +128,17 @@ module tb_drips_cal;
   realtime last_rise = -1.0e9;
   bit rewritten = 1'b1;     // CRST since the last CODE rise
 
+  // Bits flipped since the last falling edge; CODE may move one bit a cycle at most.
+  int flips_this_cycle = 0;
+
+  always @(negedge clk) flips_this_cycle = 0;
+
   always @(code) begin
     int from, to;
     from = level_of(code_seen);
     to = level_of(code);
+    flips_this_cycle += bits_set(code ^ code_seen);
+    if (monitors_on) check(flips_this_cycle <= 1, "CODE moves at most one bit a cycle");
     if (monitors_on) begin
       check(bits_set(code ^ code_seen) == 1, "every CODE change flips exactly one bit");
       check(!clk && $realtime == last_fall, "CODE changes at a falling edge");
@@ -174,7 +182,17 @@ module tb_drips_cal;
 
   // STBY AND ISOLATE
   realtime stby_fall = -1.0e9;
+  realtime reset_fall = -1.0e9;
   bit ready_allowed = 1'b1;
+
+  // A reset clears STBY and ISOLATE together at once, clock or no clock; the switch's slow gate makes that soft.
+  always @(negedge rst_n) begin
+    reset_fall = $realtime;
+    if (monitors_on) begin
+      #1 check(!stby && !isolate && !crst && !locked && !ready && !cal_err, "reset clears every output but CODE at once");
+      check_known("as reset is asserted");
+    end
+  end
 
   always @(posedge stby) begin
     stby_edge = rising_edges;
@@ -189,16 +207,19 @@ module tb_drips_cal;
   always @(posedge isolate) if (monitors_on) #1 check(stby, "ISOLATE rises with STBY");
 
   always @(negedge stby) begin
-    if (monitors_on) begin
+    if (monitors_on && rst_n) begin
       stby_fall = $realtime;
       #1 check(cal_err || rising_edges - sleep_low_edge <= 3, "STBY falls only on CAL_ERR or after SLEEP falls");
-      #(PERIOD - 2) check(isolate, "ISOLATE high until one cycle after STBY falls");
-      #2 check(!isolate, "ISOLATE low one cycle after STBY falls");
+      #(PERIOD - 2) if (reset_fall < stby_fall) check(isolate, "ISOLATE high until one cycle after STBY falls");
+      #2 if (reset_fall < stby_fall) check(!isolate, "ISOLATE low one cycle after STBY falls");
     end
   end
 
   always @(negedge isolate) begin
-    if (monitors_on) check(!stby && $realtime == stby_fall + PERIOD, "ISOLATE falls exactly one cycle after STBY");
+    if (monitors_on && rst_n) begin
+      check(!stby && $realtime == stby_fall + PERIOD, "ISOLATE falls exactly one cycle after STBY");
+      check($realtime != stby_fall, "ISOLATE never falls with STBY under SLEEP");
+    end
   end
 
   always @(clk) begin
@@ -239,17 +260,21 @@ module tb_drips_cal;
   int taken;
   int step_up_taken;
   bit restarted;
+  logic [4:0] code_at_reset;
 
   initial begin
     // RESET
     fail = 1'bx;
     sleep = 1'bx;
     #1 rst_n = 1'b0;
-    #1 check_known("as reset is asserted");
-    cycles(2);
-    check_known("in reset");
-    check(!stby && !crst && !locked && !ready && !cal_err && !isolate, "every output low in reset");
-    check(code == TOP_CODE && bits_set(code) == 1, "CODE resets to the top code, one bit from zero");
+    #1 check((^{stby, crst, locked, ready, cal_err, isolate}) !== 1'bx, "every output but CODE known as reset is asserted");
+    check(!stby && !crst && !locked && !ready && !cal_err && !isolate, "every output but CODE low in reset");
+
+    // CODE has no reset and walks one bit a falling edge, so it is known after five edges of the six-cycle reset
+    repeat (5) @(negedge clk);
+    #1 check_known("after five falling edges in reset");
+    check(code == TOP_CODE && bits_set(code) == 1, "CODE at the top code, one bit from zero");
+    cycles(1);
     fail = 1'b0;
     sleep = 1'b0;
     @(negedge clk);
@@ -417,6 +442,83 @@ module tb_drips_cal;
     #1 check(!stby && !locked, "abort returns STBY low");
     cycles(5);
     check(ready && !isolate, "READY after an abort");
+
+    // RESET DURING THE SEARCH, CLOCK RUNNING
+    trip_code = 12;
+    sleep = 1'b1;
+    @(posedge stby);
+    cycles(15);
+    #137 rst_n = 1'b0;
+    check(level_of(code) < 31, "reset lands below the top code");
+    repeat (6) @(negedge clk);
+    #1 check(code == TOP_CODE, "CODE back at the top code within six cycles of a reset");
+    check_known("in a reset during the search");
+    sleep = 1'b0;
+    @(negedge clk);
+    #100 rst_n = 1'b1;
+    cycles(6);
+    check(ready && !stby && !isolate && code == TOP_CODE, "active after a reset during the search");
+    check_known("after a reset during the search");
+
+    // RESET DURING THE HOLD, CLOCK STOPPED
+    // Lock code 10 is five bits from the top code, the longest walk.
+    trip_code = 8;
+    search(taken);
+    check(locked && level_of(code) == 10, "lock at CODE 10");
+    cycles(2);
+    @(negedge clk);
+    #100 clock_on = 1'b0;
+    #1000 rst_n = 1'b0;
+    code_at_reset = code;
+    #(PERIOD * 4) check(code == code_at_reset, "CODE stays where it is while the clock is stopped");
+    check(!stby && !isolate && !locked, "STBY and ISOLATE low in reset with the clock stopped");
+    check_known("in a reset with the clock stopped");
+    clock_on = 1'b1;
+    repeat (5) @(negedge clk);
+    #1 check(code == TOP_CODE, "CODE walks to the top code in five cycles once the clock runs");
+    sleep = 1'b0;
+    cycles(1);
+    @(negedge clk);
+    #100 rst_n = 1'b1;
+    cycles(6);
+    check(ready && !stby && !isolate && code == TOP_CODE, "active after a reset during the hold");
+    check_known("after a reset during the hold");
+
+    // RESET DURING THE HOLD, CLOCK RUNNING, SLEEP STILL HIGH
+    trip_code = 8;
+    search(taken);
+    cycles(3);
+    #200 rst_n = 1'b0;
+    repeat (6) @(negedge clk);
+    #100 rst_n = 1'b1;
+    check_known("after a reset in standby with SLEEP high");
+    restarted = 1'b0;
+    for (int i = 0; i < 20 && !restarted; i++) begin
+      @(posedge clk);
+      #1 restarted = stby;
+    end
+    check(restarted, "search restarts after a reset with SLEEP high");
+    finish_search(taken);
+    check(locked && level_of(code) == 10, "lock after a reset during the hold");
+    wake();
+
+    // RESET DURING THE SEARCH, CLOCK STOPPED
+    trip_code = 3;
+    sleep = 1'b1;
+    @(posedge stby);
+    cycles(9);
+    @(negedge clk);
+    #100 clock_on = 1'b0;
+    #300 rst_n = 1'b0;
+    code_at_reset = code;
+    #(PERIOD * 3) check(code == code_at_reset, "CODE stays where it is while the clock is stopped");
+    check_known("in a reset during the search with the clock stopped");
+    clock_on = 1'b1;
+    sleep = 1'b0;
+    repeat (6) @(negedge clk);
+    #100 rst_n = 1'b1;
+    cycles(6);
+    check(ready && !stby && !isolate && code == TOP_CODE, "active after a reset with the clock stopped");
     check_known("at the end");
 
     $display("failures = %0d", failures);
