@@ -22,7 +22,8 @@ vlow lo 0 0
 * the checkerboard that the function bench writes at every corner. SLEEP from 1.6 us to 60.1 us, then, once READY
 * has risen at 63.25 us, read rows 0 to 15 from 63.6 us; addresses move only in the read pass.
 .include clock_retention.inc
-vreset rst_src 0 pwl(0 0 0.6u 0 0.601u {vdd})
+* RST_N is low for six clock cycles, so CODE has walked to the top code; the FSM sees SLEEP once it is released.
+vreset rst_src 0 pwl(0 0 3.1u 0 3.101u {vdd})
 vsleep sleep_src 0 pwl(0 0 1.6u 0 1.601u {vdd} 60.1u {vdd} 60.101u 0)
 vchip_select cs_src 0 pwl(0 0 63.6u 0 63.601u {vdd} 71.6u {vdd} 71.601u 0)
 .include host_retention.inc

@@ -17,9 +17,10 @@ vbench vddb 0 {vdd}
 vlow lo 0 0
 
 * HOST
-* RST_N at 0.6 us and SLEEP from 1.6 us, 100 ns after falling clock edges; the clock stops once LOCKED is high
+* RST_N low for six clock cycles, to 3.1 us, so CODE has walked to the top code. SLEEP from 1.6 us, 100 ns after
+* falling clock edges; the clock stops once LOCKED is high
 .include clock_macro.inc
-vreset rst_src 0 pwl(0 0 0.6u 0 0.601u {vdd})
+vreset rst_src 0 pwl(0 0 3.1u 0 3.101u {vdd})
 vsleep sleep_src 0 pwl(0 0 1.6u 0 1.601u {vdd})
 xhost vddb 0 clk_src rst_src sleep_src lo lo lo lo lo lo lo lo lo lo locked
 + clk rst_n sleep cs we a3 a2 a1 a0 trim1 trim0

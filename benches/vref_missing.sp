@@ -21,7 +21,8 @@ vlow lo 0 0
 * The retention bench's host: SLEEP from 1.6 us to 60.1 us, the clock paused from 42 to 60 us, and rows 0 to 15
 * read from 63.6 us once READY has risen.
 .include clock_retention.inc
-vreset rst_src 0 pwl(0 0 0.6u 0 0.601u {vdd})
+* RST_N is low for six clock cycles, so CODE has walked to the top code; the FSM sees SLEEP once it is released.
+vreset rst_src 0 pwl(0 0 3.1u 0 3.101u {vdd})
 vsleep sleep_src 0 pwl(0 0 1.6u 0 1.601u {vdd} 60.1u {vdd} 60.101u 0)
 vchip_select cs_src 0 pwl(0 0 63.6u 0 63.601u {vdd} 71.6u {vdd} 71.601u 0)
 .include host_retention.inc
