@@ -48,7 +48,7 @@ XMGP VOUT STBYB VGATE VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * PASS DEVICE
 XMP VRAIL VGATE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  ; small gate for a fast OTA output pole
-XMPD VGATE STBYB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; pass fully on in active mode
+XMPD VGATE STBYB VSS VSS sg13_lv_nmos w=0.15u l=20u ng=1  ; pass fully on in active mode, weak so the rail climbs under 0.2 V/ns
 
 * MISSING BIAS
 * Without NBIAS the OTA's output floats up and turns the pass device off while the FSM still waits for its first
