@@ -27,15 +27,18 @@ In active mode the regulator's pass device is fully on and the array runs at VDD
 | drips_bias_monitor | cells/drips_bias_monitor.spice | a 400 um PMOS stack in strong inversion against an NBIAS mirror, buffered, so its output rises when NBIAS is absent; one in the bank forces FAIL, one in the regulator holds the pass device on |
 | drips_string | cells/drips_string.spice | 100-unit rhigh string from VREF, five-level transmission-gate tree on CODE, VCTRL taps at 10, 30, 50 and 70 mV, NBIAS diode |
 | drips_regulator | cells/drips_regulator.spice | NMOS-input 5T OTA, 2:1 feedback tap for CODE 16 to 31, PMOS pass device, NBIAS bleed, a 4 pF cap_cmim behind a 5 kOhm zero resistor and 1 pF directly on the rail, and a 40 um switch, driven by ISOLATE, that ties VRAIL to VDD in active mode, and a bias monitor that holds the pass device fully on while NBIAS is absent |
-| drips_core | cells/drips_core.spice | connects the four leaf blocks, with estimated wire loads |
+| drips_switch_driver | cells/drips_switch_driver.spice | one-sided gate drive of the rail switch: a strong pull-up, a 0.15/20 um pull-down and 0.3 pF to VDD, so the switch opens within a nanosecond and closes over about 100 ns |
+| drips_core | cells/drips_core.spice | connects the leaf blocks, with estimated wire loads |
 | drips_cal | rtl/drips_cal.sv, cells/drips_cal.spice | calibration FSM with Gray-coded CODE and the ISOLATE output, run in ngspice through d_cosim and Icarus with kit buffer cells on every input and output |
 | drips_macro | cells/drips_macro.spice | drips_core with drips_cal: the macro's ports |
 
 The regulator has one port more than the plan: VSENSE, its feedback input, which drips_core ties to VRAIL. It
 lets the stability bench break the loop between VRAIL and VSENSE. The FSM has one output more than the plan:
-ISOLATE, which rises with STBY and falls one clock cycle after it. It drives the 40 um active-mode rail switch and
-the array's standby gating, so at wake-up the small pass device lifts the rail to VDD first and the switch closes
-on a rail already there (soft wake-up). CODE leaves the FSM in Gray code and moves one code at a time, and the
+ISOLATE, which rises with STBY and falls one clock cycle after it. Through the switch driver's slow gate it drives
+the 40 um active-mode rail switch and the array's standby gating, so at wake-up the small pass device lifts the
+rail to VDD first and the switch closes on a rail already there (soft wake-up). A reset clears STBY and ISOLATE
+together, and the slow gate keeps that soft too. CODE has no reset: while STBY is low it walks to the top code one
+bit a falling edge, so the host must hold RST_N low for at least six clock cycles at power-up. CODE leaves the FSM in Gray code and moves one code at a time, and the
 string's selection tree has its leaves in reflected order, so every search step switches one select line.
 
 ## Results
@@ -66,6 +69,9 @@ vref_missing rows are the project's own.
 | loop_phase_margin (deg), CODE 0 / 31 | 45 | 64.3 / 73.0 | 62.1 / 70.9 | 59.3 / 71.0 | 61.5 / 73.3 | 69.3 / 78.3 | met, array as the load |
 | vref_missing_cal_err, _rail, _locked, _errors | 4 cycles, 0.99, 0.1 V, 0 | 3.0, 0.9944, 0.84 mV, 0 | | 3.0, 0.9941, 1.06 mV, 0 | | | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
+| switch_close_current (mA), reset in standby | 2 | 0.188 | 0.126 | 0.288 | 0.418 | 0.127 | met (`signoff sim` at 5c50154) |
+| switch_close_slew (V/ns), reset in standby | 0.2 | 0.058 | 0.038 | 0.077 | 0.040 | 0.034 | met (`signoff sim` at 5c50154) |
+| wake_slew (V/ns), SLEEP wake-up | 0.2 | 0.058 | 0.038 | 0.077 | 0.040 | 0.034 | met (`signoff sim` at 5c50154) |
 
 The function bench writes the checkerboard, holds it for 20 us in standby at CODE 10 and reads it back. The
 retention bench starts from that written checkerboard, searches from the top code, holds at the lock with the clock

@@ -312,3 +312,60 @@ Found on hand runs of the retention bench's hold decks at tt, sample 1, built fr
 - **Open: two retention runs stop in their read pass.** With the two bias monitors added, every later device draws
   another mismatch sample, and in the clean-clone run at c58add2 ss_cold sample 1 and fs_hot sample 2 stopped with
   "timestep too small" at 69.75 and 63.60 us, in the read pass (both completed before the change).
+
+## Reset in standby
+
+A reset that arrives in standby must be as soft as a SLEEP wake-up. Before this change the FSM's asynchronous reset
+cleared STBY and ISOLATE in the same instant and set CODE to the top code, so the 40 um rail switch closed on a rail
+at the lock, the array left its standby gating at once and up to four CODE bits moved together.
+
+We made the switch's gate edge soft in the circuit, so the order no longer depends on the FSM or on the clock:
+
+| Device | Size | Reason |
+|---|---|---|
+| drips_switch_driver XMIN, XMIP | 0.3/0.13, 0.6/0.13 um | minimum inverter on ISOLATE |
+| drips_switch_driver XMUP | 2/0.13 um PMOS | opens the switch within 1 ns when ISOLATE rises |
+| drips_switch_driver XMDN | 0.15/20 um NMOS | about 1 uA, so the gate falls over about 100 ns |
+| drips_switch_driver XCG | cap_cmim 14 x 14 um (0.3 pF) to VDD | delays the switch's turn-on until the pass device has lifted the rail, and keeps the gate on VDD through the supply's 1 ns edges |
+| drips_regulator XMPD | 0.15/20 um, was 0.3/0.13 | pulls the pass gate down slowly, so the rail climbs at under 0.08 V/ns |
+
+The driver's output (SWGATE in drips_core) drives the regulator's ISOLATE port and the array's STBY port, so the
+array leaves its standby gating only when the slow gate crosses mid-rail, 50 ns or more after the rail is at VDD.
+Once the switch starts to conduct, its own gate-drain capacitance feeds the rising rail back onto the gate (Miller
+clamp), so the weak pull-down also limits the climb when the switch closes on a rail that nothing else has lifted.
+The driver is instantiated after xbank in drips_core, and no device was added to or removed from the string, the
+regulator or the array, so the array keeps its mismatch draws.
+
+In the FSM, STBY, ISOLATE, LOCKED, READY, CAL_ERR and CRST are still cleared asynchronously, so a reset with the
+clock stopped still drops STBY and the pass device lifts the rail. CODE has no asynchronous reset. While STBY is low
+it walks toward the top code at each falling edge, and bit i takes its top value once every bit below it has. From
+a known code that moves exactly the lowest differing bit, one select line a cycle. From an unknown code after
+power-up every bit is known after five falling edges, which is why the host must hold RST_N low for at least six
+clock cycles; the macro benches now release it at 3.1 us. With the clock stopped CODE stays where it is, which is
+harmless because the OTA is off while STBY is low. d_cosim passes an unknown Verilog output as UNKNOWN, so the
+output bridge drives it at 0 V (out_undef), the same safe state as before the first step.
+
+The switch_close bench (string, regulator, array with its cells held in the checkerboard, and the driver, CODE 2)
+settles the rail at the lock and then lets STBY and ISOLATE fall together, and in a second transient lets ISOLATE
+fall 500 ns after STBY. Figures from `signoff sim` at 5c50154, one run per corner:
+
+| Corner | Reset: peak current from VDD (mA) | Reset: fastest climb (V/ns) | Wake-up: peak current (mA) | Wake-up: fastest climb (V/ns) | Newton iterations (two transients) |
+|---|---|---|---|---|---|
+| tt | 0.188 | 0.058 | 0.185 | 0.058 | 3,778 (1,839 + 1,939) |
+| ss_cold | 0.126 | 0.038 | 0.125 | 0.038 | 4,255 (2,070 + 2,185) |
+| ff_hot | 0.288 | 0.077 | 0.257 | 0.077 | 4,524 (2,210 + 2,314) |
+| sf_hot | 0.418 | 0.040 | 0.415 | 0.040 | 4,048 (1,971 + 2,077) |
+| fs_hot | 0.127 | 0.034 | 0.127 | 0.034 | 3,866 (1,875 + 1,991) |
+
+The limits are 2 mA and 0.2 V/ns. In the wake-up the rail was within 2 mV of VDD before ISOLATE fell at every corner.
+
+- **Pass device lifted the rail at 0.50 V/ns.** In the first switch_close run at ff_hot the 0.3/0.13 um pass-gate
+  pull-down took VGATE to VSS in 0.1 ns, and VRAIL climbed from 0.34 to 1.1 V in 4.5 ns, 0.50 V/ns peak at 0.62 mA,
+  for a SLEEP wake-up and a reset alike. XMPD at 0.15/10 um gave 0.13 V/ns, and at 0.15/20 um 0.077 V/ns (hand runs
+  at ff_hot), which keeps 2.6 times margin at the fastest corner.
+- **A 0.15/4 um gate pull-down was too strong.** In the same run the switch gate reached mid-rail 11 ns after
+  ISOLATE fell at ff_hot, before the pass device had finished, and the input inverter's edge kicked the bare gate
+  70 mV above VDD. The 0.15/20 um pull-down with 0.3 pF to VDD takes the gate to mid-rail in about 60 ns.
+- **A comparison in a control block wrote a file.** `let ok = v > 0.3` in ngspice's control language redirects to a
+  file named 0.3; the bench uses `gt` and `lt`. `{vdd}` is not expanded there either, so the bench reads the saved
+  supply vector instead.
