@@ -17,10 +17,13 @@ acal [clk_d rst_d sleep_d fail_d]
 
 * BRIDGES AND OUTPUT BUFFERS
 * Edges short against the buffers that follow, so the buffers and not the bridges set the slopes that the blocks see.
-abridge_out [code4_d code3_d code2_d code1_d code0_d stby_d crst_d locked_d ready_d cal_err_d isolate_d]
-+ [code4_a code3_a code2_a code1_a code0_a stby_a crst_a locked_a ready_a cal_err_a isolate_a] cal_out
-* CODE has no reset and is unknown until it has walked to the top code, so an unknown bit is driven low, the safe
-* state, as before the first step.
+* CODE has no reset and is unknown until it has walked to the top code (Gray 10000). An unknown CODE bit is driven
+* at its top-code value, so the bus reads the top code from the first step and resolving it moves no select line.
+* Every other unknown output is driven low, the safe state.
+abridge_top [code4_d] [code4_a] cal_top
+.model cal_top dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=100p t_fall=100p
+abridge_out [code3_d code2_d code1_d code0_d stby_d crst_d locked_d ready_d cal_err_d isolate_d]
++ [code3_a code2_a code1_a code0_a stby_a crst_a locked_a ready_a cal_err_a isolate_a] cal_out
 .model cal_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 xbcode4 CODE4 code4_a VDD VSS sg13g2_buf_1
 xbcode3 CODE3 code3_a VDD VSS sg13g2_buf_1
