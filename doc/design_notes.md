@@ -342,8 +342,10 @@ it walks toward the top code at each falling edge, and bit i takes its top value
 a known code that moves exactly the lowest differing bit, one select line a cycle. From an unknown code after
 power-up every bit is known after five falling edges, which is why the host must hold RST_N low for at least six
 clock cycles; the macro benches now release it at 3.1 us. With the clock stopped CODE stays where it is, which is
-harmless because the OTA is off while STBY is low. d_cosim passes an unknown Verilog output as UNKNOWN, so the
-output bridge drives it at 0 V (out_undef), the same safe state as before the first step.
+harmless because the OTA is off while STBY is low. d_cosim passes an unknown Verilog output as UNKNOWN, and the
+output bridges drive an unknown CODE bit at its top-code value (CODE4 high, the others low) and every other unknown
+output low, the safe state. The bus then reads the top code from the first step, and the walk that resolves it
+moves no select line.
 
 The switch_close bench (string, regulator, array with its cells held in the checkerboard, and the driver, CODE 2)
 settles the rail at the lock and then lets STBY and ISOLATE fall together, and in a second transient lets ISOLATE
@@ -366,6 +368,10 @@ The limits are 2 mA and 0.2 V/ns. In the wake-up the rail was within 2 mV of VDD
 - **A 0.15/4 um gate pull-down was too strong.** In the same run the switch gate reached mid-rail 11 ns after
   ISOLATE fell at ff_hot, before the pass device had finished, and the input inverter's edge kicked the bare gate
   70 mV above VDD. The 0.15/20 um pull-down with 0.3 pF to VDD takes the gate to mid-rail in about 60 ns.
+- **Retention stopped where CODE resolved after power-up.** With every unknown output bridged to 0 V, the analog
+  bus read CODE 0 until the fifth falling edge, where CODE4 rose to give the top code, on the same edge as the
+  clock. The retention run at tt sample 2 (479c786) stopped there with "timestep too small" at 2.502 us. With
+  CODE4's unknown driven high the same deck ran through that edge (hand run to 4 us, 3,308 transient iterations).
 - **A comparison in a control block wrote a file.** `let ok = v > 0.3` in ngspice's control language redirects to a
   file named 0.3; the bench uses `gt` and `lt`. `{vdd}` is not expanded there either, so the bench reads the saved
   supply vector instead.
