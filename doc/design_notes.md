@@ -360,6 +360,12 @@ fall 500 ns after STBY. Figures from `signoff sim` at 5c50154, one run per corne
 | fs_hot | 0.127 | 0.034 | 0.127 | 0.034 | 3,866 (1,875 + 1,991) |
 
 The limits are 2 mA and 0.2 V/ns. In the wake-up the rail was within 2 mV of VDD before ISOLATE fell at every corner.
+The weaker XMPD left the loop's phase margin unchanged (stability at ff_hot, 59.4 and 71.2 degrees at CODE 0 and 31).
+
+The retention bench at tt with two mismatch samples (`signoff sim` at 42f3466) read 0 errors, locked in 71 cycles at
+0.341 and 0.338 V and drew 0.200 and 0.208 mA at the wake-up (0.37 to 0.39 mA before, with the fast pass-gate
+pull-down), in 64,929 and 64,379 transient iterations. Sample 2's hold sweeps gave a margin of 200 mV (worst DRV
+0.138 V). Sample 1's lost no cell down to 0.155 V, as before.
 
 - **Pass device lifted the rail at 0.50 V/ns.** In the first switch_close run at ff_hot the 0.3/0.13 um pass-gate
   pull-down took VGATE to VSS in 0.1 ns, and VRAIL climbed from 0.34 to 1.1 V in 4.5 ns, 0.50 V/ns peak at 0.62 mA,
