@@ -15,10 +15,10 @@ benches/clock_macro.inc: a clock from 250 ns that stops at 42 us (standby, rippl
 benches/clock_leakage.inc: the same clock, paused from 42 to 46 us.
 benches/clock_retention.inc: the same clock, paused from 42 to 60 us, and a source with a corner every nanosecond
 through the wake-up's rail climb.
-benches/clock_vref_missing.inc: a clock from 250 ns to the end of a read pass at 9.6 us (missing reference).
+benches/clock_vref_missing.inc: a clock from 250 ns to the end of a read pass at 11.6 us (missing reference).
 benches/host_function.inc: the function bench's addresses and data for both passes, and its read strobe.
 benches/host_retention.inc: the retention bench's read addresses and its read strobe.
-benches/host_vref_missing.inc: the same read pass, from 9.6 us.
+benches/host_vref_missing.inc: the same read pass, from 11.6 us.
 benches/ripple_supply.inc: the ripple bench's 100 mV peak-to-peak, 1 MHz square wave with 1 ns edges, added to VDD.
 """
 
@@ -41,11 +41,11 @@ FUNCTION_WRITE = 1.1e-6
 FUNCTION_READ = 31.1e-6
 RETENTION_READ = 63.6e-6
 RETENTION_ACCESS = [(RETENTION_READ, RETENTION_READ + 16 * PERIOD + 250e-9)]
-# With VREF missing the search ends in CAL_ERR within a few cycles, so the host lowers SLEEP at 6.1 us and reads
+# With VREF missing the search ends in CAL_ERR within a few cycles, so the host lowers SLEEP at 8.1 us and reads
 # once READY has risen, 3.15 us later as in the retention bench.
-VREF_MISSING_READ = 9.6e-6
+VREF_MISSING_READ = 11.6e-6
 VREF_MISSING_ACCESS = [(VREF_MISSING_READ, VREF_MISSING_READ + 16 * PERIOD + 250e-9)]
-VREF_MISSING_END = 18e-6
+VREF_MISSING_END = 20e-6
 
 # The FSM locks within 76 cycles of STBY rising at 2.75 us, so by 40.75 us. After 42 us the host's own clock
 # stops until the macro is woken, because every edge of the source is a breakpoint even while the host gates the
