@@ -198,7 +198,7 @@ module drips_cal (
       target <= target_next;
       wake_count <= wake_count_next;
       stby <= stby_next;
-      isolate <= stby_next || stby;
+      isolate <= stby;  // a cycle behind STBY both ways, so the first rewrite runs with the switch closed
       locked <= locked_next;
       ready <= ready_next;
       cal_err <= cal_err_next;

@@ -182,6 +182,7 @@ module tb_drips_cal;
 
   // STBY AND ISOLATE
   realtime stby_fall = -1.0e9;
+  realtime stby_rise = -1.0e9;
   realtime reset_fall = -1.0e9;
   bit ready_allowed = 1'b1;
 
@@ -200,11 +201,12 @@ module tb_drips_cal;
     backed_off = 1'b0;
     if (monitors_on) begin
       check(code == TOP_CODE, "a search starts at the top code");
-      #1 check(isolate, "ISOLATE rises with STBY");
+      stby_rise = $realtime;
+      #1 check(!isolate, "ISOLATE stays low in the first cycle of STBY");
     end
   end
 
-  always @(posedge isolate) if (monitors_on) #1 check(stby, "ISOLATE rises with STBY");
+  always @(posedge isolate) if (monitors_on) check($realtime == stby_rise + PERIOD, "ISOLATE rises one cycle after STBY");
 
   always @(negedge stby) begin
     if (monitors_on && rst_n) begin
@@ -224,7 +226,8 @@ module tb_drips_cal;
 
   always @(clk) begin
     #1;
-    if (monitors_on && stby && !isolate) check(1'b0, "ISOLATE high whenever STBY is high");
+    if (monitors_on && stby && !isolate && $realtime > stby_rise + PERIOD + 2)
+      check(1'b0, "ISOLATE high whenever STBY has been high for a cycle");
   end
 
   always @(posedge ready) if (monitors_on) check(ready_allowed, "READY low when SLEEP rises during the wake-up");
