@@ -134,13 +134,22 @@ def test_committed_clocks_match_the_generator(tmp_path, monkeypatch, name):
     assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text()
 
 
-def test_wake_steps_put_a_corner_every_nanosecond_through_each_window():
-    points = corners(gen_clock.breakpoints([(1e-6, 1.01e-6), (2e-6, 2.005e-6)]))
+def test_steps_put_a_corner_every_step_through_each_window():
+    points = corners(gen_clock.breakpoints([(1e-6, 1.01e-6, 1e-9), (2e-6, 2.005e-6, 0.5e-9)]))
     inside = points[1:]
-    assert inside[:, 0] == pytest.approx(np.concatenate([1e-6 + 1e-9 * np.arange(11), 2e-6 + 1e-9 * np.arange(6)]),
+    assert inside[:, 0] == pytest.approx(np.concatenate([1e-6 + 1e-9 * np.arange(11), 2e-6 + 0.5e-9 * np.arange(11)]),
                                          abs=1e-15)
     gaps = np.diff(inside[:, 0])
     assert gaps.max() < 1.0001e-6 and np.sort(gaps)[-2] == pytest.approx(1e-9, rel=1e-6)
+    assert gaps.min() == pytest.approx(0.5e-9, rel=1e-6)
+
+
+def test_retention_steps_cover_the_climb_and_every_sense_of_the_read():
+    windows = gen_clock.STEP_WINDOWS
+    assert windows[0][:2] == (61.25e-6, 61.45e-6)
+    reads = [begin for begin, end, step in windows if begin > 63e-6]
+    assert len(reads) == 16
+    assert reads[0] == pytest.approx(63.75e-6 + 0.2e-9) and reads[-1] == pytest.approx(71.25e-6 + 0.2e-9)
 
 
 def test_vref_missing_clock_runs_to_its_read_with_dense_edges_there():

@@ -13,8 +13,8 @@ supply ripple have 1 ns edges.
 benches/clock_function.inc: two bursts of 16 cycles, writes from 1.25 us and reads from 31.25 us.
 benches/clock_macro.inc: a clock from 250 ns that stops at 42 us (standby, ripple, missing reference).
 benches/clock_leakage.inc: the same clock, paused from 42 to 46 us.
-benches/clock_retention.inc: the same clock, paused from 42 to 60 us, and a source with a corner every nanosecond
-through the wake-up's rail climb.
+benches/clock_retention.inc: the same clock, paused from 42 to 60 us, and a source whose corners keep the steps short
+through the wake-up's rail climb and where the sense amplifiers fire in the read.
 benches/clock_vref_missing.inc: a clock from 250 ns to the end of a read pass at 11.6 us (missing reference).
 benches/host_function.inc: the function bench's addresses and data for both passes, and its read strobe.
 benches/host_retention.inc: the retention bench's read addresses and its read strobe.
@@ -51,10 +51,12 @@ VREF_MISSING_END = 20e-6
 # stops until the macro is woken, because every edge of the source is a breakpoint even while the host gates the
 # clock off, and each costs about ten time points.
 # The rail climbs from the lock to VDD once STBY falls at 61.25 us, and in a step of 0.8 ns across that climb
-# Newton diverged at ss_cold with every cell node moving together. A source whose corners are breakpoints keeps the
-# steps under a nanosecond there and where ISOLATE falls a cycle later.
-WAKE_STEPS = [(61.25e-6, 61.45e-6), (61.75e-6, 61.80e-6)]
-WAKE_STEP = 1e-9
+# Newton diverged at ss_cold with every cell node moving together. In the read, a step of 0.4 ns across the sense
+# enable diverged with all 16 sense latches firing at once (ss_cold, 2.8 ns after a rising edge). A source whose
+# corners are breakpoints keeps the steps short there: every nanosecond through the climb and where ISOLATE falls
+# a cycle later, and every 0.5 ns from 0.2 to 5.2 ns after each rising edge of the read.
+STEP_WINDOWS = [(61.25e-6, 61.45e-6, 1e-9), (61.75e-6, 61.80e-6, 1e-9)] + [
+    (63.75e-6 + row * 500e-9 + 0.2e-9, 63.75e-6 + row * 500e-9 + 5.2e-9, 0.5e-9) for row in range(16)]
 CLOCK_STOP = 42e-6
 LEAKAGE_WAKE = 46e-6
 RETENTION_WAKE = 60e-6
@@ -145,13 +147,13 @@ def square(start, periods, amplitude, period=1e-6):
     return points
 
 
-def breakpoints(windows, step=WAKE_STEP):
+def breakpoints(windows):
     """Corners every step through each window, on a node that nothing else touches."""
     points = []
-    for begin, end in windows:
+    for begin, end, step in windows:
         count = int(round((end - begin) / step))
         points += [(begin + index * step, index % 2) for index in range(count + 1)]
-    return source(points, "vwake_steps", "wake_steps")
+    return source(points, "vsteps", "steps")
 
 
 def host_file(what, sources, strobe_points):
@@ -174,7 +176,7 @@ def main():
         (BENCHES / name).write_text(
             header(f"Host clock of the macro benches: 500 ns cycles from 250 ns, 100 ps edges, {what}.")
             + source(burst(250e-9, cycles, dense=RETENTION_ACCESS if retention else [], pauses=[pause]))
-            + (breakpoints(WAKE_STEPS) if retention else ""))
+            + (breakpoints(STEP_WINDOWS) if retention else ""))
 
     cycles = int((VREF_MISSING_END - 250e-9) / PERIOD)
     (BENCHES / "clock_vref_missing.inc").write_text(
