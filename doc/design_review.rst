@@ -294,6 +294,64 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - Met: a fifth of the rail capacitor (1 pF cap_cmim) sits directly on VRAIL, same area. Ripple 7.4 to 8.2 mV
        at the five corners (16.1 to 28.8 mV before, in the ``signoff run`` of a05c0f7), phase margin above.
 
+   * - R33
+     - A reset in standby is a hard wake-up: the FSM's asynchronous reset clears STBY and ISOLATE together and sets
+       CODE to the top code, so the 40 um switch closes on a rail at the lock and up to four CODE bits move at once.
+     - blocking
+     - A one-sided slow gate drive for the switch (drips_switch_driver: 2/0.13 um pull-up, 0.15/20 um pull-down,
+       0.3 pF to VDD) that also gates the array; CODE without an asynchronous reset, walking one bit a falling edge.
+     - ``switch_close`` at every corner; logic testbench cases with RST_N in the search and the hold, clock running
+       and stopped
+     - Met: peak current from VDD 0.13 to 0.42 mA and fastest climb 0.034 to 0.077 V/ns for a reset
+       (``signoff sim`` at 5c50154); the testbench reads 0 failures and 0 unknown outputs.
+   * - R34
+     - Canaries started flipped would not be rewritten at full rail.
+     - none
+     - No change; a start-flipped canary was rewritten at every corner in the review's run.
+     - A start-flipped case in a canary block bench
+     - Not added to a bench yet (signoff/pending, canary_review).
+   * - R35
+     - A search started while VREF is still rising floor-locks below the worst core DRV plus 60 mV.
+     - minor
+     - State in the pin table that VREF must be within its range before SLEEP rises.
+     - The pin table
+     - Stated in the README's use notes; the datasheet is not written yet.
+   * - R36
+     - With the canary bank on the rail the phase margin at CODE 31 fell to 45.5 degrees at ff_hot.
+     - serious
+     - The sinks' NMOS is 0.15/4 um, under 0.15 of a reference unit at any code, and the stability bench carries the
+       bank at every TRIM value.
+     - ``stability`` at CODE 0, 15, 16, 20 and 31 at every corner (rows loop_phase_margin and
+       loop_phase_margin_budget)
+     - Met on the block runs: 59.0 to 77.2 degrees, crossover 2.7 to 12.0 MHz; 69.5 degrees at ff_hot CODE 31. The
+       bench takes 107,254 Newton iterations against its 30,000 (signoff/pending, stability_iterations).
+   * - R37
+     - The ss_cold retention runs stop 2 to 12 ns after STBY falls at the wake-up.
+     - blocking
+     - No cell is near its fold there: a step of 0.77 ns across the 0.16 V/ns climb diverged in Newton and poisoned
+       every retry (design notes, "Wake-up from the floor lock"). The retention bench keeps steps under 1 ns through
+       the climb and under 0.5 ns where the sense latches fire, which stopped the read of the same run.
+     - ``retention`` at ss_cold, three samples; tests/cases/wake_floor_lock.sp
+     - The short deck and hand runs of ss_cold sample 1 ran through (0 errors, lock in 71 cycles). The whole bench
+       is judged in the clean-clone run.
+   * - R38
+     - CI's cost: 2.16 million Newton iterations at 4c2a80e, 77% of the time limit on 8 cores.
+     - blocking
+     - Hold sweeps on the array alone from 1.1 V, stopped at the first lost cell; canary_step at TRIM 00 only;
+       vref_missing cut from 72 to 20 us.
+     - The README's cost table, from the clean-clone run
+     - Partly met: a sweep took 2,172 iterations (cap 4,000), canary_step 18,533 (cap 20,000) and vref_missing
+       30,965 (cap 20,000). The retention transient and the function, ripple, standby, leakage and stability benches
+       stay over their caps (signoff/pending, iteration_budget).
+   * - R39
+     - 2 mA from VDD allows a climb of 1.2 to 1.8 V/ns, faster than a core cell's high node can follow.
+     - serious
+     - The pass gate's pull-down is 0.15/20 um and the switch's gate is slowed (R33), and the retention bench prints
+       the climb's fastest rate and every core cell's smallest split during it.
+     - ``switch_close`` (wake_slew) at every corner; ``retention`` prints climb_v_per_ns and climb_split_v
+     - Met on switch_close: 0.034 to 0.077 V/ns at the five corners. The crossing at ss, 0 C, 1.32 V is not run
+       (signoff/pending, crossings).
+
 Review of the rebuilt canary
 ----------------------------
 
@@ -376,3 +434,19 @@ both canaries at the lock at all five corners; flips in the macro's loading take
 fail is at CODE 2 with a lock at 0.352 V; the canary bit lines follow the canary paper's worst-case hold vector
 (section III-A, from reading). Not checked: the ss_cold stepped trip, active mode with flipped cells and power-up,
 ripple, mismatch in the macro's loading, sets 1 to 3, detector offset under mismatch, and every whole-macro bench.
+
+Where the floor and where the canary sets the lock
+--------------------------------------------------
+
+The search cannot go below CODE 0 (0.30 V), and a search that reaches it locks at CODE 2 (0.34 V). The canary only
+sets the lock where its stepped trip lies above the floor, and the lock is then two codes, 40 mV, above the first
+failing code. So the lock is the floor lock wherever the canary's trip stays under 0.30 V, and that is safe wherever
+the core's worst DRV plus the 60 mV margin stays under 0.34 V. The hold sweeps of the clean-clone run at 33acbff put
+the worst core DRV at 0.128 to 0.163 V at tt, ff_hot and sf_hot and 0.208 to 0.228 V at fs_hot, and block runs put
+it at 0.11 to 0.13 V at ss_cold, so 0.34 V is 112 to 230 mV above every core cell measured. Set 0's DC trip is 0.269
+to 0.277 V at tt, ss_cold, ff_hot and sf_hot (``canary_dc``), under the floor, and 0.347 V at fs_hot, where the search
+fails at CODE 2 and locks at about 0.38 V. The search therefore ends on the floor lock at four corners and on a canary
+fail at fs_hot. The canary's trip follows its VCTRL tap more than the core's DRV (C3), which the floor hides at four
+corners: the margin there is set by the floor and the core, not by the canary, and it stays inside the 60 to 250 mV
+window only because the worst DRV stays between 0.09 and 0.28 V. The 120 mV stretch row is out of reach wherever the
+worst DRV is under 0.22 V. The item stays open (signoff/pending, canary_tracking).

@@ -146,7 +146,7 @@ def test_steps_put_a_corner_every_step_through_each_window():
 
 def test_retention_steps_cover_the_climb_and_every_sense_of_the_read():
     windows = gen_clock.STEP_WINDOWS
-    assert windows[0][:2] == (61.25e-6, 61.45e-6)
+    assert windows[0][:2] == (4.748e-6, 4.768e-6) and windows[1][:2] == (61.25e-6, 61.45e-6)
     reads = [begin for begin, end, step in windows if begin > 63e-6]
     assert len(reads) == 16
     assert reads[0] == pytest.approx(63.75e-6 + 0.2e-9) and reads[-1] == pytest.approx(71.25e-6 + 0.2e-9)
@@ -162,3 +162,11 @@ def test_vref_missing_clock_runs_to_its_read_with_dense_edges_there():
     read = (points[:, 0] >= gen_clock.VREF_MISSING_READ) & (points[:, 0] < gen_clock.VREF_MISSING_READ + 1e-6)
     early = (points[:, 0] >= 1e-6) & (points[:, 0] < 2e-6)
     assert read.sum() == 4 * (gen_clock.SEGMENTS + 1) and early.sum() == 4 * 2
+
+
+@pytest.mark.parametrize("name", ["clock_macro.inc", "clock_leakage.inc", "clock_vref_missing.inc", "clock_retention.inc"])
+def test_every_fsm_bench_steps_short_where_isolate_rises(name):
+    text = (ROOT / "benches" / name).read_text()
+    steps = corners(text.split("vsteps steps 0 pwl(")[1])
+    inside = steps[(steps[:, 0] >= 4.748e-6 - 1e-15) & (steps[:, 0] <= 4.768e-6 + 1e-15)]
+    assert len(inside) == 41

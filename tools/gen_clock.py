@@ -11,7 +11,7 @@ the edges are plain. The clock's edges last 100 ps, as a kit buffer's output doe
 supply ripple have 1 ns edges.
 
 benches/clock_function.inc: two bursts of 16 cycles, writes from 1.25 us and reads from 31.25 us.
-benches/clock_macro.inc: a clock from 250 ns that stops at 42 us (standby, ripple, missing reference).
+benches/clock_macro.inc: a clock from 250 ns that stops at 42 us (standby, ripple).
 benches/clock_leakage.inc: the same clock, paused from 42 to 46 us.
 benches/clock_retention.inc: the same clock, paused from 42 to 60 us, and a source whose corners keep the steps short
 through the wake-up's rail climb and where the sense amplifiers fire in the read.
@@ -50,12 +50,16 @@ VREF_MISSING_END = 20e-6
 # The FSM locks within 76 cycles of STBY rising at 2.75 us, so by 40.75 us. After 42 us the host's own clock
 # stops until the macro is woken, because every edge of the source is a breakpoint even while the host gates the
 # clock off, and each costs about ten time points.
-# The rail climbs from the lock to VDD once STBY falls at 61.25 us, and in a step of 0.8 ns across that climb
-# Newton diverged at ss_cold with every cell node moving together. In the read, a step of 0.4 ns across the sense
-# enable diverged with all 16 sense latches firing at once (ss_cold, 2.8 ns after a rising edge). A source whose
-# corners are breakpoints keeps the steps short there: every nanosecond through the climb and where ISOLATE falls
-# a cycle later, and every 0.5 ns from 0.2 to 5.2 ns after each rising edge of the read.
-STEP_WINDOWS = [(61.25e-6, 61.45e-6, 1e-9), (61.75e-6, 61.80e-6, 1e-9)] + [
+# ngspice's steps must stay short where many latches move at once, because one diverged Newton attempt poisons
+# every retry. ISOLATE rises at 4.75 us, a cycle after the search starts, and opens the rail switch while the array
+# enters its standby gating; a step across that edge diverged at ss_cold. In the retention bench the rail climbs
+# from the lock to VDD once STBY falls at 61.25 us, and a step of 0.8 ns across that climb diverged with every cell
+# node moving together. In its read, a step of 0.4 ns across the sense enable diverged with all 16 sense latches
+# firing at once (ss_cold, 2.8 ns after a rising edge). A source whose corners are breakpoints keeps the steps short
+# there: every 0.5 ns around ISOLATE's rise, every nanosecond through the climb and where ISOLATE falls a cycle
+# later, and every 0.5 ns from 0.2 to 5.2 ns after each rising edge of the read.
+SEARCH_STEPS = [(4.748e-6, 4.768e-6, 0.5e-9)]
+STEP_WINDOWS = SEARCH_STEPS + [(61.25e-6, 61.45e-6, 1e-9), (61.75e-6, 61.80e-6, 1e-9)] + [
     (63.75e-6 + row * 500e-9 + 0.2e-9, 63.75e-6 + row * 500e-9 + 5.2e-9, 0.5e-9) for row in range(16)]
 CLOCK_STOP = 42e-6
 LEAKAGE_WAKE = 46e-6
@@ -176,13 +180,13 @@ def main():
         (BENCHES / name).write_text(
             header(f"Host clock of the macro benches: 500 ns cycles from 250 ns, 100 ps edges, {what}.")
             + source(burst(250e-9, cycles, dense=RETENTION_ACCESS if retention else [], pauses=[pause]))
-            + (breakpoints(STEP_WINDOWS) if retention else ""))
+            + breakpoints(STEP_WINDOWS if retention else SEARCH_STEPS))
 
     cycles = int((VREF_MISSING_END - 250e-9) / PERIOD)
     (BENCHES / "clock_vref_missing.inc").write_text(
         header("Host clock of the missing-reference bench: 500 ns cycles from 250 ns, 100 ps edges, five segments an"
                " edge through the read.")
-        + source(burst(250e-9, cycles, dense=VREF_MISSING_ACCESS)))
+        + source(burst(250e-9, cycles, dense=VREF_MISSING_ACCESS)) + breakpoints(SEARCH_STEPS))
 
     write, read = FUNCTION_WRITE, FUNCTION_READ
     addresses = [(f"va{bit}", f"a{bit}_src", address_bit(bit, [write, read]), 0) for bit in range(4)]

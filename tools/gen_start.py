@@ -210,9 +210,12 @@ def climb_save(array):
 def climb_measure(array):
     """Control lines that slice every cell's split over the climb window and keep the smallest, with its cell."""
     begin, end = CLIMB_WINDOW
-    lines = ["* WAKE-UP CLIMB", "let climb_first = 0", f"while time[climb_first] < {begin}",
+    # A run that stopped short of the window leaves the figures out, and its bench has failed already.
+    lines = ["* WAKE-UP CLIMB", "let climb_end = length(time) - 1", "let climb_first = 0",
+             "while climb_first < climb_end", f"  if time[climb_first] >= {begin}", "    break", "  end",
              "  let climb_first = climb_first + 1", "end", "let climb_last = climb_first",
-             f"while time[climb_last] < {end}", "  let climb_last = climb_last + 1", "end",
+             "while climb_last < climb_end", f"  if time[climb_last] >= {end}", "    break", "  end",
+             "  let climb_last = climb_last + 1", "end", f"if time[climb_end] >= {end}",
              "let climb_rate = deriv(v(vrail))",
              "let climb_v_per_ns = 1e-9*maximum(climb_rate[climb_first,climb_last])",
              "let climb_split_v = 10", "let climb_cell = -1"]
@@ -223,7 +226,7 @@ def climb_measure(array):
                   "if split < climb_split_v", "  let climb_split_v = split", f"  let climb_cell = {row * COLUMNS + col}",
                   "end"]
     lines += ['echo "climb_split_v = $&climb_split_v"', 'echo "climb_cell = $&climb_cell"',
-              'echo "climb_v_per_ns = $&climb_v_per_ns"']
+              'echo "climb_v_per_ns = $&climb_v_per_ns"', "end"]
     return lines
 
 

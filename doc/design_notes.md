@@ -301,7 +301,7 @@ Found on hand runs of the retention bench's hold decks at tt, sample 1, built fr
   with "timestep too small" at 250 ns, the first clock edge, though the tie carried no current. The same deck
   without the tie and the keepers ran through (hand run, tt sample 1), so both now sit only in the sweeps' runs:
   drips.post adds the lines ahead of the control block in each sweep file.
-- **Open: the sweep's first point fails at ss_cold, and a tt sweep diverged.** In the clean-clone run at c58add2 the
+- **The sweep's first point failed at ss_cold, and a tt sweep diverged** (replaced by the sweeps of "Hold sweeps on the array alone"). In the clean-clone run at c58add2 the
   checkerboard sweep of ss_cold samples 2 and 3, and the inverse sweep of ff_hot sample 3, found no operating point at
   0.40 V ("no such vector v(vdd)"), and
   that of tt sample 1 stopped on "0.0001, inf out of range" in a pull's expression. drips.post then leaves
@@ -309,7 +309,7 @@ Found on hand runs of the retention bench's hold decks at tt, sample 1, built fr
 
 ## Whole-macro runs with the bias monitors
 
-- **Open: two retention runs stop in their read pass.** With the two bias monitors added, every later device draws
+- **Two retention runs stopped in their read pass** (see "Wake-up from the floor lock" for the sense-latch steps). With the two bias monitors added, every later device draws
   another mismatch sample, and in the clean-clone run at c58add2 ss_cold sample 1 and fs_hot sample 2 stopped with
   "timestep too small" at 69.75 and 63.60 us, in the read pass (both completed before the change).
 
@@ -408,7 +408,56 @@ bench at ss_cold, three samples.
   from the lock is longest; the first-cut canary locked at 0.39 to 0.44 V there.
 - **Fix.** The retention bench's clock file carries a source whose corners fall every nanosecond from 61.25 to
   61.45 us and from 61.75 to 61.80 us, so no step across the climb is longer than a nanosecond. The short deck with
-  corners every 1 ns ran through (3,423 iterations), as did one with corners every 0.5 ns (4,320).
+  corners every 1 ns ran through (3,423 iterations), as did one with corners every 0.5 ns (4,320). With this source
+  the retention run at ss_cold sample 1 passed the wake-up (smallest split of any core cell during the climb
+  0.339 V, climb 0.165 V/ns, before the pass-gate pull-down was weakened).
+- **The same run then stopped in the read, at 65.2528 us**, 2.8 ns after a rising clock edge, as sample 3 had in
+  the clean-clone run at 4c2a80e. The probes showed the step from 65.2526 to 65.2530 us diverging first in the
+  sense-enable gate of the array's delay chain (xsaen), then in all 16 sense latches, which fire together there.
+  The same source now also puts a corner every 0.5 ns from 0.2 to 5.2 ns after each rising edge of the read pass.
+  A hand run of that sample's deck with those corners ran to the end: 0 errors, lock in 71 cycles, rail 0.339 V,
+  75,241 Newton iterations against 56,432 at the stop.
+
+## Missing reference
+
+- **VRAIL dipped to 0.9862 VDD at tt** at the search start with VREF removed (clean-clone run at 33acbff; 0.98622 at
+  2.752 us, 0.6 ns after STBY rose, in `signoff sim` of the shortened bench). A deck of drips_core with VREF at 0 V
+  and STBY, ISOLATE and CRST from bench sources showed the cause. The canaries are not written in the operating point,
+  because CRST is low there, and the first rewrite at the search start pulled the '1' canary's virtual supply from
+  1.10 to 0.86 V, which the header then refilled from the rail while the rail switch was opening on the same edge.
+  With ISOLATE raised 0.5 us after STBY and CRST the rail fell by 7.3 mV instead of 9.8 mV (no mismatch); a wider
+  bias-monitor pull-down on the pass gate (1 and 3 um) changed nothing.
+- **Fix.** The FSM raises ISOLATE a clock cycle after STBY, so the first rewrite runs with the switch still closed.
+  The shortened bench then read 0.99359 at tt (`signoff sim` after the change, 30,965 Newton iterations).
+
+## Hold sweeps on the array alone
+
+- **The sweeps cost as much as a transient** (6,600 to 52,000 Newton iterations each in the clean-clone run at
+  4c2a80e) on the whole macro with the FSM and the bank. drips.post now builds each sweep's deck from the transient's
+  own: drips_core and drips_macro keep their instances up to the array (the string, the regulator and the array,
+  whose cells are its last devices) and lose the rest, and every net that a removed instance shared with what is kept
+  gets 1 GOhm to VSS, so STBY, ISOLATE and CODE sit low. The host stays ahead of the macro, so every draw up to the
+  last cell is the transient's. Both decks print the draw of the pass device and of the last core cell's last device,
+  and drips.post fails the sweep unless they are equal.
+- **The first point at 0.40 V took thousands of iterations** of dynamic and true gmin stepping and then source
+  stepping on the cut deck. The sweep now starts at 1.1 V, where the operating point is an ordinary active-mode one,
+  and steps 5 mV all the way down, with the pulls on until 0.35 V.
+- **The first free point read a pull of 3e-14.** The swept value at 0.35 V carries rounding from 1.1 V, so the pulls'
+  release moved to 0.3525 V, halfway between two points.
+- **The sweep stops at its first lost cell.** A B source per row and one over the rows give the smallest split of any
+  cell toward its data, and `stop when` ends the sweep at the first point where it is negative. ngspice then prints
+  "Too many iterations without convergence" and "dc simulation interrupted", which drips.post accepts only after its
+  own "condition met" line. At ss_cold sample 2 the checkerboard sweep took 2,172 Newton iterations and lost its
+  first cell at 0.135 V (hand run of the cut deck).
+
+## Canary step bench
+
+- **canary_step at fs_hot stopped at 12.76 us** in the clean-clone run at 33acbff, in the first of its four TRIM
+  values. The bench now runs TRIM 00 alone, the set its rows read, and at fs_hot it ran through (`signoff sim`,
+  18,533 Newton iterations): FAIL 456.6 ns after the step to CODE 2, virtual supply 0.004 mV from settled, lock at
+  0.381 V. Why the four-value deck stopped was not found; the same stop was seen again on the four-value deck with the
+  resized sinks.
+
 
 ## Reset in standby
 
@@ -434,7 +483,8 @@ The driver is instantiated after xbank in drips_core, and no device was added to
 regulator or the array, so the array keeps its mismatch draws.
 
 In the FSM, STBY, ISOLATE, LOCKED, READY, CAL_ERR and CRST are still cleared asynchronously, so a reset with the
-clock stopped still drops STBY and the pass device lifts the rail. CODE has no asynchronous reset. While STBY is low
+clock stopped still drops STBY and the pass device lifts the rail. ISOLATE follows STBY a clock cycle later in both
+directions (see "Missing reference"). CODE has no asynchronous reset. While STBY is low
 it walks toward the top code at each falling edge, and bit i takes its top value once every bit below it has. From
 a known code that moves exactly the lowest differing bit, one select line a cycle. From an unknown code after
 power-up every bit is known after five falling edges, which is why the host must hold RST_N low for at least six
