@@ -253,6 +253,16 @@ module tb_drips_cal;
     finish_search(taken);
   endtask
 
+  // RESET RELEASE
+  // RST_N rises 100 ns after the given falling edge, and the macro must be active six cycles later.
+  task automatic release_reset(input int edges, input string when);
+    repeat (edges) @(negedge clk);
+    #100 rst_n = 1'b1;
+    cycles(6);
+    check(ready && !stby && !isolate && code == TOP_CODE, {"active after a reset ", when});
+    check_known({"after a reset ", when});
+  endtask
+
   task automatic wake;
     sleep = 1'b0;
     cycles(8);
@@ -457,11 +467,7 @@ module tb_drips_cal;
     #1 check(code == TOP_CODE, "CODE back at the top code within six cycles of a reset");
     check_known("in a reset during the search");
     sleep = 1'b0;
-    @(negedge clk);
-    #100 rst_n = 1'b1;
-    cycles(6);
-    check(ready && !stby && !isolate && code == TOP_CODE, "active after a reset during the search");
-    check_known("after a reset during the search");
+    release_reset(1, "during the search");
 
     // RESET DURING THE HOLD, CLOCK STOPPED
     // Lock code 10 is five bits from the top code, the longest walk.
@@ -481,11 +487,7 @@ module tb_drips_cal;
     #1 check(code == TOP_CODE, "CODE walks to the top code in five cycles once the clock runs");
     sleep = 1'b0;
     cycles(1);
-    @(negedge clk);
-    #100 rst_n = 1'b1;
-    cycles(6);
-    check(ready && !stby && !isolate && code == TOP_CODE, "active after a reset during the hold");
-    check_known("after a reset during the hold");
+    release_reset(1, "during the hold");
 
     // RESET DURING THE HOLD, CLOCK RUNNING, SLEEP STILL HIGH
     trip_code = 8;
@@ -518,11 +520,7 @@ module tb_drips_cal;
     check_known("in a reset during the search with the clock stopped");
     clock_on = 1'b1;
     sleep = 1'b0;
-    repeat (6) @(negedge clk);
-    #100 rst_n = 1'b1;
-    cycles(6);
-    check(ready && !stby && !isolate && code == TOP_CODE, "active after a reset with the clock stopped");
-    check_known("at the end");
+    release_reset(6, "with the clock stopped");
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -429,6 +429,13 @@ bench at ss_cold, three samples.
   bias-monitor pull-down on the pass gate (1 and 3 um) changed nothing.
 - **Fix.** The FSM raises ISOLATE a clock cycle after STBY, so the first rewrite runs with the switch still closed.
   The shortened bench then read 0.99359 at tt (`signoff sim` after the change, 30,965 Newton iterations).
+- **The later ISOLATE edge stopped ss_cold sample 2 at 4.7536 us** in a clean-clone `.ci/run` of 0a3ff3e, where
+  ISOLATE rises, the rail switch opens and the array enters its standby gating. A hand run of that sample's deck with
+  a corner every 0.5 ns from 4.748 to 4.768 us ran past it, as did the same deck with ISOLATE rising with STBY again.
+  Every bench with the FSM now carries those corners, and the clean-clone run was stopped and started again.
+- **A stopped run hung in the climb measurement.** The loops that find the climb window in the retention transient's
+  control block ran past the end of a run that had stopped at 4.75 us, so ngspice never exited. The loops are bounded
+  by the run's length, and the figures are left out when the run ends before the window.
 
 ## Hold sweeps on the array alone
 
