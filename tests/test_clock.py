@@ -147,13 +147,14 @@ def test_steps_put_a_corner_every_step_through_each_window():
 def test_retention_steps_cover_the_climb_and_every_sense_of_the_read():
     windows = gen_clock.STEP_WINDOWS
     assert windows[0][:2] == (4.748e-6, 4.768e-6) and windows[1][:2] == (61.25e-6, 61.45e-6)
-    reads = [begin for begin, end, step in windows if begin > 63e-6]
+    reads = [begin for begin, end, step in windows if begin > 63.7e-6]
     assert len(reads) == 16
+    assert (63.5995e-6, 63.6055e-6, 0.1e-9) in windows
     assert reads[0] == pytest.approx(63.75e-6 + 0.2e-9) and reads[-1] == pytest.approx(71.25e-6 + 0.2e-9)
 
 
 def test_vref_missing_clock_runs_to_its_read_with_dense_edges_there():
-    text = (ROOT / "benches" / "clock_vref_missing.inc").read_text()
+    text = (ROOT / "benches" / "clock_vref_missing.inc").read_text().split("vsteps")[0]
     points = corners(text)
     rises = mid_crossings(points, rising=True)
     assert rises[0] == pytest.approx(250e-9 + 100e-12, abs=1e-12)

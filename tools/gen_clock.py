@@ -58,9 +58,11 @@ VREF_MISSING_END = 20e-6
 # firing at once (ss_cold, 2.8 ns after a rising edge). A source whose corners are breakpoints keeps the steps short
 # there: every 0.5 ns around ISOLATE's rise, every nanosecond through the climb and where ISOLATE falls a cycle
 # later, and every 0.5 ns from 0.2 to 5.2 ns after each rising edge of the read.
+# Chip select's 1 ns edge at the start of the read stopped tt sample 1 0.3 ns in, so it gets a corner every 0.1 ns.
 SEARCH_STEPS = [(4.748e-6, 4.768e-6, 0.5e-9)]
-STEP_WINDOWS = SEARCH_STEPS + [(61.25e-6, 61.45e-6, 1e-9), (61.75e-6, 61.80e-6, 1e-9)] + [
+STEP_WINDOWS = SEARCH_STEPS + [(61.25e-6, 61.45e-6, 1e-9), (61.75e-6, 61.80e-6, 1e-9), (63.5995e-6, 63.6055e-6, 0.1e-9)] + [
     (63.75e-6 + row * 500e-9 + 0.2e-9, 63.75e-6 + row * 500e-9 + 5.2e-9, 0.5e-9) for row in range(16)]
+VREF_MISSING_STEPS = SEARCH_STEPS + [(11.5995e-6, 11.6055e-6, 0.1e-9)]
 CLOCK_STOP = 42e-6
 LEAKAGE_WAKE = 46e-6
 RETENTION_WAKE = 60e-6
@@ -186,7 +188,7 @@ def main():
     (BENCHES / "clock_vref_missing.inc").write_text(
         header("Host clock of the missing-reference bench: 500 ns cycles from 250 ns, 100 ps edges, five segments an"
                " edge through the read.")
-        + source(burst(250e-9, cycles, dense=VREF_MISSING_ACCESS)) + breakpoints(SEARCH_STEPS))
+        + source(burst(250e-9, cycles, dense=VREF_MISSING_ACCESS)) + breakpoints(VREF_MISSING_STEPS))
 
     write, read = FUNCTION_WRITE, FUNCTION_READ
     addresses = [(f"va{bit}", f"a{bit}_src", address_bit(bit, [write, read]), 0) for bit in range(4)]
