@@ -433,6 +433,10 @@ bench at ss_cold, three samples.
   ISOLATE rises, the rail switch opens and the array enters its standby gating. A hand run of that sample's deck with
   a corner every 0.5 ns from 4.748 to 4.768 us ran past it, as did the same deck with ISOLATE rising with STBY again.
   Every bench with the FSM now carries those corners, and the clean-clone run was stopped and started again.
+- **Chip select's edge stopped tt sample 1 at 63.6003 us** in the next clean-clone run (8839716), 0.3 ns into the 1 ns
+  edge that starts the read, in a run that had locked and woken normally. The retention and missing-reference
+  benches now put a corner every 0.1 ns through that edge; the cause was not traced with the probes, and the run
+  was started again with the corners.
 - **A stopped run hung in the climb measurement.** The loops that find the climb window in the retention transient's
   control block ran past the end of a run that had stopped at 4.75 us, so ngspice never exited. The loops are bounded
   by the run's length, and the figures are left out when the run ends before the window.
