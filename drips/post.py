@@ -28,7 +28,8 @@ SPLIT_STOP = re.compile(r"(?m)^\d+: condition met: stop\s+when v\(hold_split\) <
 # The kit's resistor model prints warnings without a line end, so a message may follow one on its line.
 SWEEP_STOP = re.compile(r"(?i)(note: transient op started|error: transient op failed, timestep too small|"
                         r"error: the operating point could not be simulated successfully\.|"
-                        r"doAnalyses: DC:\s+Timestep too small;\s+vsupply = [-+0-9.e]+: cause unrecorded\.|"
+                        r"doAnalyses: DC:\s+Timestep too small;\s+vsupply = [-+0-9.e]+: "
+                        r"(cause unrecorded|trouble with node \"[\w.]+\")\.|"
                         r"dc simulation\(s\) aborted|"
                         r"if_getstat: Internal Error: can't get a name for analysis parameter \d+|"
                         r"error: incomplete or empty netlist)$")

@@ -437,6 +437,13 @@ bench at ss_cold, three samples.
   edge that starts the read, in a run that had locked and woken normally. The retention and missing-reference
   benches now put a corner every 0.1 ns through that edge; the cause was not traced with the probes, and the run
   was started again with the corners.
+- **Open: two retention runs stop at 0.502 us, in reset.** In the clean-clone run at 197f3c2, sf_hot sample 2 and
+  fs_hot sample 3 stopped with "timestep too small" 2 ns after the first falling clock edge, while RST_N is still low
+  (it rises at 3.1 us since CODE lost its asynchronous reset) and CODE makes its first walk step from unknown. Before
+  that change RST_N rose at 0.6 us and these samples passed the same edge. A rerun of the sf_hot sample 2 deck to
+  1 us with a probe on every node ran through (1,873 Newton iterations), so the probes' own entries changed the
+  outcome and the first diverging node was not found. The retention rows stay on the pending list for these two
+  samples.
 - **A stopped run hung in the climb measurement.** The loops that find the climb window in the retention transient's
   control block ran past the end of a run that had stopped at 4.75 us, so ngspice never exited. The loops are bounded
   by the run's length, and the figures are left out when the run ends before the window.
