@@ -29,7 +29,7 @@ SPLIT_STOP = re.compile(r"(?m)^\d+: condition met: stop\s+when v\(hold_split\) <
 SWEEP_STOP = re.compile(r"(?i)(note: transient op started|error: transient op failed, timestep too small|"
                         r"error: the operating point could not be simulated successfully\.|"
                         r"doAnalyses: DC:\s+Timestep too small;\s+vsupply = [-+0-9.e]+: "
-                        r"(cause unrecorded|trouble with node \"[\w.]+\")\.|"
+                        r"(cause unrecorded\.|trouble with node \"[\w.]+\")|"
                         r"dc simulation\(s\) aborted|"
                         r"if_getstat: Internal Error: can't get a name for analysis parameter \d+|"
                         r"error: incomplete or empty netlist)$")

@@ -158,9 +158,9 @@ STOP = ("Note: Transient op started\nOSDI(debug) n.x1.xrs36.nr1: WARNING: V(i2,c
 def test_sweep_stop_is_told_from_other_errors():
     assert post.sweep_stopped("Total iterations = 17\n") is False
     assert post.sweep_stopped(STOP) is True
-    assert post.sweep_stopped(STOP.replace("cause unrecorded", 'trouble with node "x1.xcore.xarray.xr0c0.q"')) is True
+    assert post.sweep_stopped(STOP.replace("cause unrecorded.", 'trouble with node "x1.xcore.xarray.xr0c0.q"')) is True
     for text in (STOP.replace("DC:", "TRAN:"), "Error: no such vector v(x)\nTotal iterations = 3\n",
-                 STOP.replace("cause unrecorded", "trouble with node x1.q"),
+                 STOP.replace("cause unrecorded.", "trouble with node x1.q"),
                  "dc simulation(s) aborted\n", STOP.replace("dc simulation(s) aborted\n", ""),
                  STOP + "Error: unknown subckt: x\n"):
         with pytest.raises(post.measure.MeasureError):
