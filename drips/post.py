@@ -23,7 +23,10 @@ HOLD_ERRORS = re.compile(r"(?im)^\s*error\b|aborted|interrupted|too many iterati
                          r"can ?not be reused|mismatched|unable to open|no such vector|^\s*fatal|transient op")
 # A sweep ends at its first point with a core cell past its fold, where ngspice prints these three lines.
 SPLIT_STOP = re.compile(r"(?m)^\d+: condition met: stop\s+when v\(hold_split\) < 0\s*\n"
-                        r"doAnalyses: Too many iterations without convergence\s*\n+dc simulation interrupted\s*$")
+                        r"doAnalyses: (Too many iterations without convergence|pause requested)\s*\n+"
+                        r"dc simulation interrupted\s*$")
+# A point that the DC solver found by its transient fallback, which is a converged point like any other.
+TRANSIENT_OP = re.compile(r"(?m)^Note: Transient op started\s*\nNote: Transient op finished successfully\s*$")
 # Where the DC solver stops at the fold itself, ngspice prints these and nothing else that HOLD_ERRORS finds.
 # The kit's resistor model prints warnings without a line end, so a message may follow one on its line.
 SWEEP_STOP = re.compile(r"(?i)(note: transient op started|error: transient op failed, timestep too small|"
@@ -188,7 +191,7 @@ def run_hold_sweeps(folder):
 def sweep_stopped(text, folder=".", pattern=0):
     """Whether a hold sweep's log shows the DC solver's stop; the sweep's own stop at its first lost cell is its
     normal end, and any other error raises."""
-    text = SPLIT_STOP.sub("", text, count=1)
+    text = TRANSIENT_OP.sub("", SPLIT_STOP.sub("", text, count=1))
     errors = [line.strip() for line in text.splitlines() if HOLD_ERRORS.search(line)]
     others = [line for line in errors if not SWEEP_STOP.search(line)]
     if errors and not any(line.endswith("dc simulation(s) aborted") for line in errors):

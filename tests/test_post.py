@@ -174,6 +174,14 @@ SPLIT_END = ("Warning: singular matrix:  check node vrail\n519: condition met: s
 
 def test_sweep_that_ends_at_its_first_lost_cell_is_not_a_stop():
     assert post.sweep_stopped(SPLIT_END) is False
+    paused = SPLIT_END.replace("Too many iterations without convergence", "pause requested")
+    assert post.sweep_stopped(paused) is False
+    fallback = "Note: Transient op started\nNote: Transient op finished successfully\n" + SPLIT_END
+    assert post.sweep_stopped(fallback) is False
+    with pytest.raises(post.measure.MeasureError):
+        post.sweep_stopped("Note: Transient op started\n" + SPLIT_END)
+    with pytest.raises(post.measure.MeasureError):
+        post.sweep_stopped(SPLIT_END.replace("Too many iterations without convergence", "pause refused"))
     for text in (SPLIT_END.replace("hold_split", "hold_split0"), SPLIT_END.replace("519: condition met", "condition"),
                  SPLIT_END.replace("dc simulation interrupted", "tran simulation interrupted"),
                  SPLIT_END + "dc simulation interrupted\n", SPLIT_END + "Error: no such vector v(x)\n"):
