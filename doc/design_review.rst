@@ -303,7 +303,7 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - ``switch_close`` at every corner; logic testbench cases with RST_N in the search and the hold, clock running
        and stopped
      - Met: peak current from VDD 0.13 to 0.42 mA and fastest climb 0.034 to 0.077 V/ns for a reset
-       (``signoff sim`` at 5c50154); the testbench reads 0 failures and 0 unknown outputs.
+       (clean-clone run at 197f3c2); the testbench reads 0 failures and 0 unknown outputs.
    * - R34
      - Canaries started flipped would not be rewritten at full rail.
      - none
@@ -323,8 +323,9 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
        bank at every TRIM value.
      - ``stability`` at CODE 0, 15, 16, 20 and 31 at every corner (rows loop_phase_margin and
        loop_phase_margin_budget)
-     - Met on the block runs: 59.0 to 77.2 degrees, crossover 2.7 to 12.0 MHz; 69.5 degrees at ff_hot CODE 31. The
-       bench takes 107,254 Newton iterations against its 30,000 (signoff/pending, stability_iterations).
+     - Met: 59.2 to 77.4 degrees over every corner, code and TRIM value, crossover 2.7 to 12.0 MHz, 69.7 degrees at
+       ff_hot CODE 31 (clean-clone run at 197f3c2). The bench takes 109,894 Newton iterations against its 30,000
+       (signoff/pending, stability_iterations).
    * - R37
      - The ss_cold retention runs stop 2 to 12 ns after STBY falls at the wake-up.
      - blocking
@@ -332,24 +333,29 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
        every retry (design notes, "Wake-up from the floor lock"). The retention bench keeps steps under 1 ns through
        the climb and under 0.5 ns where the sense latches fire, which stopped the read of the same run.
      - ``retention`` at ss_cold, three samples; tests/cases/wake_floor_lock.sp
-     - The short deck and hand runs of ss_cold sample 1 ran through (0 errors, lock in 71 cycles). The whole bench
-       is judged in the clean-clone run.
+     - Met at ss_cold: in the clean-clone run at 197f3c2 all three samples woke and read 0 errors, lock in 71
+       cycles, smallest core split during the climb 0.336 to 0.339 V. Open elsewhere: sf_hot sample 2 and fs_hot
+       sample 3 stop at 0.502 us, in reset, and sf_hot sample 3 at 61.98 us, while the switch closes (signoff/pending,
+       retention_errors).
    * - R38
      - CI's cost: 2.16 million Newton iterations at 4c2a80e, 77% of the time limit on 8 cores.
      - blocking
      - Hold sweeps on the array alone from 1.1 V, stopped at the first lost cell; canary_step at TRIM 00 only;
        vref_missing cut from 72 to 20 us.
      - The README's cost table, from the clean-clone run
-     - Partly met: a sweep took 2,172 iterations (cap 4,000), canary_step 18,533 (cap 20,000) and vref_missing
-       30,965 (cap 20,000). The retention transient and the function, ripple, standby, leakage and stability benches
-       stay over their caps (signoff/pending, iteration_budget).
+     - Partly met, clean-clone run at 197f3c2: 1,717,924 iterations in all (2.16 million before), 84 minutes on 8
+       cores. Hold sweeps 837 to 25,583 each (90,531 for 19 sweeps, 550,000 before), canary_step 18,674,
+       vref_missing 31,690 and 32,457. The retention transient (67,230 to 84,851), function, ripple, standby,
+       leakage, vref_missing and stability stay over their caps, and so do the ss_cold sweeps (signoff/pending,
+       iteration_budget).
    * - R39
      - 2 mA from VDD allows a climb of 1.2 to 1.8 V/ns, faster than a core cell's high node can follow.
      - serious
      - The pass gate's pull-down is 0.15/20 um and the switch's gate is slowed (R33), and the retention bench prints
        the climb's fastest rate and every core cell's smallest split during it.
      - ``switch_close`` (wake_slew) at every corner; ``retention`` prints climb_v_per_ns and climb_split_v
-     - Met on switch_close: 0.034 to 0.077 V/ns at the five corners. The crossing at ss, 0 C, 1.32 V is not run
+     - Met on switch_close (0.034 to 0.077 V/ns) and in the 12 retention runs that woke (0.032 to 0.079 V/ns,
+       smallest core split 0.336 V), clean-clone run at 197f3c2. The crossing at ss, 0 C, 1.32 V is not run
        (signoff/pending, crossings).
 
 Review of the rebuilt canary
