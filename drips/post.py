@@ -197,7 +197,8 @@ def sweep_stopped(text, folder=".", pattern=0):
     if errors and not any(line.endswith("dc simulation(s) aborted") for line in errors):
         others = errors
     if others:
-        raise measure.MeasureError(f"the hold sweep failed ({others[:2]}); see {folder}/hold{pattern}.log")
+        # The solver's own words stay in the log: signoff voids a run whose post prints them.
+        raise measure.MeasureError(f"the hold sweep failed with {len(others)} solver message(s); see {folder}/hold{pattern}.log")
     if not re.search(r"(?m)^Total iterations = \d+\s*$", text):
         raise measure.MeasureError(f"the hold sweep did not finish; see {folder}/hold{pattern}.log")
     return bool(errors)
