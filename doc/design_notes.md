@@ -467,6 +467,14 @@ bench at ss_cold, three samples.
   "Too many iterations without convergence" and "dc simulation interrupted", which drips.post accepts only after its
   own "condition met" line. At ss_cold sample 2 the checkerboard sweep took 2,172 Newton iterations and lost its
   first cell at 0.135 V (hand run of the cut deck).
+- **The stop message varies.** In the clean-clone run at 197f3c2 most sweeps that reached their first lost cell ended
+  with "doAnalyses: pause requested" in place of the convergence message, and one point at ss_cold was found by the
+  solver's transient fallback ("Transient op started", "finished successfully"). drips.post failed those sweeps
+  and left the margin out at five samples; it accepts both since. At ss_cold sample 2 the DC solver stopped at the
+  fold itself (0.135 V, naming its node), before any cell had lost its data, so that sample has no DRV.
+- **A quoted solver message voided a run.** The post's report of that failed sweep quoted "Timestep too small", and
+  signoff then voided the whole run, the transient's 0 errors and lock included. The report now names only the
+  number of messages and the log.
 
 ## Canary step bench
 
