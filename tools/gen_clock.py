@@ -47,9 +47,6 @@ VREF_MISSING_READ = 11.6e-6
 VREF_MISSING_ACCESS = [(VREF_MISSING_READ, VREF_MISSING_READ + 16 * PERIOD + 250e-9)]
 VREF_MISSING_END = 20e-6
 
-# The FSM locks within 76 cycles of STBY rising at 2.75 us, so by 40.75 us. After 42 us the host's own clock
-# stops until the macro is woken, because every edge of the source is a breakpoint even while the host gates the
-# clock off, and each costs about ten time points.
 # ngspice's steps must stay short where many latches move at once, because one diverged Newton attempt poisons
 # every retry. ISOLATE rises at 4.75 us, a cycle after the search starts, and opens the rail switch while the array
 # enters its standby gating; a step across that edge diverged at ss_cold. In the retention bench the rail climbs
@@ -60,9 +57,24 @@ VREF_MISSING_END = 20e-6
 # later, and every 0.5 ns from 0.2 to 5.2 ns after each rising edge of the read.
 # Chip select's 1 ns edge at the start of the read stopped tt sample 1 0.3 ns in, so it gets a corner every 0.1 ns.
 SEARCH_STEPS = [(4.748e-6, 4.768e-6, 0.5e-9)]
-STEP_WINDOWS = SEARCH_STEPS + [(61.25e-6, 61.45e-6, 1e-9), (61.75e-6, 61.80e-6, 1e-9), (63.5995e-6, 63.6055e-6, 0.1e-9)] + [
-    (63.75e-6 + row * 500e-9 + 0.2e-9, 63.75e-6 + row * 500e-9 + 5.2e-9, 0.5e-9) for row in range(16)]
-VREF_MISSING_STEPS = SEARCH_STEPS + [(11.5995e-6, 11.6055e-6, 0.1e-9)]
+
+
+def select_steps(read):
+    return (read - 0.5e-9, read + 5.5e-9, 0.1e-9)
+
+
+def sense_steps(read):
+    first = read + 150e-9  # the read's first rising edge
+    return [(first + row * PERIOD + 0.2e-9, first + row * PERIOD + 5.2e-9, 0.5e-9) for row in range(16)]
+
+
+STEP_WINDOWS = (SEARCH_STEPS + [(61.25e-6, 61.45e-6, 1e-9), (61.75e-6, 61.80e-6, 1e-9), select_steps(RETENTION_READ)]
+                + sense_steps(RETENTION_READ))
+VREF_MISSING_STEPS = SEARCH_STEPS + [select_steps(VREF_MISSING_READ)]
+
+# The search starts at 4.25 us, once RST_N has risen at 3.1 us, and the FSM locked within 71 cycles, by 39.75 us.
+# After 42 us the host's own clock stops until the macro is woken, because every edge of the source is a breakpoint
+# even while the host gates the clock off, and each costs about ten time points.
 CLOCK_STOP = 42e-6
 LEAKAGE_WAKE = 46e-6
 RETENTION_WAKE = 60e-6
