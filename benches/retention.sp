@@ -52,13 +52,6 @@ save v(clk) v(x1.stby) v(x1.fail) v(locked) v(cal_err) v(vrail) v(hold) v(strobe
 .include retention_climb_save.ctl
 tran 20n 72u
 rusage all
-
-* MISMATCH DRAWS
-* The hold sweeps' runs print the same two draws, which drips.post compares with these.
-let draw_early = @n.x1.xcore.xregulator.xmp.nsg13_lv_pmos[delvto]
-echo "draw_early = $&draw_early"
-let draw_last = @n.x1.xcore.xarray.xr15c15.xpu2.nsg13_lv_pmos[delvto]
-echo "draw_last = $&draw_last"
 wrdata search.txt v(clk) v(x1.stby) v(x1.fail) v(locked) v(cal_err) v(vrail) v(hold)
 wrdata read.txt v(strobe) v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 
@@ -68,6 +61,8 @@ meas tran supply_min_a min i(vsupply) from=60.6u to=62.6u
 let rush = -1e3*supply_min_a
 echo "rush_ma = $&rush"
 
+* MISMATCH DRAWS AND WAKE-UP CLIMB
+* The hold sweeps' runs print the same two draws, which drips.post compares with these.
 .include retention_climb.ctl
 .endc
 .end

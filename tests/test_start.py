@@ -108,6 +108,7 @@ def test_climb_split_is_taken_toward_each_cells_written_data():
     assert splits[16].startswith("let split = minimum(v(x1.xcore.xarray.xr1c0.q)[")
     assert "  let climb_cell = 255" in lines
     assert [line for line in lines if line.startswith("echo")] == [
+        'echo "draw_early = $&draw_early"', 'echo "draw_last = $&draw_last"',
         'echo "climb_split_v = $&climb_split_v"', 'echo "climb_cell = $&climb_cell"',
         'echo "climb_v_per_ns = $&climb_v_per_ns"']
     saved = " ".join(gen_start.climb_save("x1.xcore.xarray"))

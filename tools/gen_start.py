@@ -25,8 +25,9 @@ tie, so that drips.post adds them to the sweeps' runs only.
 benches/retention_sweep_checkerboard.ctl, benches/retention_sweep_inverse.ctl: the control blocks of the two hold
 sweeps, which drips.post runs in place of the transient's, one ngspice run each.
 benches/retention_climb_save.ctl, benches/retention_climb.ctl: control lines of the retention transient that save
-every core cell's nodes and, after the run, print the smallest split of any cell toward its written data while the
-rail climbs back to VDD at the wake-up, and the climb's fastest rate.
+every core cell's nodes and, after the run, print the mismatch draws that the hold sweeps print too, the smallest
+split of any cell toward its written data while the rail climbs back to VDD at the wake-up, and the climb's fastest
+rate.
 """
 
 from pathlib import Path
@@ -211,7 +212,7 @@ def climb_measure(array):
     """Control lines that slice every cell's split over the climb window and keep the smallest, with its cell."""
     begin, end = CLIMB_WINDOW
     # A run that stopped short of the window leaves the figures out, and its bench has failed already.
-    lines = ["* WAKE-UP CLIMB", "let climb_end = length(time) - 1", "let climb_first = 0",
+    lines = ["* MISMATCH DRAWS", *draw_echoes(), "", "* WAKE-UP CLIMB", "let climb_end = length(time) - 1", "let climb_first = 0",
              "while climb_first < climb_end", f"  if time[climb_first] >= {begin}", "    break", "  end",
              "  let climb_first = climb_first + 1", "end", "let climb_last = climb_first",
              "while climb_last < climb_end", f"  if time[climb_last] >= {end}", "    break", "  end",
@@ -253,8 +254,8 @@ def main():
         header("Retention transient: every core cell's nodes, for the split over the wake-up climb.")
         + "\n".join(climb_save("x1.xcore.xarray")) + "\n")
     (BENCHES / "retention_climb.ctl").write_text(
-        header("Retention transient: the smallest split of any core cell toward its written checkerboard while the rail"
-               " climbs at the wake-up, and the climb's fastest rate.")
+        header("Retention transient: the mismatch draws, the smallest split of any core cell toward its written"
+               " checkerboard while the rail climbs at the wake-up, and the climb's fastest rate.")
         + "\n".join(climb_measure("x1.xcore.xarray")) + "\n")
     for pattern, name in enumerate(SWEEP_FILES):
         (BENCHES / name).write_text(
