@@ -247,6 +247,27 @@ module tb_drips_cal;
     if (locked || cal_err) taken = done_edge - stby_edge;
   endtask
 
+  // Starts a search with the canary tripping at trip and returns 100 ns after the falling edge that follows
+  // the given number of cycles, where the host may move an input.
+  task automatic into_search(input int trip, input int count);
+    trip_code = trip;
+    sleep = 1'b1;
+    @(posedge stby);
+    cycles(count);
+    @(negedge clk);
+    #100;
+  endtask
+
+  // STBY must rise again within 20 cycles.
+  task automatic check_restart(input string what);
+    bit restarted = 1'b0;
+    for (int i = 0; i < 20 && !restarted; i++) begin
+      @(posedge clk);
+      #1 restarted = stby;
+    end
+    check(restarted, what);
+  endtask
+
   task automatic search(output int taken);
     sleep = 1'b1;
     @(posedge stby);
@@ -272,7 +293,6 @@ module tb_drips_cal;
 
   int taken;
   int step_up_taken;
-  bit restarted;
   logic [4:0] code_at_reset;
 
   initial begin
@@ -414,12 +434,7 @@ module tb_drips_cal;
         repeat (delay) @(posedge clk);
         @(negedge clk);
         #100 sleep = 1'b1;
-        restarted = 1'b0;
-        for (int i = 0; i < 20 && !restarted; i++) begin
-          @(posedge clk);
-          #1 restarted = stby;
-        end
-        check(restarted, "search restarts when SLEEP rises during the wake-up");
+        check_restart("search restarts when SLEEP rises during the wake-up");
         finish_search(taken);
         check(locked && level_of(code) == trip_code + 2, "lock after a restart during the wake-up");
         check(!ready, "READY low after a restart during the wake-up");
@@ -445,12 +460,8 @@ module tb_drips_cal;
     wake();
 
     // SLEEP FALLING ABORTS A SEARCH
-    trip_code = 3;
-    sleep = 1'b1;
-    @(posedge stby);
-    cycles(10);
-    @(negedge clk);
-    #100 sleep = 1'b0;
+    into_search(3, 10);
+    sleep = 1'b0;
     cycles(3);
     #1 check(!stby && !locked, "abort returns STBY low");
     cycles(5);
@@ -497,23 +508,14 @@ module tb_drips_cal;
     repeat (6) @(negedge clk);
     #100 rst_n = 1'b1;
     check_known("after a reset in standby with SLEEP high");
-    restarted = 1'b0;
-    for (int i = 0; i < 20 && !restarted; i++) begin
-      @(posedge clk);
-      #1 restarted = stby;
-    end
-    check(restarted, "search restarts after a reset with SLEEP high");
+    check_restart("search restarts after a reset with SLEEP high");
     finish_search(taken);
     check(locked && level_of(code) == 10, "lock after a reset during the hold");
     wake();
 
     // RESET DURING THE SEARCH, CLOCK STOPPED
-    trip_code = 3;
-    sleep = 1'b1;
-    @(posedge stby);
-    cycles(9);
-    @(negedge clk);
-    #100 clock_on = 1'b0;
+    into_search(3, 9);
+    clock_on = 1'b0;
     #300 rst_n = 1'b0;
     code_at_reset = code;
     #(PERIOD * 3) check(code == code_at_reset, "CODE stays where it is while the clock is stopped");
