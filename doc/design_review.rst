@@ -357,6 +357,12 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - Met on switch_close (0.034 to 0.077 V/ns) and in the 12 retention runs that woke (0.032 to 0.079 V/ns,
        smallest core split 0.336 V), clean-clone run at 197f3c2. The crossing at ss, 0 C, 1.32 V is not run
        (signoff/pending, crossings).
+   * - R40
+     - Inputs moved on CLK's falling edge wrote row 1's data into row 0 (kit buffers, tt).
+     - serious
+     - The Use section states input timing and VREF.
+     - No bench
+     - Stated. Every bench moves inputs 100 ns after CLK falls.
 
 Review of the rebuilt canary
 ----------------------------
