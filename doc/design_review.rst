@@ -358,11 +358,11 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
        smallest core split 0.336 V), clean-clone run at 197f3c2. The crossing at ss, 0 C, 1.32 V is not run
        (signoff/pending, crossings).
    * - R40
-     - Inputs moved on CLK's falling edge wrote row 1's data into row 0 (kit buffers, tt).
+     - Inputs moved on CLK's falling edge wrote row 1 into row 0 (kit buffers, tt).
      - serious
      - The Use section states input timing and VREF.
      - No bench
-     - Stated. Every bench moves inputs 100 ns after CLK falls.
+     - Sign-off benches move inputs 100 ns after CLK falls, array_block on it.
 
 Review of the rebuilt canary
 ----------------------------
