@@ -216,8 +216,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 
 The host must hold RST_N low for at least six clock cycles at power-up, and VREF must be within its range before
 SLEEP rises: both bias monitors release once NBIAS carries about 60 to 160 nA, which VREF reaches near 0.5 to
-0.65 V, and a search started on a lower reference would lock too low. VREF is 1.000 V (100 ohm in the benches), and
-the rail targets and the VCTRL taps scale with it.
+0.65 V, and a search started on a lower reference would lock too low. VREF is 1.000 V (100 Ohm in the benches), and
+the rail targets (0.30 V at CODE 0 to 0.92 V at CODE 31) and the VCTRL taps scale with it.
 
 CS, WE, A and D are not registered. They must be stable while CLK is high and until 100 ns after CLK falls, as in
 the benches. An input that changes on the falling edge can write into the row just written.
