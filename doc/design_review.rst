@@ -362,7 +362,7 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - serious
      - The Use section states input timing and VREF.
      - No bench
-     - Sign-off benches move inputs 100 ns after CLK falls, array_block on it.
+     - Stated. The array_block bench still moves its inputs on the falling edge.
 
 Review of the rebuilt canary
 ----------------------------
