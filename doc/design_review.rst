@@ -303,7 +303,7 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
      - ``switch_close`` at every corner; logic testbench cases with RST_N in the search and the hold, clock running
        and stopped
      - Met: peak current from VDD 0.13 to 0.42 mA and fastest climb 0.034 to 0.077 V/ns for a reset
-       (clean-clone run at 197f3c2); the testbench reads 0 failures and 0 unknown outputs.
+       (clean-clone runs at 197f3c2 and 824d068); the testbench reads 0 failures and 0 unknown outputs.
    * - R34
      - Canaries started flipped would not be rewritten at full rail.
      - none
@@ -333,21 +333,21 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
        every retry (design notes, "Wake-up from the floor lock"). The retention bench keeps steps under 1 ns through
        the climb and under 0.5 ns where the sense latches fire, which stopped the read of the same run.
      - ``retention`` at ss_cold, three samples; tests/cases/wake_floor_lock.sp
-     - Met at ss_cold: in the clean-clone run at 197f3c2 all three samples woke and read 0 errors, lock in 71
-       cycles, smallest core split during the climb 0.336 to 0.339 V. Open elsewhere: sf_hot sample 2 and fs_hot
-       sample 3 stop at 0.502 us, in reset, and sf_hot sample 3 at 61.98 us, while the switch closes (signoff/pending,
-       retention_errors).
+     - Met at ss_cold: in the clean-clone runs at 197f3c2 and 824d068 all three samples woke and read 0 errors,
+       lock in 71 cycles, smallest core split during the climb 0.336 to 0.339 V. Open elsewhere: sf_hot sample 2 and
+       fs_hot sample 3 stop at 0.502 us, in reset, and sf_hot sample 3 at 61.98 us, while the switch closes
+       (signoff/pending, retention_errors).
    * - R38
      - CI's cost: 2.16 million Newton iterations at 4c2a80e, 77% of the time limit on 8 cores.
      - blocking
      - Hold sweeps on the array alone from 1.1 V, stopped at the first lost cell; canary_step at TRIM 00 only;
        vref_missing cut from 72 to 20 us.
      - The README's cost table, from the clean-clone run
-     - Partly met, clean-clone run at 197f3c2: 1,717,924 iterations in all (2.16 million before), 84 minutes on 8
-       cores. Hold sweeps 837 to 25,583 each (90,531 for 19 sweeps, 550,000 before), canary_step 18,674,
+     - Partly met, clean-clone run at 824d068: 1,749,046 iterations in all (2.16 million before), 75 minutes on 8
+       cores. Hold sweeps 837 to 25,583 each (121,653 for 24 sweeps, 550,000 before), canary_step 18,674,
        vref_missing 31,690 and 32,457. The retention transient (67,230 to 84,851), function, ripple, standby,
-       leakage, vref_missing and stability stay over their caps, and so do the ss_cold sweeps (signoff/pending,
-       iteration_budget).
+       leakage, vref_missing and stability stay over their caps, and so do eight hold sweeps at ss_cold, fs_hot and
+       ff_hot (signoff/pending, iteration_budget).
    * - R39
      - 2 mA from VDD allows a climb of 1.2 to 1.8 V/ns, faster than a core cell's high node can follow.
      - serious
@@ -355,7 +355,7 @@ of ``.ci/run`` at 0d96bc8, unless another run is named.
        the climb's fastest rate and every core cell's smallest split during it.
      - ``switch_close`` (wake_slew) at every corner; ``retention`` prints climb_v_per_ns and climb_split_v
      - Met on switch_close (0.034 to 0.077 V/ns) and in the 12 retention runs that woke (0.032 to 0.079 V/ns,
-       smallest core split 0.336 V), clean-clone run at 197f3c2. The crossing at ss, 0 C, 1.32 V is not run
+       smallest core split 0.336 V), clean-clone runs at 197f3c2 and 824d068. The crossing at ss, 0 C, 1.32 V is not run
        (signoff/pending, crossings).
    * - R40
      - Inputs moved on CLK's falling edge wrote row 1 into row 0 (kit buffers, tt).

@@ -50,25 +50,23 @@ core's own mechanism (design notes, "Canary that tracks the core").
 
 ## Results
 
-The figures below come from the schematic, in the clean-clone run of `.ci/run` at 197f3c2 (a clone of main with the
-shared folder beside it, empty HOME, CI=true, 8 cores). It took 84 minutes and ended SIGNOFF FAIL: the retention
-rows, which had been taken off the pending list for that run, had no value at three samples, and ss_cold sample 2's
-post voided its run by quoting a solver message. Those rows are on the pending list again with these figures, and
-the post no longer quotes the message. "stop" is a run that stopped with "timestep too small", "n/m" a figure not
+The figures below come from the schematic, in the clean-clone run of `.ci/run` at 824d068 (a clone of main with the
+shared folder beside it, 8 cores). It took 75 minutes and ended SIGNOFF OPEN, with 19 of 28 specification items
+passed and the rest on the pending list. "stop" is a run that stopped with "timestep too small", "n/m" a figure not
 measured. The specification's rows and their limits are in signoff/drips.limits.toml; wake_rush_current, the
 switch_close and vref_missing rows, loop_phase_margin_budget and the canary rows are the project's own.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | State |
 |---|---|---|---|---|---|---|---|
 | function_tt, function (read errors at CODE 10) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| retention_errors, samples 1 to 3 | 0 | 0, 0, 0 | 0, 0*, 0 | 0, 0, 0 | 0, stop (0.502 us), stop (61.98 us) | 0, 0, stop (0.502 us) | pending |
-| lock_cycles, samples 1 to 3 | 80 | 71, 71, 71 | 71, 71*, 71 | 71, 71, 71 | 71, stop, stop | 71, 65, stop | pending |
+| retention_errors, samples 1 to 3 | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, stop (0.502 us), stop (61.98 us) | 0, 0, stop (0.502 us) | pending |
+| lock_cycles, samples 1 to 3 | 80 | 71, 71, 71 | 71, 71, 71 | 71, 71, 71 | 71, stop, stop | 71, 65, stop | pending |
 | calibrated rail (rail_v, V) |  | 0.3410, 0.3377, 0.3408 | 0.3394, 0.3361, 0.3392 | 0.3424, 0.3392, 0.3423 | 0.3422, stop, stop | 0.3412, 0.3961, stop | printed |
-| wake_rush_current (mA) | 2 | 0.203, 0.200, 0.198 | 0.129, 0.126*, 0.129 | 0.292, 0.290, 0.290 | 0.166, stop, stop | 0.142, 0.144, stop | pending |
+| wake_rush_current (mA) | 2 | 0.203, 0.200, 0.198 | 0.129, 0.126, 0.129 | 0.292, 0.290, 0.290 | 0.166, stop, stop | 0.142, 0.144, stop | pending |
 | climb at wake-up (climb_v_per_ns, V/ns) |  | 0.059, 0.056, 0.058 | 0.038, 0.036, 0.037 | 0.079, 0.075, 0.078 | 0.041, stop, stop | 0.035, 0.032, stop | printed |
 | smallest core split in the climb (climb_split_v, V) |  | 0.341, 0.338, 0.341 | 0.339, 0.336, 0.339 | 0.342, 0.338, 0.342 | 0.342, stop, stop | 0.339, 0.395, stop | printed |
-| worst core DRV (worst_drv_v, V) |  | 0.1528, n/m, n/m | n/m, n/m, n/m | 0.1325**, 0.1326, 0.1426 | 0.1580, stop, stop | 0.2278, 0.2079, stop | printed |
-| rail_margin (mV) | 60 to 250 | 188, n/m, n/m | n/m, n/m, n/m | n/m, 207, 200 | 184, stop, stop | 113, 188, stop | pending |
+| worst core DRV (worst_drv_v, V) |  | 0.1528, 0.1377, 0.1427 | 0.1600, n/m, n/m | 0.1325, 0.1326, 0.1426 | 0.1580, stop, stop | 0.2278, 0.2079, stop | printed |
+| rail_margin (mV) | 60 to 250 | 188, 200, 198 | 179, n/m, n/m | 210, 207, 200 | 184, stop, stop | 113, 188, stop | pending |
 | rail_margin_tight (stretch) | 120 mV | | | | | 113 at sample 1 | missed elsewhere, out of reach |
 | ripple_rail (mV) | 25 | 7.96 | 7.58 | 7.88 | 7.02 | 7.47 | met on the schematic bank |
 | ripple_trips | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic bank |
@@ -85,12 +83,9 @@ switch_close and vref_missing rows, loop_phase_margin_budget and the canary rows
 | canary_flip_ns, canary_settle_mv, set 0 | 750 ns, 5 mV | | | | | 458.1, 0.004 | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
 
-\* In that run signoff voided ss_cold sample 2 because its post quoted the hold sweep's solver message; the figures
-shown are the ones the bench and its post printed. \*\* ff_hot sample 1's sweeps ended with the plain
-"pause requested" message, which drips.post accepts since; the DRV was read from that run's own files with the
-current post, and margin_mv was not printed in the run. The n/m margins at tt samples 2 and 3, ss_cold samples 1 and 3
-and ff_hot sample 1 are sweeps that ended the same way or on a point found by the transient fallback; ss_cold
-sample 2's sweep stopped at 0.135 V, at its first fold, before any cell had lost its data.
+At ss_cold samples 2 and 3 one of the two hold sweeps stopped at 0.140 and 0.145 V, where the DC solver's gmin and
+source stepping and its transient fallback all failed before any cell had lost its data, so those samples have no
+DRV and no margin.
 
 The function bench writes the checkerboard, holds it for 20 us in standby at CODE 10 and reads it back. The
 retention bench starts from that written checkerboard, searches from the top code, holds at the lock with the clock
@@ -170,8 +165,8 @@ the tap more than the core's DRV, which stays open in signoff/pending (canary_tr
 
 | Budget | Planned | Measured |
 |---|---|---|
-| Standby current, tt | 4.4 uA | 4.33 uA (`standby`, clean-clone run at 197f3c2) |
-| Wake-up current from VDD | 2 mA | 0.13 to 0.29 mA at the 12 retention runs that woke (clean-clone run at 197f3c2) |
+| Standby current, tt | 4.4 uA | 4.33 uA (`standby`, clean-clone run at 824d068) |
+| Wake-up current from VDD | 2 mA | 0.13 to 0.29 mA at the 12 retention runs that woke (clean-clone run at 824d068) |
 | Rail climb at wake-up and at a reset | 0.2 V/ns | 0.034 to 0.077 V/ns (`switch_close`, `signoff sim` at 5c50154); 0.032 to 0.079 V/ns in the retention runs |
 | Lock cycles | 71, or 76 with one step up | 71 and 76 in the FSM testbench; 65 to 71 on transistors (12 retention runs) |
 | Rail ripple | 12 mV | 7.0 to 8.0 mV (`ripple`) |
@@ -185,27 +180,29 @@ the tap more than the core's DRV, which stays open in signoff/pending (canary_tr
 
 The sign-off is budgeted in Newton iterations, because the same deck runs several times slower on some machines
 than on others, and even on one machine under other load. The counts are ngspice's `rusage` figures (`rusage all`
-ends every deck) from the clean-clone run at 197f3c2, which took 1,717,924 iterations in all, 84 minutes and
-592 CPU-minutes on 8 cores, against the 1.4 million of the plan (signoff/pending, iteration_budget).
+ends every deck) from the clean-clone run at 824d068, which took 1,749,046 iterations in all and 75 minutes on 8
+cores (its ngspice runs' elapsed times add up to 548 minutes), against the 1.4 million of the plan
+(signoff/pending, iteration_budget).
 
 | Bench | Runs | Newton iterations a run | Accepted points a run | In all | Cap |
 |---|---|---|---|---|---|
 | retention transient | 15 | 67,230 to 84,851 (the 12 runs that finished) | 16,485 to 17,433 | 932,761 | 45,000 a run |
-| retention hold sweeps | 19 (a failed first sweep ends its sample's) | 837 to 25,583 | | 90,531 | 4,000 a sweep |
+| retention hold sweeps | 24, two at each of the 12 samples that woke | 837 to 25,583 | | 121,653 | 4,000 a sweep |
 | function | 5 | 32,951 to 34,473 | 7,290 to 7,520 | 168,158 | 25,000 a run |
 | ripple | 5 | 37,542 to 41,742 | 9,427 to 10,052 | 199,883 | 30,000 a run |
 | standby | 1 | 40,594 | 9,703 | 40,594 | 35,000 |
 | leakage | 1 | 47,693 | 11,629 | 47,693 | 40,000 |
 | vref_missing | 2 | 31,690 and 32,457 | 7,073 and 7,130 | 64,147 | 20,000 a run |
-| stability | 25 | 3,518 to 5,952 | | 109,894 | 30,000 in all |
+| stability | 25 | 2,674 to 6,888 | | 109,894 | 30,000 in all |
 | switch_close | 5 | 3,778 to 4,524 (two transients) | | 20,471 | |
 | canary_step | 1 | 18,674 | | 18,674 | 20,000 |
-| canary_dc | 4 | | | 25,118 | 25,000 in all |
+| canary_dc | 4 | 4,965 to 8,172 | | 25,118 | 25,000 in all |
 | logic | 1 | Icarus | | | |
 
 The retention transient's 17,100 points at tt fall mostly in the search (about 108 a clock cycle), the read pass and
-the step-limiting corners of the wake-up and the read; the ss_cold hold sweeps took 13,183 and 25,583 iterations
-where the first cell folds. The block benches canary_current, detector, regulator_dc and array_block hold no row and
+the step-limiting corners of the wake-up and the read. Eight of the 24 hold sweeps go over their cap, where the
+solver works through the first fold: 12,355 to 25,583 iterations at ss_cold, 5,110 to 7,292 at fs_hot and 5,414 at
+ff_hot. The block benches canary_current, detector, regulator_dc and array_block hold no row and
 are not run by `signoff run`.
 
 ## Use

@@ -437,13 +437,13 @@ bench at ss_cold, three samples.
   edge that starts the read, in a run that had locked and woken normally. The retention and missing-reference
   benches now put a corner every 0.1 ns through that edge; the cause was not traced with the probes, and the run
   was started again with the corners.
-- **Open: two retention runs stop at 0.502 us, in reset.** In the clean-clone run at 197f3c2, sf_hot sample 2 and
-  fs_hot sample 3 stopped with "timestep too small" 2 ns after the first falling clock edge, while RST_N is still low
-  (it rises at 3.1 us since CODE lost its asynchronous reset) and CODE makes its first walk step from unknown. Before
-  that change RST_N rose at 0.6 us and these samples passed the same edge. A rerun of the sf_hot sample 2 deck to
-  1 us with a probe on every node ran through (1,873 Newton iterations), so the probes' own entries changed the
-  outcome and the first diverging node was not found. The retention rows stay on the pending list for these two
-  samples.
+- **Open: two retention runs stop at 0.502 us, in reset.** In the clean-clone runs at 197f3c2 and 824d068, sf_hot
+  sample 2 and fs_hot sample 3 stopped with "timestep too small" 2 ns after the first falling clock edge, while RST_N
+  is still low (it rises at 3.1 us since CODE lost its asynchronous reset) and CODE makes its first walk step from
+  unknown. Before that change RST_N rose at 0.6 us and these samples passed the same edge. A rerun of the sf_hot
+  sample 2 deck to 1 us with a probe on every node ran through (1,873 Newton iterations), so the probes' own entries
+  changed the outcome and the first diverging node was not found. The retention rows stay on the pending list for
+  these two samples.
 - **A stopped run hung in the climb measurement.** The loops that find the climb window in the retention transient's
   control block ran past the end of a run that had stopped at 4.75 us, so ngspice never exited. The loops are bounded
   by the run's length, and the figures are left out when the run ends before the window.
@@ -472,6 +472,11 @@ bench at ss_cold, three samples.
   solver's transient fallback ("Transient op started", "finished successfully"). drips.post failed those sweeps
   and left the margin out at five samples; it accepts both since. At ss_cold sample 2 the DC solver stopped at the
   fold itself (0.135 V, naming its node), before any cell had lost its data, so that sample has no DRV.
+- **Open: two ss_cold sweeps stop short of the first lost cell.** In the clean-clone run at 824d068 the
+  checkerboard sweep of ss_cold sample 2 stopped at 0.140 V and the inverse sweep of sample 3 at 0.145 V. At those
+  points dynamic gmin stepping, true gmin stepping, source stepping and the transient fallback all failed, and no
+  cell had lost its data, so the two samples have no DRV and no margin (signoff/pending, rail_margin). These two
+  sweeps took 25,583 and 14,007 Newton iterations.
 - **A quoted solver message voided a run.** The post's report of that failed sweep quoted "Timestep too small", and
   signoff then voided the whole run, the transient's 0 errors and lock included. The report now names only the
   number of messages and the log.
