@@ -200,10 +200,10 @@ cores (its ngspice runs' elapsed times add up to 548 minutes), against the 1.4 m
 | logic | 1 | Icarus | | | |
 
 The retention transient's 17,100 points at tt fall mostly in the search (about 108 a clock cycle), the read pass and
-the step-limiting corners of the wake-up and the read. Eight of the 24 hold sweeps go over their cap, where the
-solver works through the first fold: 12,355 to 25,583 iterations at ss_cold, 5,110 to 7,292 at fs_hot and 5,414 at
-ff_hot. The block benches canary_current, detector, regulator_dc and array_block hold no row and
-are not run by `signoff run`.
+the step-limiting corners of the wake-up and the read. Eight of the 24 hold sweeps go over their cap: 12,355 to
+25,583 iterations at ss_cold, where each of the four fell back at one point to gmin stepping, source stepping and the
+transient operating point, 5,110 to 7,292 at fs_hot and 5,414 at ff_hot. The block benches canary_current,
+detector, regulator_dc and array_block hold no row and are not run by `signoff run`.
 
 ## Use
 
